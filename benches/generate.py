@@ -1,0 +1,201 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# generate.py  -  writes the full-core bench decks
+# ---------------------------------------------------------------------------
+"""Types out one ngspice deck for each schedule in meas/sequences.py.
+
+Usage: python3 benches/generate.py [OUTPUT_FOLDER]   (default: benches/)
+"""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from meas.sequences import BITS, EDGE_NS, LOW_NS, SEQUENCES, WORDS  # noqa: E402
+
+TITLES = {
+    "readback":   "checkerboard and inverse written and read",
+    "walking":    "one bit a word through the functional pins",
+    "access":     "clock to output in both data directions",
+    "write_hold": "pins moved inside a write cycle",
+    "long_high":  "read of 1 with the clock high 50 ns",
+    "standby":    "supply current with the clock stopped",
+}
+
+# inner nets saved beside the pins, for figures of their own
+EXTRA_SAVES = {
+    "access": ["v(xdut.wwl0)", "v(xdut.wwl15)", "v(xdut.pu_n)", "v(xdut.dl0)",
+               "v(xdut.rwl0)", "v(xdut.pre_n)"],
+    "write_hold": ["v(xdut.wwl3)", "v(xdut.wwl12)", "v(xdut.dl0)", "v(xdut.sel12)"],
+    "long_high": ["v(xdut.xarray.xcolumn0.rbl)", "v(xdut.xarray.xcolumn15.rbl)"],
+}
+
+
+def pwl(name, points, indent="+ "):
+    """PWL source lines from (time ns, level expression) pairs."""
+    words = [f"{time:.4g}n {level}" for time, level in points]
+    lines = [f"{name} pwl("]
+    for start in range(0, len(words), 6):
+        lines.append(indent + " ".join(words[start:start + 6]))
+    lines.append(")")
+    return [lines[0] + " " + lines[1][2:]] + lines[2:-1] + ["+ )"]
+
+
+def level(bit):
+    return "{vdd}" if bit else "0"
+
+
+def steps(changes):
+    """Turn (time, bit) changes into PWL points with EDGE_NS edges."""
+    points = [(0.0, level(changes[0][1]))]
+    current = changes[0][1]
+    for time, bit in changes[1:]:
+        if bit == current:
+            continue
+        points.append((time, level(current)))
+        points.append((time + EDGE_NS, level(bit)))
+        current = bit
+    return points
+
+
+def input_changes(sequence):
+    """Per pin, the (time, bit) list that the schedule asks for."""
+    starts = sequence.starts()
+    rises = sequence.rises()
+    pins = {f"a{bit}": [] for bit in range(4)}
+    pins["we"] = []
+    pins.update({f"d{bit}": [] for bit in range(BITS)})
+
+    data = 0
+    for index, cycle in enumerate(sequence.cycles):
+        if cycle.early_ns is not None and index > 0:
+            time = rises[index - 1] + cycle.early_ns
+        else:
+            time = starts[index]
+        if cycle.op == "write":
+            data = cycle.data
+        for bit in range(4):
+            pins[f"a{bit}"].append((time, (cycle.address >> bit) & 1))
+        pins["we"].append((time, int(cycle.op == "write")))
+        for bit in range(BITS):
+            pins[f"d{bit}"].append((time, (data >> bit) & 1))
+    return pins
+
+
+def clock_points(sequence):
+    points = [(0.0, "0")]
+    for start, cycle in zip(sequence.starts(), sequence.cycles):
+        rise = start + LOW_NS
+        fall = rise + cycle.high_ns
+        points += [(rise, "0"), (rise + EDGE_NS, "{vdd}"),
+                   (fall, "{vdd}"), (fall + EDGE_NS, "0")]
+    return points
+
+
+def initial_conditions(sequence):
+    """.ic lines: every bit cell, each input latch, each output latch at Q = 0."""
+    lines = []
+    for word in range(WORDS):
+        value = sequence.initial.get(word, 0)
+        terms = []
+        for bit in range(BITS):
+            cell = f"xdut.xarray.xcolumn{bit}.xcell{word}"
+            one = (value >> bit) & 1
+            terms.append(f"v({cell}.q)={level(one)} v({cell}.qb)={level(1 - one)}")
+        lines.append(f"* word {word}")
+        lines.append(".ic " + terms[0])
+        lines += ["+ " + term for term in terms[1:]]
+    first = sequence.cycles[0]
+    data = first.data if first.op == "write" else 0
+    latches = [(f"a{bit}", (first.address >> bit) & 1) for bit in range(4)]
+    latches.append(("we", int(first.op == "write")))
+    latches += [(f"d{bit}", (data >> bit) & 1) for bit in range(BITS)]
+    lines.append("* input latches, holding the first cycle's inputs")
+    terms = [f"v(xdut.xlatch_{name}.s)={level(bit)}" for name, bit in latches]
+    lines.append(".ic " + " ".join(terms[:4]))
+    for start in range(4, len(terms), 4):
+        lines.append("+ " + " ".join(terms[start:start + 4]))
+    lines.append("* output latches")
+    lines.append(".ic " + " ".join(f"v(xdut.xarray.xcolumn{bit}.xsense.x)={{vdd}}"
+                                   for bit in range(4)))
+    for first in range(4, BITS, 4):
+        lines.append("+ " + " ".join(f"v(xdut.xarray.xcolumn{bit}.xsense.x)={{vdd}}"
+                                     for bit in range(first, first + 4)))
+    return lines
+
+
+def deck(name, sequence):
+    end = sequence.end_ns()
+    q_nets = " ".join(f"q{bit}" for bit in range(BITS))
+    d_nets = " ".join(f"d{bit}" for bit in range(BITS))
+    saves = ["v(clk)"] + [f"v(q{bit})" for bit in range(BITS)] + ["i(vdd)", "i(vdda)"]
+    saves += EXTRA_SAVES.get(name, [])
+    rule = "* " + "-" * 75
+
+    lines = [f"{name} bench of sram_core",
+             rule, f"* {name}.sp  -  {TITLES[name]}", rule,
+             "* Generated by benches/generate.py from meas/sequences.py; edit those,",
+             "* not this file.", "",
+             ".include $ROOT/spice/column.spice",
+             ".include $ROOT/spice/array.spice",
+             ".include $ROOT/spice/sram_core.spice", ""]
+
+    lines += [rule, "* Supplies", rule, "",
+              "* the array and the periphery are fed apart so that each is measured",
+              "vdd    vdd    0 {vdd}",
+              "vdda   vdda   0 {vdd}",
+              "vbench vbench 0 {vdd}", ""]
+
+    lines += [rule, "* Stimulus through kit buffers", rule, ""]
+    lines += pwl("vclk clk_pin 0", clock_points(sequence))
+    lines.append("xbuf_clk clk clk_pin vbench 0 sg13g2_buf_8")
+    lines.append("")
+    for pin, changes in input_changes(sequence).items():
+        lines += pwl(f"v{pin} {pin}_pin 0", steps(changes))
+        lines.append(f"xbuf_{pin} {pin} {pin}_pin vbench 0 sg13g2_buf_2")
+    lines += ["", "* test pins held low",
+              "vtest test_pin 0 0",
+              "xbuf_test test_low test_pin vbench 0 sg13g2_buf_2", ""]
+
+    lines += [rule, "* Macro and output loads", rule, "",
+              "xdut clk a0 a1 a2 a3 we",
+              f"+ {d_nets}",
+              f"+ {q_nets}",
+              "+ test_low test_low test_low test_low test_low test_low test_low",
+              "+ vdd vdda 0 sram_core", ""]
+    for bit in range(BITS):
+        lines.append(f"xload{bit:<2d} qload{bit:<2d} q{bit:<2d} vbench 0 sg13g2_inv_1")
+        lines.append(f"xwire{bit:<2d} q{bit:<2d} 0 cparasitic c=10f")
+    lines.append("")
+
+    lines += [rule, "* Initial state", rule, ""]
+    lines += initial_conditions(sequence)
+    lines.append("")
+
+    lines += ["* Gear integration: trapezoidal steps of 0.35 ns rang an output latch",
+              "* over while the precharge lifted its read bitline.",
+              ".options method=gear",
+              f".tran 0.1n {end:g}n 0 1n", "",
+              ".control",
+              "set num_threads=1",
+              "save " + " ".join(saves),
+              "run",
+              "rusage totiter traniter tranpoints trancuriters",
+              "rusage time",
+              f"wrdata {name}_waves.txt " + " ".join(saves),
+              ".endc", "",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "benches"
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, factory in SEQUENCES.items():
+        (folder / f"{name}.sp").write_text(deck(name, factory()))
+
+
+if __name__ == "__main__":
+    main()

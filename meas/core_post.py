@@ -1,0 +1,181 @@
+# ---------------------------------------------------------------------------
+# core_post.py  -  figures of the full-core benches
+# ---------------------------------------------------------------------------
+"""Run as `python3 -m meas.core_post BENCH` with SIGNOFF_DIR set."""
+
+import os
+import sys
+
+from meas import sequences
+from meas.waves import (WaveError, average, compare_reads, crossing, load_wrdata,
+                        run_cost, settle_time, undefined_outputs)
+
+BITS = sequences.BITS
+EXTRA = {
+    "access": ["wwl0", "wwl15", "pu_n", "dl0", "rwl0", "pre_n"],
+    "write_hold": ["wwl3", "wwl12", "dl0", "sel12"],
+    "long_high": ["rbl0", "rbl15"],
+}
+
+
+def figure(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}")
+
+
+def supply_current(waves, start_ns, stop_ns):
+    """Average current into the periphery and the array supplies, A."""
+    start, stop = start_ns * 1e-9, stop_ns * 1e-9
+    periphery = -average(waves["time"], waves["i_vdd"], start, stop)
+    array = -average(waves["time"], waves["i_vdda"], start, stop)
+    return periphery, array
+
+
+def require_defined(waves, when_ns, vdd):
+    """An averaging window may open only on settled outputs."""
+    for bit in range(BITS):
+        level = waves[f"q{bit}"][waves["time"] <= when_ns * 1e-9][-1]
+        print(f"# q{bit} at {when_ns:g} ns: {level:.3f} V")
+    undefined = undefined_outputs(waves, when_ns, vdd)
+    if undefined:
+        raise WaveError(f"Q bits {undefined} between 10 % and 90 % of VDD "
+                        f"when the window opens at {when_ns:g} ns")
+
+
+def report_reads(waves, sequence, vdd):
+    right, misses = compare_reads(waves, sequence.expected_reads(), vdd)
+    for cycle, bit, expected, level in misses:
+        print(f"# miss: cycle {cycle} bit {bit} expected {expected} read {level}")
+    figure("bits_right", right, 6)
+
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+
+def readback(waves, sequence, vdd):
+    report_reads(waves, sequence, vdd)
+
+    starts = sequence.starts()
+    window_open = starts[1]
+    require_defined(waves, window_open, vdd)
+
+    # blocks of 16 cycles: writes, reads, inverse writes, reads
+    blocks = []
+    for block in range(4):
+        first = 1 + 16 * block
+        stop = starts[first + 16] if first + 16 < len(starts) else sequence.end_ns() - sequences.LOW_NS
+        periphery, array = supply_current(waves, starts[first], stop)
+        blocks.append((periphery + array) * 1e6)
+        figure(f"idd_block{block + 1}_ua", blocks[-1])
+    spread = max(abs(blocks[0] - blocks[2]) / blocks[0], abs(blocks[1] - blocks[3]) / blocks[1])
+    figure("idd_block_spread_pct", 100 * spread)
+
+    stop = sequence.end_ns() - sequences.LOW_NS
+    periphery, array = supply_current(waves, window_open, stop)
+    figure("idd_avg_ua", (periphery + array) * 1e6)
+    figure("idd_array_ua", array * 1e6)
+
+
+def walking(waves, sequence, vdd):
+    report_reads(waves, sequence, vdd)
+
+
+def access(waves, sequence, vdd):
+    report_reads(waves, sequence, vdd)
+    time = waves["time"]
+    rises = [rise * 1e-9 for rise in sequence.rises()]
+
+    delays = []
+    for cycle, word, sample_ns in sequence.expected_reads():
+        clock = crossing(time, waves["clk"], vdd / 2, True, rises[cycle] - 0.5e-9)
+        settled = max(settle_time(time, waves[f"q{bit}"], clock, sample_ns * 1e-9,
+                                  vdd * ((word >> bit) & 1), vdd) for bit in range(BITS))
+        delays.append(settled - clock)
+        print(f"# cycle {cycle}: clock to last Q {1e9 * delays[-1]:.4f} ns")
+    figure("clk_to_q_ns", 1e9 * max(delays))
+
+    # write-bitline pull-ups wait for the wordline
+    margins = []
+    for cycle, line in ((1, "wwl0"), (2, "wwl15")):
+        fall = rises[cycle] + sequence.cycles[cycle].high_ns * 1e-9
+        wordline = crossing(time, waves[line], 0.1 * vdd, False, fall - 0.5e-9)
+        pull_up = crossing(time, waves["pu_n"], vdd / 2, False, fall - 0.5e-9)
+        margins.append(pull_up - wordline)
+    figure("pu_margin_ps", 1e12 * min(margins))
+
+    # precharge off before the read wordline
+    cycle = 3
+    precharge = crossing(time, waves["pre_n"], vdd / 2, True, rises[cycle] - 0.5e-9)
+    wordline = crossing(time, waves["rwl0"], vdd / 2, True, rises[cycle] - 0.5e-9)
+    figure("precharge_margin_ps", 1e12 * (wordline - precharge))
+
+
+def write_hold(waves, sequence, vdd):
+    report_reads(waves, sequence, vdd)
+    time = waves["time"]
+    rises = [rise * 1e-9 for rise in sequence.rises()]
+
+    data_margins, select_margins = [], []
+    for cycle, data_rising in ((1, True), (5, False)):
+        wordline = crossing(time, waves["wwl3"], 0.1 * vdd, False, rises[cycle])
+        data = crossing(time, waves["dl0"], vdd / 2, data_rising, rises[cycle])
+        select = crossing(time, waves["sel12"], 0.1 * vdd, True, rises[cycle])
+        data_margins.append(data - wordline)
+        select_margins.append(select - wordline)
+    figure("data_after_wwl_ps", 1e12 * min(data_margins))
+    figure("select_after_wwl_ps", 1e12 * min(select_margins))
+
+
+def long_high(waves, sequence, vdd):
+    report_reads(waves, sequence, vdd)
+    rise = sequence.rises()[1] * 1e-9
+    fall = rise + sequence.cycles[1].high_ns * 1e-9
+    inside = (waves["time"] >= rise) & (waves["time"] <= fall)
+    lowest = min(waves["rbl0"][inside].min(), waves["rbl15"][inside].min())
+    figure("rbl_min_mv", 1e3 * lowest)
+
+
+def standby(waves, sequence, vdd):
+    report_reads(waves, sequence, vdd)
+    end = sequence.end_ns()
+    window_open = end - 200.0
+    require_defined(waves, window_open, vdd)
+    periphery, array = supply_current(waves, window_open, end)
+    total = periphery + array
+    figure("idd_na", total * 1e9)
+    figure("idd_array_na", array * 1e9)
+    figure("idd_periphery_na", periphery * 1e9)
+    figure("leakage_per_bit_na", total * 1e9 / (sequences.WORDS * BITS))
+
+
+BENCHES = {function.__name__: function for function in
+           (readback, walking, access, write_hold, long_high, standby)}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m meas.core_post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    name = argv[1]
+    folder = os.environ.get("SIGNOFF_DIR")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd:
+        print("core_post: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
+        return 2
+
+    names = ["clk"] + [f"q{bit}" for bit in range(BITS)] + ["i_vdd", "i_vdda"] + EXTRA.get(name, [])
+    try:
+        waves = load_wrdata(os.path.join(folder, f"{name}_waves.txt"), names)
+        BENCHES[name](waves, sequences.SEQUENCES[name](), float(vdd))
+        with open(os.path.join(folder, "run.log")) as handle:
+            seconds, points = run_cost(handle.read())
+    except (WaveError, OSError) as error:
+        print(f"core_post: {error}", file=sys.stderr)
+        return 1
+    figure("cpu_s", seconds)
+    figure("tran_steps", points, 8)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,144 @@
+# ---------------------------------------------------------------------------
+# sequences.py  -  cycle schedules of the full-core benches
+# ---------------------------------------------------------------------------
+"""Cycle lists shared by the deck generator and the post scripts.
+
+A cycle starts with CLK low for LOW_NS, then CLK is high for its high time.
+Inputs change at the CLK fall that opens the cycle, or, where a cycle sets
+early_ns, that many ns after the CLK rise of the cycle before it.
+"""
+
+from dataclasses import dataclass, field
+
+WORDS = 16
+BITS = 16
+LOW_NS = 10.0
+HIGH_NS = 10.0
+EDGE_NS = 0.1
+SAMPLE_BEFORE_NS = 0.1
+
+
+@dataclass
+class Cycle:
+    op: str                    # "read" or "write"
+    address: int
+    data: int = 0              # written word
+    high_ns: float = HIGH_NS
+    early_ns: float = None     # inputs change this long after the previous rise
+    check: bool = True         # a read compared with the expected word
+
+
+@dataclass
+class Sequence:
+    name: str
+    cycles: list
+    initial: dict = field(default_factory=dict)   # word contents set by .ic
+    standby_ns: float = 0.0                       # CLK held low after the last cycle
+
+    def starts(self):
+        """Start time of each cycle (its opening CLK fall), ns."""
+        times, now = [], 0.0
+        for cycle in self.cycles:
+            times.append(now)
+            now += LOW_NS + cycle.high_ns
+        return times
+
+    def end_ns(self):
+        starts = self.starts()
+        last = self.cycles[-1]
+        return starts[-1] + LOW_NS + last.high_ns + self.standby_ns
+
+    def rises(self):
+        return [start + LOW_NS for start in self.starts()]
+
+    def expected_reads(self):
+        """(cycle index, word, sample time in ns) of each checked read.
+
+        The output latch holds a read word until the next read, so a read is
+        sampled just before the next CLK rise, which checks the held data too.
+        """
+        memory = {word: self.initial.get(word, 0) for word in range(WORDS)}
+        rises = self.rises()
+        reads = []
+        for index, cycle in enumerate(self.cycles):
+            if cycle.op == "write":
+                memory[cycle.address] = cycle.data
+                continue
+            if index + 1 < len(self.cycles):
+                sample = rises[index + 1] - SAMPLE_BEFORE_NS
+            else:
+                sample = self.end_ns() - SAMPLE_BEFORE_NS
+            if cycle.check:
+                reads.append((index, memory[cycle.address], sample))
+        return reads
+
+
+def checkerboard(word):
+    return 0xAAAA if word % 2 == 0 else 0x5555
+
+
+def readback():
+    cycles = [Cycle("read", 0, check=False)]
+    cycles += [Cycle("write", word, checkerboard(word)) for word in range(WORDS)]
+    cycles += [Cycle("read", word) for word in range(WORDS)]
+    cycles += [Cycle("write", word, checkerboard(word) ^ 0xFFFF) for word in range(WORDS)]
+    cycles += [Cycle("read", word) for word in range(WORDS)]
+    return Sequence("readback", cycles, standby_ns=LOW_NS)
+
+
+def walking():
+    # word i holds only bit i, so an aliased address or a crossed data bit shows
+    cycles = [Cycle("read", 0, check=False)]
+    cycles += [Cycle("write", word, 1 << word) for word in range(WORDS)]
+    cycles += [Cycle("read", word) for word in range(WORDS)]
+    initial = {word: 0xFFFF for word in range(WORDS)}
+    return Sequence("walking", cycles, initial, standby_ns=LOW_NS)
+
+
+def access():
+    cycles = [Cycle("read", 1, check=False),
+              Cycle("write", 0, 0xFFFF),
+              Cycle("write", 15, 0x0000),
+              Cycle("read", 0),
+              Cycle("read", 15),
+              Cycle("read", 0)]
+    initial = {0: 0x0000, 15: 0xFFFF}
+    return Sequence("access", cycles, initial, standby_ns=LOW_NS)
+
+
+def write_hold():
+    # The pins move to the next operation 2 ns after a write's CLK rise, well
+    # inside the cycle, so new data and address wait at the closed latches.
+    cycles = [Cycle("read", 0, check=False),
+              Cycle("write", 3, 0x0000),
+              Cycle("write", 12, 0xFFFF, early_ns=2.0),
+              Cycle("read", 3),
+              Cycle("read", 12),
+              Cycle("write", 3, 0xFFFF),
+              Cycle("write", 12, 0x0000, early_ns=2.0),
+              Cycle("read", 3),
+              Cycle("read", 12)]
+    initial = {3: 0x5A5A, 12: 0xA5A5}
+    return Sequence("write_hold", cycles, initial, standby_ns=LOW_NS)
+
+
+def long_high():
+    # a 1 read from word 0 while the 15 other cells of each column hold 0
+    cycles = [Cycle("read", 1, check=False),
+              Cycle("read", 0, high_ns=50.0),
+              Cycle("read", 1)]
+    initial = {0: 0xFFFF}
+    return Sequence("long_high", cycles, initial, standby_ns=LOW_NS)
+
+
+def standby():
+    cycles = [Cycle("read", 0, check=False),
+              Cycle("write", 5, 0xA5A5),
+              Cycle("read", 5),
+              Cycle("read", 0)]
+    initial = {0: 0x3C3C}
+    return Sequence("standby", cycles, initial, standby_ns=300.0)
+
+
+SEQUENCES = {factory.__name__: factory for factory in
+             (readback, walking, access, write_hold, long_high, standby)}

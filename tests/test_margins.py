@@ -1,0 +1,243 @@
+# ---------------------------------------------------------------------------
+# test_margins.py  -  known-answer checks of the bit-cell margin code
+# ---------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meas.margins import MarginError, butterfly_lobes, butterfly_snm, load_sweep, write_trip
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+Q = "v(xcell.q)"
+QB = "v(xcell.qb)"
+TOLERANCE = 3e-3
+
+
+# ---------------------------------------------------------------------------
+# Synthetic curves
+# ---------------------------------------------------------------------------
+
+def step_inverter(threshold, vdd=1.0, points=1001):
+    forced = np.linspace(0.0, vdd, points)
+    return forced, np.where(forced < threshold, vdd, 0.0)
+
+
+def step_butterfly(threshold_q, threshold_qb, vdd=1.0):
+    # QB(Q) switches at threshold_q, Q(QB) at threshold_qb
+    q_forced, qb_read = step_inverter(threshold_q, vdd)
+    qb_forced, q_read = step_inverter(threshold_qb, vdd)
+    return q_forced, qb_read, qb_forced, q_read
+
+
+def write_sweep(vdd=1.08, trip=0.30, low_start=0.06, points=1001):
+    bitline = np.linspace(vdd, 0.0, points)
+    written = bitline >= trip
+    low_side = np.where(written, vdd, 0.0)
+    high_side = np.where(written, low_start, vdd)
+    return bitline, low_side, high_side
+
+
+def save(path, names, *columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.7e}" for value in row) + "\n")
+
+
+# ---------------------------------------------------------------------------
+# Butterfly
+# ---------------------------------------------------------------------------
+
+def test_square_of_ideal_inverters():
+    assert butterfly_snm(*step_butterfly(0.5, 0.5)) == pytest.approx(0.5, abs=TOLERANCE)
+    assert butterfly_snm(*step_butterfly(0.6, 0.6, vdd=1.2)) == pytest.approx(0.6, abs=TOLERANCE)
+
+
+def test_smaller_lobe_first():
+    first, second = butterfly_lobes(*step_butterfly(0.3, 0.5))
+    assert first == pytest.approx(0.3, abs=TOLERANCE)
+    assert second == pytest.approx(0.5, abs=TOLERANCE)
+    assert butterfly_snm(*step_butterfly(0.3, 0.5)) == pytest.approx(0.3, abs=TOLERANCE)
+
+
+def test_smaller_lobe_second():
+    first, second = butterfly_lobes(*step_butterfly(0.7, 0.5))
+    assert first == pytest.approx(0.5, abs=TOLERANCE)
+    assert second == pytest.approx(0.3, abs=TOLERANCE)
+    assert butterfly_snm(*step_butterfly(0.7, 0.5)) == pytest.approx(0.3, abs=TOLERANCE)
+
+
+def test_reversed_sweep_gives_same_margin():
+    q_forced, qb_read, qb_forced, q_read = step_butterfly(0.3, 0.5)
+    snm = butterfly_snm(q_forced[::-1], qb_read[::-1], qb_forced, q_read)
+    assert snm == pytest.approx(0.3, abs=TOLERANCE)
+
+
+def test_coincident_curves_rejected():
+    forced = np.linspace(0.0, 1.0, 101)
+    with pytest.raises(MarginError):
+        butterfly_snm(forced, 1.0 - forced, forced, 1.0 - forced)
+
+
+def test_single_lobe_rejected():
+    # A cell whose second inverter never switches has one crossing
+    q_forced, qb_read = step_inverter(0.5)
+    qb_forced = np.linspace(0.0, 1.0, 1001)
+    q_read = np.full_like(qb_forced, 1.0)
+    with pytest.raises(MarginError):
+        butterfly_snm(q_forced, qb_read, qb_forced, q_read)
+
+
+def test_non_inverting_curve_rejected():
+    forced = np.linspace(0.0, 1.0, 101)
+    with pytest.raises(MarginError):
+        butterfly_snm(forced, forced, forced, 1.0 - forced)
+
+
+def test_non_monotonic_axis_rejected():
+    q_forced, qb_read, qb_forced, q_read = step_butterfly(0.5, 0.5)
+    q_forced = q_forced.copy()
+    q_forced[400] = q_forced[398]
+    with pytest.raises(MarginError):
+        butterfly_snm(q_forced, qb_read, qb_forced, q_read)
+
+
+def test_non_numeric_curve_rejected():
+    q_forced, qb_read, qb_forced, q_read = step_butterfly(0.5, 0.5)
+    qb_read = qb_read.copy()
+    qb_read[10] = np.nan
+    with pytest.raises(MarginError):
+        butterfly_snm(q_forced, qb_read, qb_forced, q_read)
+
+
+def test_missing_points_rejected():
+    q_forced, qb_read, qb_forced, q_read = step_butterfly(0.5, 0.5)
+    with pytest.raises(MarginError):
+        butterfly_snm(q_forced, qb_read[:-5], qb_forced, q_read)
+
+
+# ---------------------------------------------------------------------------
+# Write trip
+# ---------------------------------------------------------------------------
+
+def test_write_trip_level():
+    # 1.08 V in 1000 steps puts 0.30 V between points 722 and 723
+    bitline, low_side, high_side = write_sweep(trip=0.30)
+    index = np.nonzero(bitline < 0.30)[0][0]
+    before = bitline[index - 1]
+    after = bitline[index]
+    share = (1.08 - 0.06) / (1.08 - 0.06 + 1.08)
+    expected = before + share * (after - before)
+    assert write_trip(bitline, low_side, high_side) == pytest.approx(expected, abs=1e-9)
+    assert write_trip(bitline, low_side, high_side) == pytest.approx(0.30, abs=2e-3)
+
+
+def test_write_trip_keeps_sign():
+    bitline, low_side, high_side = write_sweep(trip=0.45)
+    assert write_trip(bitline, low_side, high_side) == pytest.approx(0.45, abs=2e-3)
+    with pytest.raises(MarginError):
+        write_trip(bitline, high_side, low_side)
+
+
+def test_write_from_saddle_rejected():
+    bitline, low_side, high_side = write_sweep()
+    low_side = np.where(bitline >= 0.30, 0.54, 0.0)
+    high_side = np.where(bitline >= 0.30, 0.54, 1.08)
+    with pytest.raises(MarginError):
+        write_trip(bitline, low_side, high_side)
+
+
+def test_write_never_flips_rejected():
+    bitline = np.linspace(1.08, 0.0, 1001)
+    with pytest.raises(MarginError):
+        write_trip(bitline, np.full_like(bitline, 1.08), np.full_like(bitline, 0.06))
+
+
+def test_write_rising_bitline_rejected():
+    bitline, low_side, high_side = write_sweep()
+    with pytest.raises(MarginError):
+        write_trip(bitline[::-1], low_side, high_side)
+
+
+# ---------------------------------------------------------------------------
+# Sweep files
+# ---------------------------------------------------------------------------
+
+def test_load_round_trip(tmp_path):
+    bitline, low_side, high_side = write_sweep(trip=0.30)
+    path = tmp_path / "sweep.dat"
+    save(path, ["v-sweep", "v(wbl)", Q, QB], bitline / 1.08, bitline, low_side, high_side)
+    sweep = load_sweep(path, ["v(wbl)", Q, QB])
+    assert write_trip(sweep["v(wbl)"], sweep[Q], sweep[QB]) == pytest.approx(0.30, abs=2e-3)
+
+
+def test_missing_file_rejected(tmp_path):
+    with pytest.raises(MarginError):
+        load_sweep(tmp_path / "absent.dat", [Q])
+
+
+def test_missing_column_rejected(tmp_path):
+    path = tmp_path / "sweep.dat"
+    save(path, ["v-sweep", Q], np.linspace(0, 1, 11), np.linspace(0, 1, 11))
+    with pytest.raises(MarginError):
+        load_sweep(path, [Q, QB])
+
+
+def test_garbled_number_rejected():
+    with pytest.raises(MarginError):
+        load_sweep(CASES / "margin_garbled.dat", ["v(wbl)", Q, QB])
+
+
+def test_truncated_line_rejected(tmp_path):
+    path = tmp_path / "sweep.dat"
+    path.write_text(" v-sweep v(wbl)\n 1.0 1.08\n 0.999 1.0789\n 0.998\n")
+    with pytest.raises(MarginError):
+        load_sweep(path, ["v(wbl)"])
+
+
+# ---------------------------------------------------------------------------
+# Post script
+# ---------------------------------------------------------------------------
+
+def run_post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, "-m", "meas.cell_post"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def fill_run_folder(folder, vdd=1.08):
+    q_forced, qb_read, qb_forced, q_read = step_butterfly(0.4 * vdd, 0.5 * vdd, vdd)
+    for condition in ("hold", "read"):
+        save(folder / f"cell_{condition}_q.dat", ["v-sweep", Q, QB], q_forced / vdd, q_forced, qb_read)
+        save(folder / f"cell_{condition}_qb.dat", ["v-sweep", QB, Q], qb_forced / vdd, qb_forced, q_read)
+    bitline, low_side, high_side = write_sweep(vdd, trip=0.35)
+    save(folder / "cell_write0.dat", ["v-sweep", "v(wbl)", Q, QB], bitline / vdd, bitline, low_side, high_side)
+    bitline, low_side, high_side = write_sweep(vdd, trip=0.25)
+    save(folder / "cell_write1.dat", ["v-sweep", "v(wblb)", Q, QB], bitline / vdd, bitline, high_side, low_side)
+
+
+def test_post_prints_figures(tmp_path):
+    fill_run_folder(tmp_path)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(figures["hold_snm_mv"]) == pytest.approx(432, abs=3)
+    assert float(figures["write0_trip_mv"]) == pytest.approx(350, abs=2)
+    assert float(figures["write1_trip_mv"]) == pytest.approx(250, abs=2)
+    assert float(figures["write_margin_mv"]) == pytest.approx(250, abs=2)
+    assert float(figures["write0_q_start_v"]) == pytest.approx(1.08)
+    assert float(figures["write1_q_start_v"]) == pytest.approx(0.06)
+
+
+def test_post_fails_on_missing_sweep(tmp_path):
+    fill_run_folder(tmp_path)
+    (tmp_path / "cell_write1.dat").unlink()
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "write_margin_mv" not in result.stdout
