@@ -7,7 +7,11 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS = $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists test clean
+JOBS    ?= 8
+CONFIGS  = $(wildcard signoff/*.toml)
+SIGNED   = $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists test check signoff clean
 
 all: netlists
 
@@ -27,6 +31,16 @@ build/netlist:
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
+
+# every configuration, whole, with its wall time
+signoff: netlists
+	@for config in $(SIGNED); do \
+	  start=$$(date +%s); \
+	  signoff run $$config -j $(JOBS) || exit 1; \
+	  echo "wall time of $$config: $$(( $$(date +%s) - start )) s"; \
+	done
+
+check: test signoff
 
 clean:
 	rm -rf build

@@ -175,8 +175,9 @@ def deck(name, sequence):
     lines.append("")
 
     lines += ["* Gear integration: trapezoidal steps of 0.35 ns rang an output latch",
-              "* over while the precharge lifted its read bitline.",
-              ".options method=gear",
+              "* over while the precharge lifted its read bitline. KLU: at -40 C the",
+              "* default sparse solver spent 0.6 s an iteration on this core, KLU 0.05 s.",
+              ".options method=gear klu",
               f".tran 0.1n {end:g}n 0 1n", "",
               ".control",
               "set num_threads=1",

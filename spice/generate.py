@@ -2,8 +2,12 @@
 # ---------------------------------------------------------------------------
 # generate.py  -  writes the regular column and array netlists
 # ---------------------------------------------------------------------------
-"""Types out column.spice and array.spice, whose rows and columns repeat."""
+"""Types out column.spice and array.spice, whose rows and columns repeat.
 
+Usage: python3 spice/generate.py [OUTPUT_FOLDER]   (default: spice/)
+"""
+
+import sys
 from pathlib import Path
 
 ROWS = 16
@@ -87,8 +91,10 @@ def array():
 
 
 def main():
+    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE
+    folder.mkdir(parents=True, exist_ok=True)
     for name, lines in (("column", column()), ("array", array())):
-        (HERE / f"{name}.spice").write_text("\n".join(lines) + "\n")
+        (folder / f"{name}.spice").write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":

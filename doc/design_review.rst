@@ -1,0 +1,157 @@
+..
+   ---------------------------------------------------------------------------
+   design_review.rst  -  findings against the macro plan and their cover
+   ---------------------------------------------------------------------------
+
+=======================================
+novatestsram design review findings
+=======================================
+
+1 Findings on the plan
+======================
+
+The plan was reviewed before design work by cases worked through it by hand.
+The table below gives each finding, its severity, the change made and the
+bench, row or test of this project that covers it. A row marked pending names
+a part that is not built yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - The write-trip sweep starts with WWL, WBL and WBLB at VDD, where the
+       cell is bistable. The operating point lands on Q = 0 or on the saddle
+       and gives no trip or a false one near VDD.
+     - high
+     - ``benches/cell.sp`` sets Q and QB by ``.nodeset`` before each write
+       sweep. ``meas/margins.py`` rejects a sweep that does not start within
+       10 % of the rails and one that never flips.
+     - ``tests/test_margins.py`` (saddle start and never-flip curves must
+       fail). The cell bench logs the first point of every sweep and prints
+       ``write0_q_start_v`` and ``write1_q_start_v``, 50 samples at all five
+       corners in rows hold_snm and write_margin.
+   * - DR-2
+     - An operating point leaves unwritten cells and output latches at
+       mid-rail, so Q drivers draw crowbar current through the averaging
+       window.
+     - high
+     - Every full-core deck sets each bit cell, input latch and output latch
+       by ``.ic`` (``benches/generate.py``) and opens with a read that no
+       average includes. ``meas/core_post.py`` refuses to give a current when
+       any Q sits between 10 % and 90 % of VDD as the window opens.
+     - readback prints ``idd_block1_ua`` to ``idd_block4_ua`` and row
+       supply_blocks holds write against write and read against read within
+       20 % at tt. standby logs each Q level at the window's start.
+   * - DR-3
+     - signoff stops a deck after 30 minutes unless the bench sets
+       ``minutes``, which a long run would exceed.
+     - high
+     - The readback bench sets ``minutes`` to about twice its measured time.
+       PWL edges fall on the CLK edges. The march bench is pending.
+     - readback in CI, at all five corners. march: pending.
+   * - DR-4
+     - The step count, not the solver, sets the cost. A cycle of the full core
+       takes 135 to 265 steps, about 20 s of CPU.
+     - high
+     - Each full-core bench prints ``cpu_s`` and ``tran_steps``. Decks keep
+       the largest step at 1 ns and the default reltol.
+     - Every full-core bench. ``.ci/run`` prints the wall time of each
+       configuration.
+   * - DR-5
+     - A read-stack length fault in the schematic leaves access inside 5 ns
+       and never reaches the extracted column, so it is not caught.
+     - high
+     - The read-stack fault is aimed at the model's read-current bench and
+       row model_access. The second circuit fault is a pull-up wider than the
+       pass gate, aimed at write_margin.
+     - pending (the four planted faults and the model).
+   * - DR-6
+     - The March controller launching on CLK rise races the closing input
+       latches.
+     - medium
+     - The controller launches TA, TWE and TD on CLK fall, like the bench.
+     - pending (march_ctrl and the march bench).
+   * - DR-7
+     - The write-bitline pull-ups turn on while WWL is still high, which puts
+       the just-written cell in the 6T read condition.
+     - medium
+     - ``clock_gen`` holds PU_N high until a replica of the WWL path plus one
+       stage has fallen. The cell bench prints ``read_snm_mv``, the butterfly
+       margin with WWL and both write bitlines at VDD.
+     - Row pullup_order (``access.pu_margin_ps`` at least 100 ps, all five
+       corners). ``cell.read_snm_mv`` over 50 samples at all five corners.
+   * - DR-8
+     - A floating read-1 bitline beside a discharging one loses most of its
+       margin to coupling.
+     - medium
+     - Each read bitline runs between its own WBL and WBLB. The column netlist
+       keeps the RBL wire load against lines that stay high in a read.
+     - pending (column layout, extraction and the sf_cold readback on it).
+   * - DR-9
+     - A second START after DONE, or a START already high when TEST_EN rises,
+       misbehaves.
+     - medium
+     - A rising edge of START clears DONE and FAIL and starts a run. A START
+       high at the rise of TEST_EN starts nothing.
+     - pending (march_rtl cases).
+   * - DR-10
+     - The ff_hot standby budget ignored the corner scaling of leakage.
+     - low
+     - The macro has separate periphery (VDD) and array (VDDA) supplies, so
+       standby prints both currents apart.
+     - standby at tt and ff_hot prints ``idd_array_na`` and
+       ``idd_periphery_na``.
+
+2 Second set of cases
+=====================
+
+A second set of cases was worked through the plan by reading alone. Each was
+run on the transistor core where its part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - New data (and a new address) changed 2 ns after a write's CLK rise
+       waits at the closed input latches. Once CLK falls, it can reach a write
+       driver while the old WWL is still high and write the wrong word.
+     - high
+     - The input latches are clocked by LCLK from ``clock_gen``, which rises
+       with CLK and, in a write cycle, falls only after the replica of the
+       WWL path has fallen. New data and a new SEL then arrive after WWL.
+     - Rows write_hold, write_hold_data and write_hold_select (bench
+       write_hold, all five corners).
+   * - R2-2
+     - Readback and March pass a core whose address inputs alias or whose
+       data bits cross between bits of equal parity.
+     - medium
+     - A run through the functional pins writes word i with only bit i set
+       and reads all 16 words back.
+     - Row walking_ones (bench walking, tt).
+   * - R2-3
+     - The write margin was swept for writing 0 only, so a sample whose
+       QB side writes badly passed.
+     - medium
+     - The cell bench sweeps both sides and reports the lower trip level.
+     - Rows write_margin (``write0_trip_mv`` and ``write1_trip_mv`` are
+       printed too).
+   * - R2-4
+     - With CLK high for 50 ns, leakage of 15 cells holding 0 pulls a floating
+       read-1 bitline through the sense trip.
+     - medium
+     - ``sense_latch`` carries a long-channel PMOS keeper on RBL, gated by
+       the sense inverter's output. The datasheet states the CLK high time
+       that is checked.
+     - Row long_high_read (bench long_high at fs_hot and ff_hot).
