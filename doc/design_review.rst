@@ -152,6 +152,7 @@ run on the transistor core where its part exists.
        read-1 bitline through the sense trip.
      - medium
      - ``sense_latch`` carries a long-channel PMOS keeper on RBL, gated by
-       the sense inverter's output. The datasheet states the CLK high time
-       that is checked.
+       the sense inverter's output. The README's timing table states the
+       50 ns CLK high time that is checked; the datasheet, not built yet,
+       is to carry it too.
      - Row long_high_read (bench long_high at fs_hot and ff_hot).
