@@ -58,8 +58,10 @@ solvers.
 The first delay PMOS of the PRE_N, PU_N and LCLK gates in ``clock_gen`` were
 0.6 um long and held those clocks high about 1.3 ns past their triggers at tt,
 which would have taken about 3 ns of the low phase at ss_cold. They were
-shortened to 0.20 um, which still leaves at least 249 ps on every ordering
-constraint at ff_hot.
+shortened to 0.20 um. In the whole signoff run on the schematic the ordering
+rows stay met at all five corners, with their least slack at ff_hot:
+precharge_order 97.7 ps (at least 0 ps), pullup_order 660.9 ps, and
+write_hold_data 1177 ps (both at least 100 ps).
 
 3.2 Write driver fighting the pull-ups
 ---------------------------------------
