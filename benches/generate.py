@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from meas.sequences import BITS, EDGE_NS, LOW_NS, SEQUENCES, WORDS  # noqa: E402
+from meas.sequences import BITS, EDGE_NS, LOW_NS, SEQUENCES, WORDS, saved  # noqa: E402
 
 TITLES = {
     "readback":   "checkerboard and inverse written and read",
@@ -22,14 +22,6 @@ TITLES = {
     "write_hold": "pins moved inside a write cycle",
     "long_high":  "read of 1 with the clock high 50 ns",
     "standby":    "supply current with the clock stopped",
-}
-
-# inner nets saved beside the pins, for figures of their own
-EXTRA_SAVES = {
-    "access": ["v(xdut.wwl0)", "v(xdut.wwl15)", "v(xdut.pu_n)", "v(xdut.dl0)",
-               "v(xdut.rwl0)", "v(xdut.pre_n)"],
-    "write_hold": ["v(xdut.wwl3)", "v(xdut.wwl12)", "v(xdut.dl0)", "v(xdut.sel12)"],
-    "long_high": ["v(xdut.xarray.xcolumn0.rbl)", "v(xdut.xarray.xcolumn15.rbl)"],
 }
 
 
@@ -94,6 +86,14 @@ def clock_points(sequence):
     return points
 
 
+def continued(head, terms, per_line):
+    """A card of terms, per_line a line, on + continuation lines."""
+    lines = [head + " " + " ".join(terms[:per_line])]
+    for start in range(per_line, len(terms), per_line):
+        lines.append("+ " + " ".join(terms[start:start + per_line]))
+    return lines
+
+
 def initial_conditions(sequence):
     """.ic lines: every bit cell, each input latch, each output latch at Q = 0."""
     lines = []
@@ -105,24 +105,17 @@ def initial_conditions(sequence):
             one = (value >> bit) & 1
             terms.append(f"v({cell}.q)={level(one)} v({cell}.qb)={level(1 - one)}")
         lines.append(f"* word {word}")
-        lines.append(".ic " + terms[0])
-        lines += ["+ " + term for term in terms[1:]]
+        lines += continued(".ic", terms, 1)
     first = sequence.cycles[0]
     data = first.data if first.op == "write" else 0
     latches = [(f"a{bit}", (first.address >> bit) & 1) for bit in range(4)]
     latches.append(("we", int(first.op == "write")))
     latches += [(f"d{bit}", (data >> bit) & 1) for bit in range(BITS)]
     lines.append("* input latches, holding the first cycle's inputs")
-    terms = [f"v(xdut.xlatch_{name}.s)={level(bit)}" for name, bit in latches]
-    lines.append(".ic " + " ".join(terms[:4]))
-    for start in range(4, len(terms), 4):
-        lines.append("+ " + " ".join(terms[start:start + 4]))
+    lines += continued(".ic", [f"v(xdut.xlatch_{name}.s)={level(bit)}" for name, bit in latches], 4)
     lines.append("* output latches")
-    lines.append(".ic " + " ".join(f"v(xdut.xarray.xcolumn{bit}.xsense.x)={{vdd}}"
-                                   for bit in range(4)))
-    for first in range(4, BITS, 4):
-        lines.append("+ " + " ".join(f"v(xdut.xarray.xcolumn{bit}.xsense.x)={{vdd}}"
-                                     for bit in range(first, first + 4)))
+    lines += continued(".ic", [f"v(xdut.xarray.xcolumn{bit}.xsense.x)={{vdd}}"
+                               for bit in range(BITS)], 4)
     return lines
 
 
@@ -130,8 +123,7 @@ def deck(name, sequence):
     end = sequence.end_ns()
     q_nets = " ".join(f"q{bit}" for bit in range(BITS))
     d_nets = " ".join(f"d{bit}" for bit in range(BITS))
-    saves = ["v(clk)"] + [f"v(q{bit})" for bit in range(BITS)] + ["i(vdd)", "i(vdda)"]
-    saves += EXTRA_SAVES.get(name, [])
+    saves = [vector for _, vector in saved(name)]
     rule = "* " + "-" * 75
 
     lines = [f"{name} bench of sram_core",

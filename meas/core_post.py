@@ -11,11 +11,6 @@ from meas.waves import (WaveError, average, compare_reads, crossing, load_wrdata
                         run_cost, settle_time, undefined_outputs)
 
 BITS = sequences.BITS
-EXTRA = {
-    "access": ["wwl0", "wwl15", "pu_n", "dl0", "rwl0", "pre_n"],
-    "write_hold": ["wwl3", "wwl12", "dl0", "sel12"],
-    "long_high": ["rbl0", "rbl15"],
-}
 
 
 def figure(name, value, digits=4):
@@ -163,7 +158,7 @@ def main(argv):
         print("core_post: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
         return 2
 
-    names = ["clk"] + [f"q{bit}" for bit in range(BITS)] + ["i_vdd", "i_vdda"] + EXTRA.get(name, [])
+    names = [short for short, _ in sequences.saved(name)]
     try:
         waves = load_wrdata(os.path.join(folder, f"{name}_waves.txt"), names)
         BENCHES[name](waves, sequences.SEQUENCES[name](), float(vdd))

@@ -1,7 +1,8 @@
 # ---------------------------------------------------------------------------
 # sequences.py  -  cycle schedules of the full-core benches
 # ---------------------------------------------------------------------------
-"""Cycle lists shared by the deck generator and the post scripts.
+"""Cycle lists and saved vectors shared by the deck generator and the post
+scripts.
 
 A cycle starts with CLK low for LOW_NS, then CLK is high for its high time.
 Inputs change at the CLK fall that opens the cycle, or, where a cycle sets
@@ -142,3 +143,21 @@ def standby():
 
 SEQUENCES = {factory.__name__: factory for factory in
              (readback, walking, access, write_hold, long_high, standby)}
+
+# inner nets saved beside the pins, for figures of their own: short name, net
+PROBES = {
+    "access": [("wwl0", "xdut.wwl0"), ("wwl15", "xdut.wwl15"), ("pu_n", "xdut.pu_n"),
+               ("dl0", "xdut.dl0"), ("rwl0", "xdut.rwl0"), ("pre_n", "xdut.pre_n")],
+    "write_hold": [("wwl3", "xdut.wwl3"), ("wwl12", "xdut.wwl12"), ("dl0", "xdut.dl0"),
+                   ("sel12", "xdut.sel12")],
+    "long_high": [("rbl0", "xdut.xarray.xcolumn0.rbl"), ("rbl15", "xdut.xarray.xcolumn15.rbl")],
+}
+
+
+def saved(name):
+    """(short name, ngspice vector) of each vector a bench writes, in file order."""
+    vectors = [("clk", "v(clk)")]
+    vectors += [(f"q{bit}", f"v(q{bit})") for bit in range(BITS)]
+    vectors += [("i_vdd", "i(vdd)"), ("i_vdda", "i(vdda)")]
+    vectors += [(short, f"v({net})") for short, net in PROBES.get(name, [])]
+    return vectors
