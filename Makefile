@@ -4,6 +4,7 @@
 
 PYTHON  ?= python3
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS    = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS = $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
@@ -11,9 +12,9 @@ JOBS    ?= 8
 CONFIGS  = $(wildcard signoff/*.toml)
 SIGNED   = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test check signoff clean
+.PHONY: all netlists gds test check signoff crossings clean
 
-all: netlists
+all: netlists gds
 
 netlists: $(NETLISTS)
 
@@ -27,6 +28,19 @@ build/netlist/%.spice: cells/%.sch | build/netlist
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
 build/netlist:
+	mkdir -p $@
+
+# ---------------------------------------------------------------------------
+# Column layout
+# ---------------------------------------------------------------------------
+
+gds: build/gds/column.gds
+
+build/gds/column.gds: layout/column.tcl | build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/column.tcl </dev/null
+	@test -s $@ || { echo "no GDS in $@"; exit 1; }
+
+build/gds:
 	mkdir -p $@
 
 test: netlists

@@ -21,7 +21,7 @@ def dev(kind, name, g, d, s, w, l, why):
 def N(*a): return dev("n", *a)
 def P(*a): return dev("p", *a)
 
-def write(cell, title, ports, groups, caps=(), path=None):
+def write(cell, title, ports, groups):
     names = [d["name"] for _, ds in groups for d in ds]
     assert len(names) == len(set(names)), "duplicate device names in %s" % cell
     out = [HEADER]
@@ -56,14 +56,6 @@ def write(cell, title, ports, groups, caps=(), path=None):
             pin(x + 20, y, bulk, 1)
             out.append("T {%s} %d %d 0 0 0.2 0.2 {}\n" % (d["why"], x + 180, y - 10))
         col_x += 700
-    for c in caps:
-        name, a, b, value, why = c
-        x, y = col_x, -320
-        out.append("C {sg13g2_pr/cap_cpara.sym} %d %d 0 0 {name=%s model=cparasitic C=%s spiceprefix=X}\n"
-                   % (x, y, name, value))
-        pin(x, y - 30, a, 1)
-        pin(x, y + 30, b, 1)
-        out.append("T {%s} %d %d 0 0 0.2 0.2 {}\n" % (why, x + 180, y - 10))
     FOLDER.mkdir(parents=True, exist_ok=True)
     (FOLDER / f"{cell}.sch").write_text("".join(out))
 
@@ -195,10 +187,12 @@ write("clock_gen", "array clocks, precharge and latch clock",
             N("PNS", "VDD", "PX", "VSS", "0.80u", "0.13u", "as wl_driver, SEL tied high"),
             P("PIP", "REPB", "REPW", "VDD", "3.0u", "0.13u", "as wl_driver"),
             N("PIN", "REPB", "REPW", "VSS", "1.2u", "0.13u", "as wl_driver")]),
+       ("replica wordline load", [
+            N("CREP", "REPW", "VSS", "VSS", "4.5u", "1.0u",
+              "gate capacitor, 45 fF over a full swing: one WWL, 32 pass gates and wire, so the replica falls last")]),
        ("write bitline pull-up gate", slow_nor("U", "WCLK", "REPW", "PUB", "UX", "0.20u long, slow rise delays the PU_N fall", "0.60u")
                                      + inv("UI", "PUB", "PU_N", "1.0u", "4.0u", ("PU_N rises right behind WCLK, 32 pull-up gates", "PU_N, 32 pull-up gates and 30 fF"))),
        ("precharge gate", slow_nor("E", "CLK", "RCLK", "PREB", "EX", "0.20u long, slow rise delays the PRE_N fall", "0.60u")
                           + inv("EI", "PREB", "PRE_N", "1.0u", "3.0u", ("PRE_N rises ahead of RWL, 16 precharge gates", "PRE_N, 16 precharge gates and 30 fF"))),
        ("latch clock", slow_nor("L", "CLK", "PU_N", "LCLKB", "LX", "0.20u long, slow rise delays the LCLK fall")
-                       + inv("LI", "LCLKB", "LCLK", "1.0u", "2.0u", ("LCLK, 21 latches and 30 fF", "LCLK, 21 latches and 30 fF")))],
-      caps=[("CREP", "REPW", "VSS", "45f", "one WWL, 32 pass gates (11 fF) and 30 fF, rounded up so the replica falls last")])
+                       + inv("LI", "LCLKB", "LCLK", "1.0u", "2.0u", ("LCLK, 21 latches and 30 fF", "LCLK, 21 latches and 30 fF")))])

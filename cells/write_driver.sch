@@ -11,6 +11,8 @@ T {0.6 um: WBL below 0.1 V in 1 ns at ss_cold through the stack} 260 -300 0 0 0.
 T {shared enable foot, twice a data device} 260 -120 0 0 0.2 0.2 {}
 T {pull-ups: restore WBL, WBLB in the low phase} 60 100 0 0 0.3 0.3 {}
 T {0.4 um: full swing back within 2 ns} 260 180 0 0 0.2 0.2 {}
+T {hold pull-ups: the side not pulled low stays at VDD through the write} 60 300 0 0 0.3 0.3 {}
+T {0.4 um: holds the bitline against WWL coupling and the cell's 0 node} 260 380 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -380 -380 0 0 {name=p1 lab=WBL}
 C {devices/iopin.sym} -380 -360 0 0 {name=p2 lab=WBLB}
 C {devices/ipin.sym} -380 -340 0 0 {name=p3 lab=D}
@@ -102,3 +104,27 @@ C {devices/lab_pin.sym} 180 180 0 0 {name=l25 sig_type=std_logic lab=PU_N}
 C {devices/lab_pin.sym} 220 150 0 0 {name=l26 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 210 0 0 {name=l27 sig_type=std_logic lab=WBLB}
 C {devices/lab_pin.sym} 220 180 0 0 {name=l28 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 380 0 0 {name=MPHBL
+l=0.13u
+w=0.4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 80 380 0 0 {name=l29 sig_type=std_logic lab=DB}
+C {devices/lab_pin.sym} 120 350 0 0 {name=l30 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 120 410 0 0 {name=l31 sig_type=std_logic lab=WBL}
+C {devices/lab_pin.sym} 120 380 0 0 {name=l32 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 380 0 0 {name=MPHBLB
+l=0.13u
+w=0.4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 380 0 0 {name=l33 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} 220 350 0 0 {name=l34 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 220 410 0 0 {name=l35 sig_type=std_logic lab=WBLB}
+C {devices/lab_pin.sym} 220 380 0 0 {name=l36 sig_type=std_logic lab=VDD}

@@ -156,3 +156,89 @@ run on the transistor core where its part exists.
        50 ns CLK high time that is checked; the datasheet, not built yet,
        is to carry it too.
      - Row long_high_read (bench long_high at fs_hot and ff_hot).
+
+3 Review of the landed core
+===========================
+
+The landed core was read as at a design review (its netlists, decks, logs and
+the waveforms of a write and a read at ss_cold and ff_hot), and the plan for
+the drawn column, the test mode and the model was worked through by hand.
+The table below gives each case and what became of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - The deck generator wrote PWL times with four significant digits, so
+       1000.1 ns became 1000 ns and every edge from 1 us on was a step
+       (ngspice warned of non-increasing PWL time points 57 times a readback).
+     - medium
+     - ``benches/generate.py`` writes every time exactly, to 0.1 ps.
+     - ``tests/test_decks.py`` fails on any committed or freshly generated
+       deck (both node namings) whose PWL times do not strictly rise.
+   * - RV-2
+     - In a write the driver pulled one bitline low while PU_N held both
+       pull-ups off, so the other bitline floated. It fell to about 0.68 V at
+       ff_hot and stayed near VDD less a threshold, a harder write than the
+       one row write_margin measures with that bitline at VDD.
+     - high
+     - ``write_driver`` has a hold pull-up on each bitline, gated by the write
+       data, so the side that is not pulled low stays at VDD through the
+       write. PU_N keeps its ordering for the driven side.
+     - Row undriven_wbl (``access.undriven_wbl_min_pct``, the lowest level of
+       the undriven bitline while WWL is above half supply, at least 70 % of
+       VDD at all five corners). Row column_readback writes with 20 mismatch
+       samples at all five corners on the extracted column.
+   * - RV-3
+     - ``clock_gen`` loaded the replica wordline REPW with a 45 fF
+       cparasitic, which is a wire estimate and no device.
+     - medium
+     - An sg13_lv NMOS gate capacitor (4.5 um by 1.0 um, 45 fF of charge over
+       a full swing at tt, as a transient of its gate current gave).
+     - Rows pullup_order and precharge_order (bench access, all five
+       corners).
+   * - RV-4
+     - The output latch opens while RBL is still precharged, so a read of 0
+       after a read of 0 pulses Q high for up to about 1 ns.
+     - low
+     - The datasheet is to give a least clock-to-Q beside the largest.
+     - pending (datasheet, not built yet).
+   * - RV-5
+     - The extracted column is flat (xcell0_q for xcell0.q), and signoff
+       renames no node that the full-core decks reach through the array and
+       the core, so their .ic lines on the storage nodes and output latches
+       would name nodes that do not exist.
+     - high
+     - ``benches/generate.py`` writes the flat names of the extracted column,
+       which the configuration simulates (``--schematic`` writes the
+       schematic's names for a schematic run by hand).
+     - readback and access at tt on the extracted column, every storage node
+       and output latch checked at the first time point.
+   * - RV-6
+     - signoff rebuilds a planted copy only through a fault's ``build`` key,
+       so a patch to a schematic or to the layout script without one leaves
+       the clean netlist or GDS in place and is never caught.
+     - high
+     - Each fault entry names its build: ``make netlists`` for the bit-cell
+       patch and ``make gds`` for the layout-script patch.
+     - ``signoff run CONFIG --only faults`` on each configuration.
+   * - RV-7
+     - With the March at five corners, the model and the column's samples, CI
+       comes to about 295 CPU minutes, past 120 minutes on 2 cores.
+     - high
+     - One budget for all of CI, at most about 220 CPU minutes.
+       ``.ci/run`` prints its total CPU minutes beside its wall time.
+     - ``.ci/run``. The March and the model are pending.
+   * - RV-8
+     - A model that reads the bitline capacitance from the extraction misses
+       the junction and gate loads, which stay inside the MOS models.
+     - medium
+     - The bitline capacitance is to be measured by simulating the extracted
+       column with a known discharge current.
+     - pending (model, not built yet).

@@ -8,7 +8,8 @@ import sys
 
 from meas import sequences
 from meas.waves import (WaveError, average, compare_reads, crossing, load_wrdata,
-                        run_cost, settle_time, undefined_outputs)
+                        logic_level, lowest, run_cost, settle_time, undefined_outputs,
+                        value_at)
 
 BITS = sequences.BITS
 
@@ -70,6 +71,23 @@ def readback(waves, sequence, vdd):
     figure("idd_avg_ua", (periphery + array) * 1e6)
     figure("idd_array_ua", array * 1e6)
 
+    figure("rbl_read1_min_mv", 1e3 * read_one_floor(waves, sequence))
+
+
+def read_one_floor(waves, sequence):
+    """Lowest read bitline of a column reading 1, over every checked read's high phase."""
+    time = waves["time"]
+    rises = sequence.rises()
+    levels = []
+    for cycle, word, _ in sequence.expected_reads():
+        rise = rises[cycle] * 1e-9
+        fall = rise + sequence.cycles[cycle].high_ns * 1e-9
+        levels += [lowest(time, waves[f"rbl{bit}"], rise, fall)
+                   for bit in range(BITS) if (word >> bit) & 1]
+    if not levels:
+        raise WaveError("no read of 1 to measure")
+    return min(levels)
+
 
 def walking(waves, sequence, vdd):
     report_reads(waves, sequence, vdd)
@@ -97,6 +115,15 @@ def access(waves, sequence, vdd):
         pull_up = crossing(time, waves["pu_n"], vdd / 2, False, fall - 0.5e-9)
         margins.append(pull_up - wordline)
     figure("pu_margin_ps", 1e12 * min(margins))
+
+    # the write bitline that is not pulled low stays up while WWL is high
+    floors = []
+    for cycle, line, undriven in ((1, "wwl0", "wbl0"), (2, "wwl15", "wblb0")):
+        rise = rises[cycle] - 0.5e-9
+        opens = crossing(time, waves[line], vdd / 2, True, rise)
+        closes = crossing(time, waves[line], vdd / 2, False, opens)
+        floors.append(lowest(time, waves[undriven], opens, closes))
+    figure("undriven_wbl_min_pct", 100 * min(floors) / vdd)
 
     # precharge off before the read wordline
     cycle = 3
@@ -143,8 +170,30 @@ def standby(waves, sequence, vdd):
     figure("leakage_per_bit_na", total * 1e9 / (sequences.WORDS * BITS))
 
 
+def start(waves, sequence, vdd):
+    """Storage nodes and output latches at their .ic levels while CLK is still low."""
+    when = sequences.START_CHECK_NS
+    expected = {}
+    for word in range(sequences.WORDS):
+        for bit in range(BITS):
+            one = (sequence.initial[word] >> bit) & 1
+            expected[f"c{word}_{bit}_q"] = one
+            expected[f"c{word}_{bit}_qb"] = 1 - one
+    expected.update({f"latch{bit}": 1 for bit in range(BITS)})
+
+    right = 0
+    for name, bit in expected.items():
+        level = logic_level(value_at(waves["time"], waves[name], when * 1e-9), vdd)
+        if level == bit:
+            right += 1
+        else:
+            print(f"# {name} at {when:g} ns: expected {bit}, found {level}")
+    figure("nodes_right", right, 6)
+    figure("nodes", len(expected), 6)
+
+
 BENCHES = {function.__name__: function for function in
-           (readback, walking, access, write_hold, long_high, standby)}
+           (readback, walking, access, write_hold, long_high, standby, start)}
 
 
 def main(argv):

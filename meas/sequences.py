@@ -141,23 +141,53 @@ def standby():
     return Sequence("standby", cycles, initial, standby_ns=300.0)
 
 
+def start():
+    # every word different, so a node that an .ic line misses shows
+    cycles = [Cycle("read", 0, check=False)]
+    initial = {word: 0x5A5A ^ (0x1111 * word) for word in range(WORDS)}
+    return Sequence("start", cycles, initial)
+
+
 SEQUENCES = {factory.__name__: factory for factory in
-             (readback, walking, access, write_hold, long_high, standby)}
+             (readback, walking, access, write_hold, long_high, standby, start)}
+
+# the starting state is checked this long after the run begins, CLK still low
+START_CHECK_NS = 5.0
+
+
+def column_node(bit, instance, node, flat=True):
+    """An inner node of column bit, by the flat extraction's or the schematic's name."""
+    joint = "_" if flat else "."
+    return f"xdut.xarray.xcolumn{bit}.{instance}{joint}{node}"
+
+
+def state_probes(flat=True):
+    """Every storage node and output latch: short name, net."""
+    probes = []
+    for word in range(WORDS):
+        for bit in range(BITS):
+            for node in ("q", "qb"):
+                probes.append((f"c{word}_{bit}_{node}", column_node(bit, f"xcell{word}", node, flat)))
+    probes += [(f"latch{bit}", column_node(bit, "xsense", "x", flat)) for bit in range(BITS)]
+    return probes
 
 # inner nets saved beside the pins, for figures of their own: short name, net
 PROBES = {
     "access": [("wwl0", "xdut.wwl0"), ("wwl15", "xdut.wwl15"), ("pu_n", "xdut.pu_n"),
-               ("dl0", "xdut.dl0"), ("rwl0", "xdut.rwl0"), ("pre_n", "xdut.pre_n")],
+               ("dl0", "xdut.dl0"), ("rwl0", "xdut.rwl0"), ("pre_n", "xdut.pre_n"),
+               ("wbl0", "xdut.xarray.xcolumn0.wbl"), ("wblb0", "xdut.xarray.xcolumn0.wblb")],
+    "readback": [(f"rbl{bit}", f"xdut.xarray.xcolumn{bit}.rbl") for bit in range(BITS)],
     "write_hold": [("wwl3", "xdut.wwl3"), ("wwl12", "xdut.wwl12"), ("dl0", "xdut.dl0"),
                    ("sel12", "xdut.sel12")],
     "long_high": [("rbl0", "xdut.xarray.xcolumn0.rbl"), ("rbl15", "xdut.xarray.xcolumn15.rbl")],
 }
 
 
-def saved(name):
+def saved(name, flat=True):
     """(short name, ngspice vector) of each vector a bench writes, in file order."""
     vectors = [("clk", "v(clk)")]
     vectors += [(f"q{bit}", f"v(q{bit})") for bit in range(BITS)]
     vectors += [("i_vdd", "i(vdd)"), ("i_vdda", "i(vdda)")]
-    vectors += [(short, f"v({net})") for short, net in PROBES.get(name, [])]
+    probes = state_probes(flat) if name == "start" else PROBES.get(name, [])
+    vectors += [(short, f"v({net})") for short, net in probes]
     return vectors

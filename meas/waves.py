@@ -82,6 +82,15 @@ def average(time, values, start, stop):
     return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
 
 
+def lowest(time, values, start, stop):
+    """Lowest level over [start, stop], the window's ends interpolated."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveError(f"window {start:.4g}..{stop:.4g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    ends = [value_at(time, values, start), value_at(time, values, stop)]
+    return float(min(np.min(values[inside], initial=np.inf), *ends))
+
+
 def crossing(time, values, level, rising, start, stop=None):
     """First time after start (and before stop) that values cross level."""
     stop = time[-1] if stop is None else stop

@@ -14,10 +14,7 @@ ROWS = 16
 COLUMNS = 16
 HERE = Path(__file__).resolve().parent
 
-# estimated wire loads, fF
-BITLINE_WIRE = 8.0       # 16 rows of 2.6 um plus 12 um to the periphery, Metal2
-WWL_SEGMENT = 0.8        # 4.2 um of Metal3 over one column
-RWL_SEGMENT = 0.7        # 4.2 um of Metal1 over one column
+# estimated wire load, fF; the column's own wiring comes from its extraction
 CONTROL_WIRE = 12.0      # 16 column pitches plus the turn into the periphery
 
 
@@ -45,20 +42,7 @@ def column():
     lines += ["", "* column periphery",
               "xprecharge RBL PRE_N VDD rbl_precharge",
               "xsense     RBL RCLK Q VDD VSS sense_latch",
-              "xwrite     WBL WBLB D WCLK PU_N VDD VSS write_driver", ""]
-
-    lines += ["* bitline wire loads",
-              "* RBL runs between its own WBL and WBLB, which stay high in a read,",
-              "* so no read bitline couples to another.",
-              f"xwire_rbl  RBL  VSS cparasitic c={BITLINE_WIRE:g}f",
-              f"xwire_wbl  WBL  VSS cparasitic c={BITLINE_WIRE:g}f",
-              f"xwire_wblb WBLB VSS cparasitic c={BITLINE_WIRE:g}f", ""]
-
-    lines.append("* wordline segments over the column")
-    for row in range(ROWS):
-        lines.append(f"xwire_wwl{row:<2d} WWL{row:<2d} VSS cparasitic c={WWL_SEGMENT:g}f")
-    for row in range(ROWS):
-        lines.append(f"xwire_rwl{row:<2d} RWL{row:<2d} VSS cparasitic c={RWL_SEGMENT:g}f")
+              "xwrite     WBL WBLB D WCLK PU_N VDD VSS write_driver"]
 
     lines += ["", ".ends column"]
     return lines

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from meas import sequences
-from meas.waves import (WaveError, average, compare_reads, crossing, load_wrdata,
+from meas.waves import (WaveError, average, compare_reads, crossing, load_wrdata, lowest,
                         run_cost, settle_time, undefined_outputs)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -232,3 +232,29 @@ def test_committed_decks_are_current(tmp_path, script, folder, names):
     subprocess.run([sys.executable, str(ROOT / script), str(tmp_path)], check=True)
     for name in names:
         assert filecmp.cmp(tmp_path / name, ROOT / folder / name, shallow=False), name
+
+
+# ---------------------------------------------------------------------------
+# Lowest level in a window
+# ---------------------------------------------------------------------------
+
+def test_lowest_inside_window():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([1.2, 1.1, 0.7, 1.0, 0.2])
+    assert lowest(time, values, 0.5, 3.5) == pytest.approx(0.6)
+    assert lowest(time, values, 0.5, 2.5) == pytest.approx(0.7)
+
+
+def test_lowest_interpolates_window_ends():
+    time = np.array([0.0, 2.0])
+    values = np.array([1.2, 0.2])
+    assert lowest(time, values, 0.0, 1.0) == pytest.approx(0.7)
+    assert lowest(time, values[::-1].copy(), 1.0, 2.0) == pytest.approx(0.7)
+
+
+def test_lowest_outside_run():
+    time = np.array([0.0, 1.0])
+    with pytest.raises(WaveError):
+        lowest(time, np.array([1.0, 1.0]), 0.5, 1.5)
+    with pytest.raises(WaveError):
+        lowest(time, np.array([1.0, 1.0]), 0.8, 0.2)
