@@ -43,16 +43,28 @@ build/gds/column.gds: layout/column.tcl | build/gds
 build/gds:
 	mkdir -p $@
 
-test: netlists
+# plot of the column for the documents, outside all
+.PHONY: layout-png
+layout-png: build/gds/column.gds
+	$(PYTHON_EXE) layout/plot.py build/gds/column.gds doc/column_layout.png
+
+test: netlists gds
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole, with its wall time
-signoff: netlists
+signoff: netlists gds
 	@for config in $(SIGNED); do \
 	  start=$$(date +%s); \
 	  signoff run $$config -j $(JOBS) || exit 1; \
 	  echo "wall time of $$config: $$(( $$(date +%s) - start )) s"; \
 	done
+
+# shortest benches once at the corner crossings, outside CI
+crossings: netlists gds
+	signoff run crossings/core.toml -j 2 --out build/crossings/core; \
+	status=$$?; \
+	echo "crossing results: build/crossings/core/spec/table.md and report.json"; \
+	exit $$status
 
 check: test signoff
 

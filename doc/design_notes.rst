@@ -69,3 +69,149 @@ write_hold_data 1177 ps (both at least 100 ps).
 PU_N first rose 204 ps after WCLK at tt, so the write driver pulled a bitline
 against its pull-up for that long. The NOR that makes PU_N got 0.6 um NMOS and
 its output inverter a 4 um PMOS, which cut the delay to 145 ps at tt.
+
+4 Write path and clocks after review
+====================================
+
+4.1 Undriven write bitline floated through a write
+---------------------------------------------------
+
+The write driver pulled one write bitline low while PU_N held both restoring
+pull-ups off, so the other bitline floated for the whole write. In the access
+bench it fell to about 0.68 V at ff_hot as WWL rose and recovered only to VDD
+less a threshold, so the macro wrote a harder case than row write_margin
+measures with that bitline at VDD. A hold pull-up of 0.4 um, gated by the
+write data (DB on WBL, D on WBLB), now keeps the side that is not pulled low
+at VDD through the write, while PU_N keeps its ordering for the driven side.
+What is left is a dip of about 100 ps as the cell's low node shares charge
+with the bitline at the wordline's rise. Row undriven_wbl holds the lowest
+level while WWL is above half supply to at least 70 % of VDD, above VDD less
+an NMOS threshold, the highest level that the pass gate passes into the cell
+anyway. On the schematic column without wire loads (access, one run a corner)
+the lowest level was 81.2 % at tt, 78.8 % at ff_hot and 86.0 % at ss_cold.
+On the extracted column the whole run of ``signoff/novatestsram.toml`` gave
+86.1 % at tt and 83.9 % at ff_hot, the lowest of the five corners.
+
+4.2 A designed delay on a wire estimate
+----------------------------------------
+
+The replica write wordline in ``clock_gen``, whose fall lets PU_N and LCLK
+go, was loaded by a 45 fF cparasitic, the kit's element for estimated wire
+loads, which is no device. It is now an sg13_lv NMOS gate capacitor of 4.5 um
+by 1.0 um. A transient of its gate current over a 0 to 1.2 V ramp at tt gave
+40 fF for 4 um by 1 um and 50 fF for 5 um by 1 um, so 4.5 um gives the 45 fF
+of charge of the old load. Its capacitance falls below threshold, as the pass
+gates of the real wordline do. On the schematic column without wire
+loads (access, one run a corner) pullup_order was 706.8 ps at ff_hot and
+1200 ps at ss_cold, and precharge_order 84.0 ps and 190.8 ps. With the
+extracted column the whole run gives 704.6 ps and 129.5 ps at ff_hot, the
+least of the five corners, against 660.9 ps and 97.7 ps in the previous
+revision's run.
+
+4.3 Bench edges from 1 us on were steps
+----------------------------------------
+
+``benches/generate.py`` printed PWL times with four significant digits, so
+1000.1 ns was written as 1000 ns and every edge from 1 us on became a step,
+with 57 warnings of non-increasing PWL time points in each readback log. The
+times are now written to 0.1 ps, and ``tests/test_decks.py`` fails on any
+committed or generated deck whose PWL times do not strictly rise. It found 5
+such sources in the readback deck of the previous revision.
+
+5 Column layout
+===============
+
+5.1 Read bitline beside a write bitline
+----------------------------------------
+
+In the first drawing of the bit cell RBL ran next to WBL on Metal3, and the
+extraction gave RBL 35.3 fF, of which 16.2 fF coupled to WBL, which swings
+fully in every write. RBL was moved to the middle of the cell, between the
+VSS and VDDA lines (0.55 um from each), which left 1.9 fF of coupling to WBL
+and 29.5 fF on RBL in all.
+
+5.2 Access time against the wire estimate
+------------------------------------------
+
+The extracted column carries 120 fF of wiring, with 29.5 fF on RBL against
+the 8 fF that the schematic column estimated. Clock to output in the access bench rose from
+0.606 ns on the schematic column without wire loads to 1.058 ns on the
+extraction at tt, and from 1.005 ns to 1.840 ns at ss_cold, still inside the
+5.0 ns limit and the 3.5 ns stretch row. One readback cycle at tt costs
+14.9 s of CPU on the extraction (987 s and 7360 time points for 66 cycles)
+against 13.0 s on the schematic column (857 s and 7172 points), both with
+other runs sharing the machine.
+
+5.3 Fourteen rows written at once
+---------------------------------
+
+The column bench first set its background by writing 0 into rows 1 to 14 in
+one cycle, with their 14 write wordlines raised together. No cell flipped at
+tt on the schematic: the 14 pull-downs on the WBLB side, through their pass
+gates, pulled WBLB to 36 mV against the 0.4 um hold pull-up, and WBL came down
+only to 0.42 V against the 14 pull-ups. The macro never writes more than one
+row, so the bench was changed instead: it runs its five cycles twice, the
+second pass with every cell and every data bit inverted by its ``.ic`` lines
+(``alterparam`` and ``reset`` keep the mismatch sample), and every value that
+it reads was written by the column itself.
+
+6 Corner crossings
+==================
+
+The shortest bench of each block (cell, access and column) was run once,
+outside CI, at the crossings that the supply range (1.08 to 1.32 V) and the
+temperature range (-40 to 105 C) allow. The run was made by ``make
+crossings``, which executes::
+
+    signoff run crossings/core.toml -j 2 --out build/crossings/core
+
+The bit cell and the periphery are simulated from their schematics and the
+column from its extracted layout, in all 16 places of the core and alone in
+the column bench. Every device is nominal. The cell margins are therefore
+single values, not the worst sample of a mismatch run as in CI.
+
+The crossings are defined in the table below.
+
+============== ======= ====== =========== ==============================
+Crossing       Devices Supply Temperature Resistors, capacitors and HBT
+============== ======= ====== =========== ==============================
+ss_cold_high   ss      1.32 V -40 C       wcs
+ff_hot_low     ff      1.08 V 105 C       bcs
+sf_cold_high   sf      1.32 V -40 C       typical
+fs_hot_high    fs      1.32 V 105 C       typical
+ss_cold_bcs    ss      1.08 V -40 C       bcs
+ff_hot_wcs     ff      1.32 V 105 C       wcs
+============== ======= ====== =========== ==============================
+
+Every row is met at every crossing, and no block stops working. The figures
+of that run are listed below. The first six lines are the rows, held to the
+limits of the macro.
+
+============================== ============ ============ ========== ============ =========== =========== ==========
+Figure                         Limit        ss_cold_high ff_hot_low sf_cold_high fs_hot_high ss_cold_bcs ff_hot_wcs
+============================== ============ ============ ========== ============ =========== =========== ==========
+clk_to_q (ns)                  at most 5    1.028        1.066      0.841        0.915       1.808       0.750
+pullup_order (ps)              at least 100 738.1        945.5      640.4        825.8       1201        712.1
+precharge_order (ps)           at least 0   166.2        183.9      140.0        161.3       293.3       129.5
+hold_snm (mV)                  at least 150 528.9        335.0      515.0        386.4       472.1       376.2
+write_margin (mV)              at least 200 450.9        468.3      458.9        608.1       309.5       608.1
+column reads right             at least 4   4            4          4            4           4           4
+access bits right of 48                     48           48         48           48          48          48
+undriven write bitline low (%)              85.91        84.95      85.98        84.43       87.51       83.88
+read SNM (mV)                               346.8        178.4      334.0        211.7       294.3       195.0
+column read of 0 (ps)                       618          646        517          531         1159        447
+access CPU (s)                              116.6        102.9      113.5        104.3       119.1       109.7
+access time points                          669          627        668          643         634         648
+============================== ============ ============ ========== ============ =========== =========== ==========
+
+Clock to output is longest at ss devices with fast passives and 1.08 V (1.808
+ns), where the low supply outweighs the faster wiring. The write margin is
+also lowest there (309.5 mV), and the hold margin is lowest at ff devices,
+1.08 V and 105 C (335.0 mV). The write-0 and write-1 trips are equal at every
+crossing, as the nominal cell is symmetric. The two write margins of 608.1 mV
+at 1.32 V and 105 C fall in the same step of the write sweep, which moves by
+0.1 % of the supply. The column read of 0 is the time from RWL0 to Q at half
+supply in the column bench. The undriven write bitline is the lowest level of
+the write bitline that is not pulled low while WWL is high, as a share of VDD.
+The starting levels of the write sweeps and the column bench's own node counts
+are kept with the run in ``build/crossings/core``.

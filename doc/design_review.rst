@@ -218,8 +218,10 @@ The table below gives each case and what became of it.
      - ``benches/generate.py`` writes the flat names of the extracted column,
        which the configuration simulates (``--schematic`` writes the
        schematic's names for a schematic run by hand).
-     - readback and access at tt on the extracted column, every storage node
-       and output latch checked at the first time point.
+     - Row start_state (bench start at tt on the extracted column): all 512
+       storage nodes and 16 output latches at their ``.ic`` levels 5 ns into
+       the run. Any ``.ic`` on a missing node is an ngspice error, which
+       voids a run.
    * - RV-6
      - signoff rebuilds a planted copy only through a fault's ``build`` key,
        so a patch to a schematic or to the layout script without one leaves

@@ -46,15 +46,15 @@ The table below lists the blocks and where each is kept.
 | bitcell       | cells/bitcell.sch              | 8       |
 | rbl_precharge | cells/rbl_precharge.sch        | 1       |
 | sense_latch   | cells/sense_latch.sch          | 15      |
-| write_driver  | cells/write_driver.sch         | 7       |
+| write_driver  | cells/write_driver.sch         | 9       |
 | test_mux      | cells/test_mux.sch (generated) | 6       |
 | input_latch   | cells/input_latch.sch (generated) | 12   |
 | wl_driver     | cells/wl_driver.sch (generated)   | 12   |
 | row_decoder   | cells/row_decoder.sch (generated) | 88   |
-| clock_gen     | cells/clock_gen.sch (generated)   | 38   |
-| column        | spice/column.spice (generated) | 16 cells and 3 column blocks |
+| clock_gen     | cells/clock_gen.sch (generated)   | 39   |
+| column        | spice/column.spice (generated), drawn by layout/column.tcl | 16 cells and 3 column blocks, 153 |
 | array         | spice/array.spice (generated)  | 16 columns |
-| sram_core     | spice/sram_core.spice          | 3113 MOS devices in all |
+| sram_core     | spice/sram_core.spice          | 3145 MOS devices in all |
 
 Junction areas reach the netlist as the kit computes them from w when as is
 left at 0: AS = AD = w x 0.34 um and PS = PD = 2 (w + 0.34 um), which ngspice
@@ -66,56 +66,122 @@ netlists from `spice/generate.py` and the full-core decks from
 `benches/generate.py`. A test fails when a committed file differs from its
 generator's output.
 
+The write driver pulls one write bitline low through a shared enable foot.
+PU_N holds both restoring pull-ups off from the wordline's rise until a
+replica of the write wordline has fallen, and a hold pull-up gated by the
+write data keeps the other bitline at VDD through the write, so the cell is
+written with the opposite bitline at VDD, as the write margin is measured.
+The replica wordline in `clock_gen` is loaded by an sg13_lv NMOS gate
+capacitor of 4.5 um by 1.0 um.
+
+## 1.1 Column layout
+
+One bit column is drawn in Magic by `layout/column.tcl` (16 bit cells over
+the read-bitline precharge, the sense latch and the write driver, each its own
+cell) and signed off by `signoff/column.toml`: zero errors in the kit's
+KLayout DRC deck, an LVS match against `spice/column.spice`, and the column
+bench on the extracted netlist. Every full-core bench simulates that
+extraction in all 16 columns. The figure below was made by `make layout-png`
+from the GDS that `make gds` writes (the column is cut into four pieces, the
+periphery and rows 0 and 1 on the left).
+
+![column layout](doc/column_layout.png)
+
+The column is 3.51 um wide and 89.675 um tall, with a bit cell of 3.51 um by
+4.56 um and 16.715 um of periphery. Every gate of the bit cell runs in one
+direction, and its two write halves are mirror images. The write bitlines and
+the read bitline run on Metal3 in the order WBL, VSS, RBL, VDDA, WBLB, so
+once columns abut no read bitline runs beside another (the nearest is one
+pitch away, with the column's WBLB and its neighbour's WBL between them).
+Every cell carries a substrate tie and an NWell tie to VDDA, and the
+periphery has an NWell of its own on VDD. The extraction gives 120 fF of
+wiring, of which 29.5 fF is on RBL, 17.8 fF on WBL and 15.9 fF on WBLB.
+
+The layout script is checked by a rule script of the project's own,
+`layout/rules.py`, which measures two of the kit's rules on the GDS: the
+largest distance from an N+ area outside a well to a substrate tie (LU.b, at
+most 20 um) and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines.
+
 ## 2 Results
 
 The figures below come from one whole run of `signoff run
-signoff/novatestsram.toml` on this revision, on the schematic netlists: leaf
-cells netlisted from xschem, the kit's junction areas, and estimated wire
-loads as the kit's cparasitic. None comes from an extracted layout or from a
-model yet. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot
-(1.32 V, 105 C), sf_cold (1.08 V, -40 C) and fs_hot (1.08 V, 105 C).
+signoff/novatestsram.toml` on this revision (SIGNOFF OPEN, 18 of 25 rows met,
+the 7 others the pending rows of parts not built yet). Every full-core bench
+simulates the extracted column in all 16 places and the rest of the core from
+its schematic netlists (leaf cells netlisted from xschem, the kit's junction
+areas, and estimated wire loads as the kit's cparasitic in the array and the
+core). signoff's own table marks every row "on the schematic", because the
+core around the column is not drawn; its notes list the cells that it took
+from SPICE, and the column is not among them. The cell margins come from the
+bit cell's schematic alone. No figure comes from a model yet. The corners are
+tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_cold
+(1.08 V, -40 C) and fs_hot (1.08 V, 105 C).
 
-| Row | Limit | Measured (worst) | Corners run | Bench |
-|-----|-------|------------------|-------------|-------|
-| readback_typ, bits right | 512 | 512 | tt | readback |
-| readback, bits right | 512 | 512 at every corner | all five | readback |
-| access_slow, schematic column | at most 5.0 ns | 1.225 ns | ss_cold | access |
-| access_worst (stretch) | at most 3.5 ns | 1.225 ns at ss_cold | all five | access |
-| hold_snm, 50 samples at 1.08 V | at least 150 mV | 313.8 mV, ff_hot | all five | cell |
-| write_margin, 50 samples at 1.08 V | at least 200 mV | 253.4 mV, ss_cold | all five | cell |
-| active_current | at most 150 uA | 45.1 uA | tt | readback |
-| standby_current | at most 200 nA | 33.5 nA | tt | standby |
-| leakage_per_bit (stretch) | at most 1 nA | 11.65 nA, missed | ff_hot | standby |
-| march | pass | not built | | |
-| model_access | at most 15 % | not built | | |
-| march_bench, march_reset, march_route, march_setup, march_hold | | not built | | |
+| Row | Limit | Measured (worst) | Corners run | Bench | Netlist |
+|-----|-------|------------------|-------------|-------|---------|
+| readback_typ, bits right | 512 | 512 | tt | readback | extracted column |
+| readback, bits right | 512 | 512 at every corner | all five | readback | extracted column |
+| access_slow | at most 5.0 ns | 1.840 ns | ss_cold | access | extracted column |
+| access_worst (stretch) | at most 3.5 ns | 1.840 ns at ss_cold | all five | access | extracted column |
+| hold_snm, 50 samples at 1.08 V | at least 150 mV | 313.8 mV, ff_hot | all five | cell | schematic bit cell |
+| write_margin, 50 samples at 1.08 V | at least 200 mV | 253.4 mV, ss_cold | all five | cell | schematic bit cell |
+| active_current | at most 150 uA | 61.9 uA | tt | readback | extracted column |
+| standby_current | at most 200 nA | 34.2 nA | tt | standby | extracted column |
+| leakage_per_bit (stretch) | at most 1 nA | 11.63 nA, missed | ff_hot | standby | extracted column |
+| march | pass | not built | | | |
+| model_access | at most 15 % | not built | | | |
+| march_bench, march_reset, march_route, march_setup, march_hold | | not built | | | |
 
 The access time runs from CLK at half supply at the core pin to the last Q
 bit entering its final 10 % band, over reads in both data directions. The
 write margin is the lower of the two write-trip levels (writing 0 from Q = VDD
-and writing 1 from Q = 0). The project adds the rows below, which guard the
-timing of the core.
+and writing 1 from Q = 0). The access time at ss_cold of the same deck on
+three netlists of the column is compared below.
 
-| Row | Limit | Measured (worst) | Corners run | Bench |
-|-----|-------|------------------|-------------|-------|
-| walking_ones, bits right | 256 | 256 | tt | walking |
-| write_hold, bits right | 64 | 64 at every corner | all five | write_hold |
-| write_hold_data | at least 100 ps | 1177 ps, ff_hot | all five | write_hold |
-| write_hold_select | at least 100 ps | 1316 ps, ff_hot | all five | write_hold |
-| long_high_read, bits right | 32 | 32 | fs_hot, ff_hot | long_high |
-| pullup_order | at least 100 ps | 660.9 ps, ff_hot | all five | access |
-| precharge_order | at least 0 ps | 97.7 ps, ff_hot | all five | access |
-| supply_blocks | at most 20 % | 7.3 % | tt | readback |
+| Column netlist | Run | clk_to_q_ns at ss_cold |
+|----------------|-----|------------------------|
+| schematic with 8 fF estimated loads on each bitline | whole run of the previous revision | 1.225 |
+| schematic without wire loads (the one LVS compares) | `signoff sim` of access, this revision | 1.005 |
+| extracted layout (29.5 fF of wiring on RBL) | whole run of this revision | 1.840 |
+
+The project adds the rows below, which guard the timing of the core, its
+write path and the starting state of the decks.
+
+| Row | Limit | Measured (worst) | Corners run | Bench | Netlist |
+|-----|-------|------------------|-------------|-------|---------|
+| walking_ones, bits right | 256 | 256 | tt | walking | extracted column |
+| write_hold, bits right | 64 | 64 at every corner | all five | write_hold | extracted column |
+| write_hold_data | at least 100 ps | 1271 ps, ff_hot | all five | write_hold | extracted column |
+| write_hold_select | at least 100 ps | 1335 ps, ff_hot | all five | write_hold | extracted column |
+| long_high_read, bits right | 32 | 32 | fs_hot, ff_hot | long_high | extracted column |
+| pullup_order | at least 100 ps | 704.6 ps, ff_hot | all five | access | extracted column |
+| precharge_order | at least 0 ps | 129.5 ps, ff_hot | all five | access | extracted column |
+| undriven_wbl | at least 70 % of VDD | 83.9 %, ff_hot | all five | access | extracted column |
+| rbl_coupling | at least 800 mV | 1080 mV | sf_cold | readback | extracted column |
+| start_state, nodes right | 528 | 528 | tt | start | extracted column |
+| supply_blocks | at most 20 % | 6.7 % | tt | readback | extracted column |
+
+undriven_wbl is the lowest level of the write bitline that is not pulled low
+while WWL is above half supply, as a share of VDD. Its limit lies above VDD
+less an NMOS threshold, the highest level that a pass gate passes into the
+cell anyway. rbl_coupling is the lowest read bitline of any column reading 1,
+over every read of readback, against the sense inverter's trip of 583 mV at
+sf_cold (a DC sweep of the inverter alone at 1.08 V and -40 C). The extraction
+of one column holds no coupling to the next column, so the layout guards that
+part: no read bitline runs beside another once columns abut (section 1.1).
 
 Further figures of the same run are listed below.
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |--------|----|---------|--------|---------|--------|
-| clk_to_q_ns (access) | 0.725 | 1.225 | 0.514 | 0.973 | 0.921 |
-| idd_avg_ua (readback) | 45.1 | 39.9 | 56.7 | 40.3 | 41.5 |
-| idd_na, array and periphery (standby) | 33.5 (14.1, 19.4) | | 2983 (916, 2067) | | |
+| clk_to_q_ns (access) | 1.058 | 1.840 | 0.739 | 1.432 | 1.382 |
+| undriven_wbl_min_pct (access) | 86.1 | 87.7 | 83.9 | 87.2 | 84.8 |
+| idd_avg_ua (readback) | 61.9 | 54.8 | 77.0 | 55.4 | 56.8 |
+| idd_na, array and periphery (standby) | 34.2 (13.8, 20.4) | | 2978 (912, 2066) | | |
 | rbl_min_mv, 50 ns read of 1 (long_high) | | | 1318 | | 1079 |
-| readback CPU seconds, time points | 785, 7183 | 772, 6946 | 725, 6710 | 796, 7161 | 764, 6778 |
+| readback CPU seconds, time points | 987, 7360 | 1006, 7030 | 939, 6928 | 1006, 7278 | 944, 6934 |
+
+COLUMN_RESULTS
 
 ## 3 Pins
 
