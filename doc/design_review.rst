@@ -70,7 +70,8 @@ a part that is not built yet and stands in ``signoff/pending``.
      - The read-stack fault is aimed at the model's read-current bench and
        row model_access. The second circuit fault is a pull-up wider than the
        pass gate, aimed at write_margin.
-     - pending (the four planted faults and the model).
+     - Fault pull_up_wide in ``signoff/novatestsram.toml``, caught by
+       write_margin. The read-stack fault and the model are pending.
    * - DR-6
      - The March controller launching on CLK rise races the closing input
        latches.
@@ -90,9 +91,12 @@ a part that is not built yet and stands in ``signoff/pending``.
      - A floating read-1 bitline beside a discharging one loses most of its
        margin to coupling.
      - medium
-     - Each read bitline runs between its own WBL and WBLB. The column netlist
-       keeps the RBL wire load against lines that stay high in a read.
-     - pending (column layout, extraction and the sf_cold readback on it).
+     - Each read bitline runs between its own WBL and WBLB, on Metal3 between
+       the column's VSS and VDDA lines, so the nearest other read bitline is
+       one column pitch (3.51 um) away, with a WBLB and a WBL between them.
+     - Row rbl_coupling (``readback.rbl_read1_min_mv`` at sf_cold on the
+       extracted column, at least 800 mV against a 583 mV sense trip). The
+       track order is read off ``layout/column.tcl`` and its GDS.
    * - DR-9
      - A second START after DONE, or a START already high when TEST_EN rises,
        misbehaves.

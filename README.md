@@ -181,7 +181,51 @@ Further figures of the same run are listed below.
 | rbl_min_mv, 50 ns read of 1 (long_high) | | | 1318 | | 1079 |
 | readback CPU seconds, time points | 987, 7360 | 1006, 7030 | 939, 6928 | 1006, 7278 | 944, 6934 |
 
-COLUMN_RESULTS
+The drawn column is signed off by `signoff/column.toml` (kind analog). Its
+figures below come from one run of it on this revision, on the extracted
+column with 20 fixed-seed mismatch samples at each corner.
+
+| Row or check | Limit | Measured | Corners run | Bench | Netlist |
+|--------------|-------|----------|-------------|-------|---------|
+| drc | no error | 0 errors | | kit KLayout deck | layout |
+| lvs | match | match | | Magic and netgen | layout |
+| column_readback, reads right, 20 samples | 4 | 4 in every sample | tt | column | extracted |
+| column_readback_corners, reads right, 20 samples | 4 | 4 in every sample | all five | column | extracted |
+| rule_lu_b, largest N+ to tie distance | at most 20 um | 5.149 um | | rules | layout (open, see below) |
+| rule_wide_space, wide-metal spacing errors | 0 | 0 | | rules | layout (open, see below) |
+
+The column bench drives WWL, RWL, PRE_N, WCLK, PU_N, RCLK and D through
+sg13g2_buf_2 cells with the edge times of the core's own clocks at tt, loads
+Q with sg13g2_inv_1 and 10 fF, and writes and reads 0 at row 0 and at row 15
+with the other 15 cells at 1, then the mirror image. A read counts only when
+Q and every other cell of the column sit within 10 % of their rails. The
+locked row draws its samples at tt alone, so the project's own
+column_readback_corners draws them at every corner. The time from RWL0 to Q
+in the read of 0 at row 0 (read_0_ps) spans 625 to 669 ps at tt, 1090 to
+1288 ps at ss_cold, 418 to 453 ps at ff_hot, 872 to 982 ps at sf_cold and
+776 to 863 ps at fs_hot over the 20 samples.
+
+The two rule rows are measured by `layout/rules.py` on `build/gds/column.gds`,
+but signoff refuses their command bench because it never reads the
+simulated netlist, so the configuration ends SIGNOFF OPEN with those two rows
+on `signoff/pending` (reason 'tool:'). The test
+`tests/test_rules.py::test_column_meets_both_rules` holds the column's GDS to
+both limits in `make check` in their place.
+
+Two faults are planted by patches under `tests/faults/`, each in a copy of
+the project with the build that remakes what it touches, and the faults check
+of each whole run shows both caught: `pull_up_wide` (bit-cell pull-ups drawn
+0.30 um wide at minimum length, wider than the pass gates, rebuilt by `make
+netlists`) fails write_margin, and `metal1_space` (the bit cell's Q and QB
+lines placed 0.14 um apart, rebuilt by `make gds`) fails drc with 16 M1.b
+errors.
+
+The shortest bench of each block was also run once at the six crossings of
+supply, temperature and passives that the specification's ranges allow, by
+`make crossings`, outside CI. Every row held at every crossing, with clock to
+output longest (1.808 ns) at ss devices, 1.08 V, -40 C and fast passives. The
+figures are in section 6 of `doc/design_notes.rst`.
+
 
 ## 3 Pins
 
@@ -214,7 +258,8 @@ not been simulated.
 ## 4 Running
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, xschem,
-Python 3 with numpy and pytest, and the sign-off command `signoff`, which
+Magic, Python 3 with numpy, pytest and the klayout module, and the sign-off
+command `signoff`, which
 judges every row of the specification. Only a run whose last line reads
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
 on the list in `signoff/pending`.
@@ -223,13 +268,22 @@ The main job, the readback of the whole core at the typical corner:
 
     make && signoff sim signoff/novatestsram.toml readback --corner tt
 
+The column layout and its plot:
+
+    make gds && make layout-png
+
 The tests (Python tests, then `signoff run` on each configuration in
 `signoff/`, with its wall time):
 
     make check
 
-`.ci/run` installs what it needs, builds from source, runs `make check` and
-prints `signoff/pending`.
+The corner crossings, outside CI (results in `build/crossings/core/spec/`):
+
+    make crossings
+
+`.ci/run` installs what it needs, builds from source, runs `make check`,
+prints its wall time and the CPU time of everything that it ran, and prints
+`signoff/pending`.
 
 ## 5 Simulation cost
 
@@ -244,5 +298,6 @@ and about 50 minutes on 2.
 
 `signoff/pending` lists every row that is not met and every part of the
 specification that is not built yet: the March C- controller and its rows, the
-read-access model, the column layout with its extraction and configuration,
-the own rule script, the datasheet with its shmoo, and the four planted faults.
+read-access model, the datasheet with its shmoo, the read-stack and March
+faults, the missed leakage stretch row, and the two rule-script rows of the
+column, which signoff does not judge.
