@@ -104,9 +104,11 @@ most 20 um) and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines.
 
 ## 2 Results
 
-The figures below come from one whole run of `signoff run
-signoff/novatestsram.toml` on this revision (SIGNOFF OPEN, 18 of 25 rows met,
-the 7 others the pending rows of parts not built yet). Every full-core bench
+The figures below come from the whole run of `signoff run
+signoff/novatestsram.toml` in `.ci/run` on a clean clone of this revision
+(SIGNOFF OPEN, 18 of 25 rows met, the 7 others the pending rows of parts not
+built yet). An earlier whole run of the same circuits and decks gave the same
+figures. Every full-core bench
 simulates the extracted column in all 16 places and the rest of the core from
 its schematic netlists (leaf cells netlisted from xschem, the kit's junction
 areas, and estimated wire loads as the kit's cparasitic in the array and the
@@ -179,11 +181,11 @@ Further figures of the same run are listed below.
 | idd_avg_ua (readback) | 61.9 | 54.8 | 77.0 | 55.4 | 56.8 |
 | idd_na, array and periphery (standby) | 34.2 (13.8, 20.4) | | 2978 (912, 2066) | | |
 | rbl_min_mv, 50 ns read of 1 (long_high) | | | 1318 | | 1079 |
-| readback CPU seconds, time points | 987, 7360 | 1006, 7030 | 939, 6928 | 1006, 7278 | 944, 6934 |
+| readback CPU seconds, time points | 1181, 7360 | 1246, 7030 | 1026, 6928 | 1324, 7278 | 1125, 6934 |
 
 The drawn column is signed off by `signoff/column.toml` (kind analog). Its
-figures below come from one run of it on this revision, on the extracted
-column with 20 fixed-seed mismatch samples at each corner.
+figures below come from the whole run of it in the same `.ci/run`, on the
+extracted column with 20 fixed-seed mismatch samples at each corner.
 
 | Row or check | Limit | Measured | Corners run | Bench | Netlist |
 |--------------|-------|----------|-------------|-------|---------|
@@ -287,12 +289,33 @@ prints its wall time and the CPU time of everything that it ran, and prints
 
 ## 5 Simulation cost
 
-One readback cycle of the full core takes about 12 s of CPU at tt (785 s and
-7183 time points for the 66 cycles of readback at tt, with KLU and Gear
-integration, on this 8-core machine). The whole `signoff run` took 804 s of
-wall time with `-j 8`, where the five readback runs set the length. With the
-build and the Python tests, CI is projected at about 15 minutes on 8 cores
-and about 50 minutes on 2.
+The extracted column adds its wiring capacitors to every full-core run. One
+readback cycle at tt took 13.0 s of CPU on the schematic column of this
+revision (857 s and 7172 time points for the 66 cycles, `signoff sim` of
+readback beside two other runs) and 14.9 s on the extracted column (987 s and
+7360 time points in the first whole run), with KLU and Gear integration. With
+all eight cores busy, as in CI, the same readback took 1181 s.
+
+The clean-clone `.ci/run` of this revision, on this 8-core machine, took 28.3
+minutes of wall time and 203.6 minutes of CPU (everything that it ran,
+ngspice under signoff included). `signoff run` took 1397 s on
+`signoff/novatestsram.toml` and 279 s on `signoff/column.toml`. The CPU is
+spent as listed below, from the analysis times in the run logs.
+
+| Bench | Runs | CPU minutes |
+|-------|------|-------------|
+| readback | 5 | 98.4 |
+| column (extracted, 20 samples at five corners) | 100 | 26.4 |
+| write_hold | 5 | 17.6 |
+| access | 5 | 14.6 |
+| walking | 1 | 9.8 |
+| standby, long_high, start | 5 | 8.8 |
+| cell and the pull_up_wide fault (DC sweeps) | 501 | not logged |
+
+On a 2-core machine the same CI would take about 100 minutes of wall time,
+inside the 120 minutes of CI but with little room. The March at five corners
+adds about 150 minutes of CPU, which this budget cannot hold as it stands:
+CI then comes to about 350 CPU minutes against the 220 that fit 2 cores.
 
 ## 6 Open items
 
