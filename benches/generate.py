@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from meas.sequences import (BITS, EDGE_NS, LOW_NS, SEQUENCES, WORDS,  # noqa: E402
-                            column_node, saved)
+                            saved, state_nodes)
 
 TITLES = {
     "readback":   "checkerboard and inverse written and read",
@@ -109,15 +109,13 @@ def continued(head, terms, per_line):
 
 def initial_conditions(sequence, flat):
     """.ic lines: every bit cell, each input latch, each output latch at Q = 0."""
+    nodes = state_nodes(sequence.initial, flat)
+    cells, outputs = nodes[:2 * WORDS * BITS], nodes[2 * WORDS * BITS:]
     lines = []
     for word in range(WORDS):
-        value = sequence.initial.get(word, 0)
-        terms = []
-        for bit in range(BITS):
-            one = (value >> bit) & 1
-            q = column_node(bit, f"xcell{word}", "q", flat)
-            qb = column_node(bit, f"xcell{word}", "qb", flat)
-            terms.append(f"v({q})={level(one)} v({qb})={level(1 - one)}")
+        pairs = cells[2 * BITS * word:2 * BITS * (word + 1)]
+        terms = [f"v({q})={level(q_one)} v({qb})={level(qb_one)}"
+                 for (_, q, q_one), (_, qb, qb_one) in zip(pairs[0::2], pairs[1::2])]
         lines.append(f"* word {word}")
         lines += continued(".ic", terms, 1)
     first = sequence.cycles[0]
@@ -128,8 +126,7 @@ def initial_conditions(sequence, flat):
     lines.append("* input latches, holding the first cycle's inputs")
     lines += continued(".ic", [f"v(xdut.xlatch_{name}.s)={level(bit)}" for name, bit in latches], 4)
     lines.append("* output latches")
-    lines += continued(".ic", [f"v({column_node(bit, 'xsense', 'x', flat)})={{vdd}}"
-                               for bit in range(BITS)], 4)
+    lines += continued(".ic", [f"v({net})={level(one)}" for _, net, one in outputs], 4)
     return lines
 
 

@@ -173,23 +173,16 @@ def standby(waves, sequence, vdd):
 def start(waves, sequence, vdd):
     """Storage nodes and output latches at their .ic levels while CLK is still low."""
     when = sequences.START_CHECK_NS
-    expected = {}
-    for word in range(sequences.WORDS):
-        for bit in range(BITS):
-            one = (sequence.initial[word] >> bit) & 1
-            expected[f"c{word}_{bit}_q"] = one
-            expected[f"c{word}_{bit}_qb"] = 1 - one
-    expected.update({f"latch{bit}": 1 for bit in range(BITS)})
-
+    nodes = sequences.state_nodes(sequence.initial)
     right = 0
-    for name, bit in expected.items():
+    for name, _, one in nodes:
         level = logic_level(value_at(waves["time"], waves[name], when * 1e-9), vdd)
-        if level == bit:
+        if level == one:
             right += 1
         else:
-            print(f"# {name} at {when:g} ns: expected {bit}, found {level}")
+            print(f"# {name} at {when:g} ns: expected {one}, found {level}")
     figure("nodes_right", right, 6)
-    figure("nodes", len(expected), 6)
+    figure("nodes", len(nodes), 6)
 
 
 BENCHES = {function.__name__: function for function in

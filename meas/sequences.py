@@ -161,15 +161,17 @@ def column_node(bit, instance, node, flat=True):
     return f"xdut.xarray.xcolumn{bit}.{instance}{joint}{node}"
 
 
-def state_probes(flat=True):
-    """Every storage node and output latch: short name, net."""
-    probes = []
+def state_nodes(initial, flat=True):
+    """Every storage node and output latch: short name, net, starting level (0 or 1)."""
+    nodes = []
     for word in range(WORDS):
+        value = initial.get(word, 0)
         for bit in range(BITS):
-            for node in ("q", "qb"):
-                probes.append((f"c{word}_{bit}_{node}", column_node(bit, f"xcell{word}", node, flat)))
-    probes += [(f"latch{bit}", column_node(bit, "xsense", "x", flat)) for bit in range(BITS)]
-    return probes
+            one = (value >> bit) & 1
+            nodes.append((f"c{word}_{bit}_q", column_node(bit, f"xcell{word}", "q", flat), one))
+            nodes.append((f"c{word}_{bit}_qb", column_node(bit, f"xcell{word}", "qb", flat), 1 - one))
+    nodes += [(f"latch{bit}", column_node(bit, "xsense", "x", flat), 1) for bit in range(BITS)]
+    return nodes
 
 # inner nets saved beside the pins, for figures of their own: short name, net
 PROBES = {
@@ -188,6 +190,9 @@ def saved(name, flat=True):
     vectors = [("clk", "v(clk)")]
     vectors += [(f"q{bit}", f"v(q{bit})") for bit in range(BITS)]
     vectors += [("i_vdd", "i(vdd)"), ("i_vdda", "i(vdda)")]
-    probes = state_probes(flat) if name == "start" else PROBES.get(name, [])
+    if name == "start":
+        probes = [(short, net) for short, net, _ in state_nodes(start().initial, flat)]
+    else:
+        probes = PROBES.get(name, [])
     vectors += [(short, f"v({net})") for short, net in probes]
     return vectors
