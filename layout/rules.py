@@ -70,11 +70,14 @@ def load(path, top_name=None):
             fail(f"{path} has {len(tops)} top cells, name one")
         top = tops[0]
 
+    # each layer is flattened once, however many rules read it
+    regions = {}
+
     def region(layer):
-        index = layout.find_layer(*layer)
-        if index is None:
-            return db.Region()
-        return db.Region(top.begin_shapes_rec(index))
+        if layer not in regions:
+            index = layout.find_layer(*layer)
+            regions[layer] = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
+        return regions[layer]
 
     return layout.dbu, region
 
