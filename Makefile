@@ -12,9 +12,9 @@ JOBS    ?= 8
 CONFIGS  = $(wildcard signoff/*.toml)
 SIGNED   = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists gds test check signoff crossings clean
+.PHONY: all netlists gds controller test check signoff crossings clean
 
-all: netlists gds
+all: netlists gds controller
 
 netlists: $(NETLISTS)
 
@@ -48,11 +48,24 @@ build/gds:
 layout-png: build/gds/column.gds
 	$(PYTHON_EXE) layout/plot.py build/gds/column.gds doc/column_layout.png
 
-test: netlists gds
+# ---------------------------------------------------------------------------
+# March controller for d_cosim
+# ---------------------------------------------------------------------------
+
+controller: build/march/march_cosim.so
+
+# vlnggen exits 0 even when Verilator fails, so the library itself is checked
+build/march/march_cosim.so: rtl/march_cosim.v rtl/march_ctrl.sv
+	rm -rf build/march && mkdir -p build/march
+	cd build/march && ngspice vlnggen -- --top-module march_cosim \
+	  $(CURDIR)/rtl/march_cosim.v $(CURDIR)/rtl/march_ctrl.sv > vlnggen.log 2>&1
+	@test -s $@ || { cat build/march/vlnggen.log; echo "no library in $@"; exit 1; }
+
+test: netlists gds controller
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole, with its wall time
-signoff: netlists gds
+signoff: netlists gds controller
 	@for config in $(SIGNED); do \
 	  start=$$(date +%s); \
 	  signoff run $$config -j $(JOBS) || exit 1; \
@@ -68,5 +81,18 @@ crossings: netlists gds
 
 check: test signoff
 
+# rules of the logic, the flow and the model
+include $(wildcard mk/*.mk)
+
 clean:
 	rm -rf build
+
+# March bench with one storage node held at ground, outside CI: it must fail
+.PHONY: march-fail
+march-fail: netlists gds controller
+	rm -rf build/march_fail && mkdir -p build/march_fail/benches
+	cp benches/march.sp build/march_fail/benches/march.sp
+	cd build/march_fail && patch -p1 < $(CURDIR)/tests/cases/march_stuck_cell.patch
+	sed -e 's#^deck *= *"benches/march.sp"#deck    = "build/march_fail/benches/march.sp"#' \
+	  signoff/novatestsram.toml > build/march_fail/config.toml
+	signoff sim build/march_fail/config.toml march --corner tt --out build/march_fail/run

@@ -6,8 +6,10 @@
 import os
 import sys
 
+import numpy as np
+
 from meas import sequences
-from meas.waves import (WaveError, average, compare_reads, crossing, load_wrdata,
+from meas.waves import (WaveError, average, compare_reads, crossing, edges, load_wrdata,
                         logic_level, lowest, run_cost, settle_time, undefined_outputs,
                         value_at)
 
@@ -93,6 +95,19 @@ def walking(waves, sequence, vdd):
     report_reads(waves, sequence, vdd)
 
 
+def q_movement(time, values, clock, sample, bit, vdd):
+    """Time from CLK until Q leaves its old level, and how long a Q that ends
+    where it began stays away (None where Q never moves)."""
+    window = (time > clock) & (time < sample)
+    before = value_at(time, values, clock)
+    away = np.abs(values[window] - before) > 0.1 * vdd
+    if not np.any(away):
+        return None, None
+    moved = time[window][away]
+    pulse = moved[-1] - moved[0] if logic_level(before, vdd) == bit else None
+    return moved[0] - clock, pulse
+
+
 def access(waves, sequence, vdd):
     report_reads(waves, sequence, vdd)
     time = waves["time"]
@@ -106,6 +121,22 @@ def access(waves, sequence, vdd):
         delays.append(settled - clock)
         print(f"# cycle {cycle}: clock to last Q {1e9 * delays[-1]:.4f} ns")
     figure("clk_to_q_ns", 1e9 * max(delays))
+
+    # Q held from CLK, and the pulse of a read of 0 through a precharged bitline
+    holds, pulses = [], []
+    for cycle, word, sample_ns in sequence.expected_reads(unchecked=True):
+        clock = crossing(time, waves["clk"], vdd / 2, True, rises[cycle] - 0.5e-9)
+        for bit in range(BITS):
+            hold, pulse = q_movement(time, waves[f"q{bit}"], clock, sample_ns * 1e-9,
+                                     (word >> bit) & 1, vdd)
+            if hold is not None:
+                holds.append(hold)
+            if pulse is not None:
+                pulses.append(pulse)
+    if not holds:
+        raise WaveError("no Q bit moved in any read")
+    figure("clk_to_q_min_ns", 1e9 * min(holds))
+    figure("q_pulse_ns", 1e9 * max(pulses) if pulses else 0.0)
 
     # write-bitline pull-ups wait for the wordline
     margins = []
@@ -185,8 +216,56 @@ def start(waves, sequence, vdd):
     figure("nodes", len(nodes), 6)
 
 
+def march(waves, sequence, vdd):
+    """Pass flag, operation count and DONE time of the controller's run."""
+    time = waves["time"]
+    half = vdd / 2
+    start_rise = crossing(time, waves["start"], half, True, 0.0)
+    falls = edges(time, waves["clk"], half, rising=False)
+    rises = edges(time, waves["clk"], half, rising=True)
+    launch = falls[falls > start_rise]
+    if not len(launch):
+        raise WaveError("no CLK fall after START rose")
+    launch = launch[0]
+
+    done = edges(time, waves["done"], half, rising=True)
+    done = done[done > launch]
+    end = done[0] if len(done) else time[-1]
+    operations = rises[(rises > launch) & (rises < end)]
+    writes = sum(value_at(time, waves["twe"], rise) > half for rise in operations)
+    after = time > launch
+    failed = bool(np.any(waves["fail"][after] > half))
+
+    # test pins settle between CLK edges, away from the rise that latches them
+    pin_edges = np.sort(np.concatenate([
+        edges(time, waves[pin], half, rising)
+        for pin in ("ta0", "ta1", "ta2", "ta3", "twe", "td") for rising in (True, False)]))
+    setup, hold = [], []
+    for rise in operations:
+        before = pin_edges[pin_edges < rise]
+        later = pin_edges[pin_edges > rise]
+        if len(before):
+            setup.append(rise - before[-1])
+        if len(later):
+            hold.append(later[0] - rise)
+
+    passed = (len(done) > 0 and not failed and len(operations) == sequences.MARCH_OPERATIONS
+              and writes == sequences.MARCH_WRITES)
+    print(f"# START sampled at {launch * 1e9:.2f} ns, DONE "
+          + (f"rose at {done[0] * 1e9:.2f} ns" if len(done) else "never rose")
+          + f", FAIL {'rose' if failed else 'stayed low'}")
+    figure("pass", int(passed), 6)
+    figure("operations", len(operations), 6)
+    figure("writes", writes, 6)
+    figure("done_ns", (done[0] if len(done) else 0.0) * 1e9, 6)
+    figure("done_cycles", ((done[0] if len(done) else launch) - launch) / ((rises[1] - rises[0])), 5)
+    if setup and hold:
+        figure("pin_setup_min_ns", min(setup) * 1e9)
+        figure("pin_hold_min_ns", min(hold) * 1e9)
+
+
 BENCHES = {function.__name__: function for function in
-           (readback, walking, access, write_hold, long_high, standby, start)}
+           (readback, walking, access, write_hold, long_high, standby, start, march)}
 
 
 def main(argv):

@@ -52,7 +52,7 @@ class Sequence:
     def rises(self):
         return [start + LOW_NS for start in self.starts()]
 
-    def expected_reads(self):
+    def expected_reads(self, unchecked=False):
         """(cycle index, word, sample time in ns) of each checked read.
 
         The output latch holds a read word until the next read, so a read is
@@ -69,7 +69,7 @@ class Sequence:
                 sample = rises[index + 1] - SAMPLE_BEFORE_NS
             else:
                 sample = self.end_ns() - SAMPLE_BEFORE_NS
-            if cycle.check:
+            if cycle.check or unchecked:
                 reads.append((index, memory[cycle.address], sample))
         return reads
 
@@ -148,8 +148,23 @@ def start():
     return Sequence("start", cycles, initial)
 
 
+# March C- run by the controller: TEST_EN rises in the first CLK low phase and
+# START in the first high phase, so the first CLK fall starts the run
+MARCH_OPERATIONS = 160
+MARCH_WRITES = 80
+MARCH_TEST_EN_NS = 2.0
+MARCH_START_NS = LOW_NS + 2.0
+MARCH_CYCLES = MARCH_OPERATIONS + 3
+
+
+def march():
+    cycles = [Cycle("read", 0, check=False) for _ in range(MARCH_CYCLES)]
+    initial = {word: checkerboard(word) for word in range(WORDS)}
+    return Sequence("march", cycles, initial)
+
+
 SEQUENCES = {factory.__name__: factory for factory in
-             (readback, walking, access, write_hold, long_high, standby, start)}
+             (readback, walking, access, write_hold, long_high, standby, start, march)}
 
 # the starting state is checked this long after the run begins, CLK still low
 START_CHECK_NS = 5.0
@@ -182,6 +197,8 @@ PROBES = {
     "write_hold": [("wwl3", "xdut.wwl3"), ("wwl12", "xdut.wwl12"), ("dl0", "xdut.dl0"),
                    ("sel12", "xdut.sel12")],
     "long_high": [("rbl0", "xdut.xarray.xcolumn0.rbl"), ("rbl15", "xdut.xarray.xcolumn15.rbl")],
+    "march": [(name, name) for name in
+              ("test_en", "start", "ta0", "ta1", "ta2", "ta3", "twe", "td", "done", "fail")],
 }
 
 

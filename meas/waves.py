@@ -110,6 +110,18 @@ def crossing(time, values, level, rising, start, stop=None):
     return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
 
 
+def edges(time, values, level, rising):
+    """Every time that values cross level in one direction, by linear interpolation."""
+    above = values > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
 def settle_time(time, values, start, stop, final, vdd):
     """Time at which values enter their final band for good.
 
