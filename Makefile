@@ -14,7 +14,7 @@ SIGNED   = $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlists gds controller test check signoff crossings clean
 
-all: netlists gds controller
+all: netlists gds controller logic
 
 netlists: $(NETLISTS)
 
