@@ -163,7 +163,7 @@ def macro(pins, test_pins):
     return lines
 
 
-def transient(name, sequence, flat, options):
+def transient(name, sequence, flat, options, reason=()):
     rule = "* " + "-" * 75
     saves = [vector for _, vector in saved(name, flat)]
     lines = [rule, "* Initial state", rule, ""]
@@ -172,6 +172,7 @@ def transient(name, sequence, flat, options):
     lines += ["* Gear integration: trapezoidal steps of 0.35 ns rang an output latch",
               "* over while the precharge lifted its read bitline. KLU: at -40 C the",
               "* default sparse solver spent 0.6 s an iteration on this core, KLU 0.05 s.",
+              *reason,
               f".options {options}",
               f".tran 0.1n {sequence.end_ns():g}n 0 1n", "",
               ".control",
@@ -252,7 +253,10 @@ def march_deck(sequence, flat=True):
     lines.append("")
 
     lines += macro(["func_low"] * 21, ["test_en", "ta0", "ta1", "ta2", "ta3", "twe", "td"])
-    lines += transient("march", sequence, flat, "method=gear klu")
+    lines += transient("march", sequence, flat, "method=gear klu reltol=2e-3 trtol=20", [
+        "* This deck alone runs at reltol 2e-3 and trtol 20. At tt its pass flag,",
+        "* operation count and DONE time equal those of the default settings",
+        "* (3220.2 ns), for 17 % less CPU."])
     return "\n".join(lines) + "\n"
 
 

@@ -215,3 +215,19 @@ supply in the column bench. The undriven write bitline is the lowest level of
 the write bitline that is not pulled low while WWL is high, as a share of VDD.
 The starting levels of the write sweeps and the column bench's own node counts
 are kept with the run in ``build/crossings/core``.
+
+7 Test mode
+===========
+
+7.1 Controller vectors taken in reverse order
+---------------------------------------------
+
+The first d_cosim instance of the controller listed its input nodes as CLK,
+TEST_EN, START, Q0 to Q15, in the bit order of the wrapper's input vector, and
+its outputs likewise from TA0. In a 400 ns run with a clock, TEST_EN and a
+START edge, no output ever moved. d_cosim gives the first node of a vector
+list to its most significant bit, so the controller saw Q15 as its clock. The
+bench now lists both vectors from the most significant bit (Q15 first, CLK
+last; FAIL first, TA0 last), and the same run showed TWE high for the 16
+writes of the first element and TA counting up from the first CLK fall after
+START.
