@@ -163,7 +163,7 @@ def macro(pins, test_pins):
     return lines
 
 
-def transient(name, sequence, flat, options, reason=()):
+def transient(name, sequence, flat, options, reason=(), settings=()):
     rule = "* " + "-" * 75
     saves = [vector for _, vector in saved(name, flat)]
     lines = [rule, "* Initial state", rule, ""]
@@ -177,6 +177,7 @@ def transient(name, sequence, flat, options, reason=()):
               f".tran 0.1n {sequence.end_ns():g}n 0 1n", "",
               ".control",
               "set num_threads=1",
+              *settings,
               "save " + " ".join(saves),
               "run",
               "rusage totiter traniter tranpoints trancuriters",
@@ -253,10 +254,12 @@ def march_deck(sequence, flat=True):
     lines.append("")
 
     lines += macro(["func_low"] * 21, ["test_en", "ta0", "ta1", "ta2", "ta3", "twe", "td"])
-    lines += transient("march", sequence, flat, "method=gear klu reltol=2e-3 trtol=20", [
-        "* This deck alone runs at reltol 2e-3 and trtol 20. At tt its pass flag,",
-        "* operation count and DONE time equal those of the default settings",
-        "* (3220.2 ns), for 17 % less CPU."])
+    lines += transient("march", sequence, flat, "method=gear klu reltol=2e-3", [
+        "* This deck alone runs at reltol 2e-3 and a truncation tolerance of 20,",
+        "* where its pass flag, operation count and DONE time at tt equal those of",
+        "* the default settings. With XSPICE bridges in the circuit ngspice takes",
+        "* a truncation tolerance of 1 unless xtrtol is set, which doubled the",
+        "* time points of every cycle."], ["set xtrtol=20"])
     return "\n".join(lines) + "\n"
 
 

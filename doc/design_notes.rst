@@ -231,3 +231,27 @@ bench now lists both vectors from the most significant bit (Q15 first, CLK
 last; FAIL first, TA0 last), and the same run showed TWE high for the 16
 writes of the first element and TA counting up from the first CLK fall after
 START.
+
+7.2 Twice the time points of any other full-core bench
+------------------------------------------------------
+
+The first March runs took 4015 s of CPU and 36016 time points at tt (221 a
+cycle), twice the points of a readback cycle. Short runs of seven cycles
+removed one part at a time: the DAC outputs replaced by PWL sources, and the
+ADC bridges on Q, changed nothing, while removing every XSPICE element halved
+the points (797 against 1571), and a lone ADC bridge on CLK, whose output went
+nowhere, brought them back (1507). With any XSPICE element in the circuit,
+ngspice takes a truncation tolerance of 1 in place of 7 unless the variable
+xtrtol is set. ``set xtrtol=7`` gave 838 points for the same seven cycles.
+The March deck now sets xtrtol to 20 and reltol to 2e-3, which gave 501.
+
+7.3 The transistor-level run can fail
+-------------------------------------
+
+``make march-fail`` (outside CI) runs a copy of the March bench patched by
+``tests/cases/march_stuck_cell.patch``, which holds the storage node Q of word
+9, bit 5 at ground with a voltage source. At tt, with the deck of that time
+(default transient settings), the run reported pass 0: FAIL rose at 1360.24 ns,
+the CLK fall that compares the first read of 1 from word 9 (operation 67, in
+the element up (r1, w0)), and stayed high. DONE still rose at 3220.24 ns after
+160 operations, and the clean deck passed with the same DONE time.

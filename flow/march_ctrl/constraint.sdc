@@ -32,10 +32,11 @@ set_load 0.010 [all_outputs]
 # ---------------------------------------------------------------------------
 
 # q comes from the core's output latch. It is valid at most 5 ns after the
-# rise (the access limit) and changes no earlier than 0.3 ns after it, and
-# is compared at the fall 10 ns after the rise.
+# rise (the access limit) and changes no earlier than 0.2 ns after it (0.24
+# ns at ff_hot in the access bench), and is compared at the fall 10 ns after
+# the rise.
 set_input_delay -clock clk -max 5.0 [get_ports {q[*]}]
-set_input_delay -clock clk -min 0.3 [get_ports {q[*]}]
+set_input_delay -clock clk -min 0.2 [get_ports {q[*]}]
 
 # start and test_en come from the tester, driven on the rise and settled
 # within 4 ns. test_en is also the asynchronous reset. It keeps this delay,
