@@ -96,3 +96,14 @@ march-fail: netlists gds controller
 	sed -e 's#^deck *= *"benches/march.sp"#deck    = "build/march_fail/benches/march.sp"#' \
 	  signoff/novatestsram.toml > build/march_fail/config.toml
 	signoff sim build/march_fail/config.toml march --corner tt --out build/march_fail/run
+
+# ---------------------------------------------------------------------------
+# Datasheet plots, outside CI
+# ---------------------------------------------------------------------------
+
+.PHONY: plots access-plot
+plots: layout-png access-plot shmoo
+
+access-plot: netlists gds
+	signoff sim signoff/novatestsram.toml access --corner tt --out build/plots/access
+	$(PYTHON) doc/plots.py access build/plots/access/spec/access/tt/access_waves.txt 1.2 doc/access_tt.png

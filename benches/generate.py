@@ -254,12 +254,11 @@ def march_deck(sequence, flat=True):
     lines.append("")
 
     lines += macro(["func_low"] * 21, ["test_en", "ta0", "ta1", "ta2", "ta3", "twe", "td"])
-    lines += transient("march", sequence, flat, "method=gear klu reltol=2e-3", [
-        "* This deck alone runs at reltol 2e-3 and a truncation tolerance of 20,",
-        "* where its pass flag, operation count and DONE time at tt equal those of",
-        "* the default settings. With XSPICE bridges in the circuit ngspice takes",
-        "* a truncation tolerance of 1 unless xtrtol is set, which doubled the",
-        "* time points of every cycle."], ["set xtrtol=20"])
+    lines += transient("march", sequence, flat, "method=gear klu", [
+        "* With XSPICE bridges in the circuit ngspice takes a truncation tolerance",
+        "* of 1 in place of 7 unless xtrtol is set, which doubled the time points",
+        "* of every cycle. xtrtol=7 gives the tolerance of the other benches."],
+        ["set xtrtol=7"])
     return "\n".join(lines) + "\n"
 
 

@@ -242,8 +242,16 @@ ADC bridges on Q, changed nothing, while removing every XSPICE element halved
 the points (797 against 1571), and a lone ADC bridge on CLK, whose output went
 nowhere, brought them back (1507). With any XSPICE element in the circuit,
 ngspice takes a truncation tolerance of 1 in place of 7 unless the variable
-xtrtol is set. ``set xtrtol=7`` gave 838 points for the same seven cycles.
-The March deck now sets xtrtol to 20 and reltol to 2e-3, which gave 501.
+xtrtol is set. ``set xtrtol=7`` gave 838 points for the same seven cycles, and the March
+deck now sets it, so it runs at the truncation tolerance of every other
+bench.
+
+A looser deck (xtrtol 20 and reltol 2e-3, 501 points for the seven cycles)
+was tried next. It stopped at ss_cold with "timestep too small" at 1842.16 ns,
+2.16 ns after a CLK fall, and was given up, so the March deck keeps ngspice's
+default reltol of 1e-3. The earlier deck at reltol 2e-3 and a truncation
+tolerance of 1 had shown the same pass flag, operation count and DONE time at
+tt as the default settings (3220.2 ns), for 17 % less CPU.
 
 7.3 The transistor-level run can fail
 -------------------------------------

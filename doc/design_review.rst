@@ -211,8 +211,13 @@ The table below gives each case and what became of it.
      - The output latch opens while RBL is still precharged, so a read of 0
        after a read of 0 pulses Q high for up to about 1 ns.
      - low
-     - The datasheet is to give a least clock-to-Q beside the largest.
-     - pending (datasheet, not built yet).
+     - The access bench prints the least clock to output
+       (``clk_to_q_min_ns``, CLK to the first Q bit leaving its old level)
+       and the longest such pulse (``q_pulse_ns``) beside the largest clock
+       to output, and the datasheet gives all three at every corner.
+     - Bench access, all five corners: least clock to output 0.240 ns
+       (ff_hot), longest pulse 1.206 ns (ss_cold). ``tests/test_march_post.py``
+       checks the measurement on waves of known answer.
    * - RV-5
      - The extracted column is flat (xcell0_q for xcell0.q), and signoff
        renames no node that the full-core decks reach through the array and
