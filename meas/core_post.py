@@ -108,19 +108,29 @@ def q_movement(time, values, clock, sample, bit, vdd):
     return moved[0] - clock, pulse
 
 
-def access(waves, sequence, vdd):
-    report_reads(waves, sequence, vdd)
+def read_delays(waves, sequence, vdd):
+    """(cycle, word, delay in s) from CLK at half supply to the last Q bit in
+    its final band, for each checked read."""
     time = waves["time"]
     rises = [rise * 1e-9 for rise in sequence.rises()]
-
     delays = []
     for cycle, word, sample_ns in sequence.expected_reads():
         clock = crossing(time, waves["clk"], vdd / 2, True, rises[cycle] - 0.5e-9)
         settled = max(settle_time(time, waves[f"q{bit}"], clock, sample_ns * 1e-9,
                                   vdd * ((word >> bit) & 1), vdd) for bit in range(BITS))
-        delays.append(settled - clock)
-        print(f"# cycle {cycle}: clock to last Q {1e9 * delays[-1]:.4f} ns")
-    figure("clk_to_q_ns", 1e9 * max(delays))
+        delays.append((cycle, word, settled - clock))
+    return delays
+
+
+def access(waves, sequence, vdd):
+    report_reads(waves, sequence, vdd)
+    time = waves["time"]
+    rises = [rise * 1e-9 for rise in sequence.rises()]
+
+    delays = read_delays(waves, sequence, vdd)
+    for cycle, _, delay in delays:
+        print(f"# cycle {cycle}: clock to last Q {1e9 * delay:.4f} ns")
+    figure("clk_to_q_ns", 1e9 * max(delay for _, _, delay in delays))
 
     # Q held from CLK, and the pulse of a read of 0 through a precharged bitline
     holds, pulses = [], []

@@ -8,7 +8,10 @@ bitline keeps reads away from the storage nodes, so the cell is sized for hold
 and write alone. The periphery is plain: a static row decoder with wordline
 drivers, PMOS read-bitline precharge, a skewed-inverter sense stage with an
 output latch and keeper, and an NMOS write driver on complementary write
-bitlines. Every margin is untrimmed and measured on transistors.
+bitlines. Every margin is untrimmed and measured on transistors. A March C-
+controller in SystemVerilog tests the array through the core's test pins, and
+a Python model of the read path predicts the access time over supply,
+temperature and process. The datasheet is `doc/datasheet.rst`.
 
 ## 1 Block diagram
 
@@ -55,6 +58,7 @@ The table below lists the blocks and where each is kept.
 | column        | spice/column.spice (generated), drawn by layout/column.tcl | 16 cells and 3 column blocks, 153 |
 | array         | spice/array.spice (generated)  | 16 columns |
 | sram_core     | spice/sram_core.spice          | 3145 MOS devices in all |
+| march_ctrl    | rtl/march_ctrl.sv              | 128 cells after synthesis |
 
 Junction areas reach the netlist as the kit computes them from w when as is
 left at 0: AS = AD = w x 0.34 um and PS = PD = 2 (w + 0.34 um), which ngspice
