@@ -1,0 +1,449 @@
+..
+   ---------------------------------------------------------------------------
+   datasheet.rst  -  novatestsram 16 x 16 8T SRAM macro datasheet
+   ---------------------------------------------------------------------------
+
+==================================================
+novatestsram 16-word by 16-bit 8T SRAM macro
+==================================================
+
+1 Description
+=============
+
+novatestsram is a synchronous static memory of 16 words of 16 bits for the
+IHP SG13G2 process, built from sg13_lv MOS devices only. It holds the
+configuration and lookup tables of an optical-transceiver DSP. Each bit is a
+read-decoupled 8T cell: a 6T storage cell written through complementary write
+bitlines, and a two-transistor read stack on its own read wordline and
+single-ended read bitline, so a read never disturbs the stored value. The
+periphery is static: a row decoder with wordline drivers, a PMOS read-bitline
+precharge, a skewed-inverter sense stage with an output latch and keeper, and
+an NMOS write driver with data-steered hold pull-ups. A March C- controller
+takes over the array through a test multiplexer when TEST_EN is high.
+
+Every figure in this datasheet names the run that made it and says whether it
+comes from the schematic, from the extracted column or from the model. The
+full-core figures come from the whole core with the drawn and extracted column
+in all 16 places and the rest of the core from its schematic netlists, with
+the kit's junction areas and estimated wire loads. No margin is trimmed.
+
+2 Block diagram
+===============
+
+One word is one row, so every access reads or writes all 16 bits of the
+addressed row.
+
+.. code-block:: text
+
+          A[3:0] WE D[15:0]          TA[3:0] TWE TD  <-- march_ctrl
+                |                         |
+            +---v-------------------------v---+
+  TEST_EN ->|  test_mux x 21                  |
+            +---------------+-----------------+
+                            |
+  CLK -> clock_gen ---LCLK--> input_latch x 21 (transparent while CLK is low)
+         |  PRE_N RCLK          |A_L           |WE_L        |D_L[15:0]
+         |  WCLK PU_N     row_decoder          +-> clock_gen |
+         |                     |SEL[15:0]                   |
+         +------------> wl_driver x 16 --> RWL[15:0], WWL[15:0]
+                                     |                      |
+         +---------------------------v----------------------v----------+
+         | array: 16 columns, each of                                   |
+         |   16 bitcell on RBL, WBL, WBLB                               |
+         |   rbl_precharge (PRE_N), write_driver (WCLK, PU_N, D_L)      |
+         |   sense_latch (RCLK) --> Q                                   |
+         +---------------------------------------------------------------+
+
+  march_ctrl (CLK, TEST_EN, START, Q) --> DONE, FAIL, TA[3:0], TWE, TD
+
+The blocks and their sources are listed below.
+
+============== ======================================= ==============
+Block          Source                                  Devices
+============== ======================================= ==============
+bitcell        cells/bitcell.sch                       8 MOS
+rbl_precharge  cells/rbl_precharge.sch                 1 MOS
+sense_latch    cells/sense_latch.sch                   15 MOS
+write_driver   cells/write_driver.sch                  9 MOS
+column         spice/column.spice, layout/column.tcl   153 MOS
+test_mux       cells/test_mux.sch                      6 MOS
+input_latch    cells/input_latch.sch                   12 MOS
+wl_driver      cells/wl_driver.sch                     12 MOS
+row_decoder    cells/row_decoder.sch                   88 MOS
+clock_gen      cells/clock_gen.sch                     39 MOS
+sram_core      spice/sram_core.spice                   3145 MOS
+march_ctrl     rtl/march_ctrl.sv                       128 cells
+============== ======================================= ==============
+
+3 Pins
+======
+
+The pins of the macro are listed below. The array and the periphery have
+separate supplies so that their currents can be measured apart. Both are tied
+to the same supply in use.
+
+============= ========= ==============================================================
+Pin           Direction Function
+============= ========= ==============================================================
+CLK           in        clock
+A[3:0]        in        word address, captured at the rise of CLK
+WE            in        write enable, captured at the rise of CLK
+D[15:0]       in        write data, captured at the rise of CLK
+Q[15:0]       out       read data, valid while CLK is high and held until the next read
+TEST_EN       in        1 gives the array to the March controller, 0 resets the controller
+START         in        a rising edge while TEST_EN is high starts one March C- run
+DONE          out       1 once a run has finished, until START rises again or TEST_EN falls
+FAIL          out       1 if any read of the run miscompared, valid while DONE is 1
+VDD           supply    periphery and controller, 1.08 to 1.32 V
+VDDA          supply    array, tied to VDD
+VSS           supply    ground
+============= ========= ==============================================================
+
+4 Operation
+===========
+
+While CLK is low the read bitlines are precharged, the write bitlines are held
+high and the input latches are transparent. The rise of CLK closes the
+latches. In a read (WE low) the read wordline of the addressed row rises, a
+cell holding 0 discharges its read bitline, and the sense stage drives Q. The
+output latch closes at the fall of CLK and holds Q through the next write
+cycles until the next read. In a write (WE high) the write driver pulls one
+write bitline of each column low while the write wordline is high, and a hold
+pull-up steered by the data keeps the other at VDD. The write-bitline
+restoring pull-ups turn on only after a replica of the write wordline has
+fallen.
+
+5 Timing
+========
+
+5.1 Applied timing
+------------------
+
+The timing that the benches apply is listed below. A figure outside it has not
+been simulated.
+
+======================== ========================================= ===================================
+Parameter                Value                                     Checked by
+======================== ========================================= ===================================
+CLK period               20 ns (50 MHz)                            readback, all five corners
+CLK high time            10 ns, and 50 ns for a read               long_high at fs_hot and ff_hot
+CLK low time             10 ns                                     every full-core bench
+A, WE, D change          at the fall of CLK (10 ns of set-up and   every full-core bench
+                         hold at the rise)
+A, WE, D early change    2 ns after the rise of CLK                write_hold, all five corners
+Input edges              100 ps, through sg13g2_buf_2              every full-core bench
+                         (CLK through sg13g2_buf_8)
+Q load                   sg13g2_inv_1 and 10 fF                    every full-core bench
+======================== ========================================= ===================================
+
+5.2 Clock to output
+-------------------
+
+Clock to output is measured from CLK at half supply at the core pin to the
+last Q bit entering its final 10 % band, over reads in both data directions
+(bench access). The least clock to output is the time from CLK to the first
+Q bit leaving the band of its previous level. Q is therefore not held from the
+rise of CLK: the output latch opens while the read bitline is still
+precharged, so a read of 0 after a read of 0 pulses Q high before it settles.
+The longest such pulse is listed as well. The figures below come from
+the whole run of ``signoff run signoff/novatestsram.toml`` in ``.ci/run``, on the extracted column.
+
+================ ============== =============== ================== ==================
+Corner           Clock to Q,    Clock to Q,     Longest Q pulse    CPU of the run
+                 largest (ns)   least (ns)      of a read (ns)     (s)
+================ ============== =============== ================== ==================
+tt               1.058          0.332           0.655              123.2
+ss_cold          1.840          0.560           1.206              126.5
+ff_hot           0.739          0.240           0.444              132.9
+sf_cold          1.432          0.426           0.997              156.8
+fs_hot           1.382          0.455           0.848              139.4
+================ ============== =============== ================== ==================
+
+The limit on clock to output is 5.0 ns at ss_cold (row access_slow, met with
+1.840 ns). The stretch goal of 3.5 ns at every corner is met as well. Q must be
+taken as valid only from the largest clock to output on, and may change from
+the least on: it is not held from the rise of CLK. The pulse appears when a
+read of 0 follows a read of 0 (the access bench's opening read), because the
+output latch opens while the read bitline is still precharged.
+
+The ordering margins inside the core are listed below, from the same run. The
+write-bitline pull-ups turn on after the write wordline has fallen, the
+read-bitline precharge is off before the read wordline reaches half supply,
+and the write bitline that is not pulled low stays near VDD while the write
+wordline is high.
+
+=============================== ============ ============ ============ ============ ============ ============
+Figure                          Limit        tt           ss_cold      ff_hot       sf_cold      fs_hot
+=============================== ============ ============ ============ ============ ============ ============
+pull-ups after WWL (ps)         at least 100 856.6        1209         704.6        951.7        1204
+precharge before RWL (ps)       at least 0   180.8        293.7        129.5        227.9        240.2
+undriven write bitline (% VDD)  at least 70  86.06        87.65        83.94        87.22        84.77
+=============================== ============ ============ ============ ============ ============ ============
+
+5.3 Set-up and hold
+-------------------
+
+A, WE and D are captured by latches that are transparent while CLK is low and
+close at its rise. Every bench changes them at the fall of CLK, which gives
+10 ns of set-up and 10 ns of hold, and write_hold moves them 2 ns after the
+rise of a write at all five corners (64 of 64 bits right). The new data reach
+the write drivers at least 1271 ps, and the new row select at least 1335 ps,
+after the old write wordline has fallen (ff_hot, the least of five corners).
+A set-up or hold shorter than that has not been simulated. The March
+controller drives TA, TWE and TD from the fall of CLK as well, and in the March
+runs the test pins settle at least 9.8 ns before and change no sooner than
+10.1 ns after each rise of CLK.
+
+6 Supply current
+================
+
+The supply current is averaged over the readback pattern (a checkerboard and
+its inverse written and read at 50 MHz), and the standby current over 200 ns
+with the clock stopped, the wordlines low and the precharge on. The figures
+below come from the whole run of ``signoff run signoff/novatestsram.toml`` in
+``.ci/run``, with the extracted column. The specification sets 150 uA and
+200 nA at tt.
+
+======================= ============ ============ ============ ============ ============
+Figure                  tt           ss_cold      ff_hot       sf_cold      fs_hot
+======================= ============ ============ ============ ============ ============
+active current (uA)     61.9         54.8         77.0         55.4         56.8
+standby current (nA)    34.2                      2978
+standby, array (nA)     13.8                      912
+standby, periphery (nA) 20.4                      2066
+======================= ============ ============ ============ ============ ============
+
+The standby current per bit at ff_hot is 11.63 nA, which misses the stretch
+goal of 1 nA a bit. Meeting it needs longer cell devices and stacked or long
+periphery devices, which have not been tried.
+
+7 Bit cell margins
+==================
+
+The hold margin is the butterfly static noise margin with both wordlines low,
+and the write margin is the highest write-bitline low level that still flips
+the cell with the write wordline at supply, the lower of the write-0 and
+write-1 trips. Both are measured on the bit cell's schematic at 1.08 V, with
+50 fixed-seed mismatch samples at each corner (bench cell, the whole run of
+``signoff run signoff/novatestsram.toml`` in ``.ci/run``). The table gives the
+worst sample, the mean and the standard deviation.
+
+========= ================ ============= ============== ================= ============= ==============
+Corner    Hold worst (mV)  Hold mean     Hold sigma     Write worst (mV)  Write mean    Write sigma
+========= ================ ============= ============== ================= ============= ==============
+tt        390.1            403.0         5.5            333.3             378.5         20.7
+ss_cold   455.6            466.0         4.9            253.4             299.2         21.2
+ff_hot    313.8            328.3         5.9            415.4             458.8         19.6
+sf_cold   442.9            452.8         4.8            258.8             303.7         21.0
+fs_hot    321.4            335.8         6.0            413.2             457.4         20.1
+========= ================ ============= ============== ================= ============= ==============
+
+The specification sets at least 150 mV of hold margin and at least 200 mV of
+write margin for the worst sample. The read of the 8T cell does not reach the
+storage nodes, so no read margin is specified.
+
+8 Test mode
+===========
+
+8.1 Sequence
+------------
+
+TEST_EN high hands address, write enable and data to the March controller
+through the test multiplexers (21 transistor-level 2:1 multiplexers in the
+core). The controller runs March C- over the 16 words with solid data, one
+operation a cycle, because TD is broadcast to all 16 data bits. Every read
+compares all 16 bits of Q with the expected word.
+
+========= ========== ================ ============
+Element   Direction  Operations       Cycles
+========= ========== ================ ============
+1         up         w0               16
+2         up         r0, w1           32
+3         up         r1, w0           32
+4         down       r0, w1           32
+5         down       r1, w0           32
+6         up         r0               16
+Total                                 160
+========= ========== ================ ============
+
+8.2 Pin timing
+--------------
+
+Every register of the controller is clocked on the fall of CLK. START is
+sampled at the fall: the fall that first sees START high, after a fall that
+saw it low, clears DONE and FAIL and launches the first operation. The
+controller launches TA, TWE and TD on the fall, the core captures them at the
+next rise, and the controller compares Q at the following fall, where the
+output latch still holds the word, and launches the next operation there.
+DONE rises at the fall that makes the last compare, exactly 160 CLK cycles
+after the fall that sampled START. FAIL rises at the fall that finds the first
+miscompare and stays high until the next run. Both are valid while DONE is
+high.
+
+======================== ===============================================================
+Event                    Behaviour
+======================== ===============================================================
+START rises, TEST_EN 1   at the next fall: DONE and FAIL cleared, first operation launched
+START rises during a run the run starts again from the first operation
+START rises after DONE   DONE clears at the next fall and a new run starts
+START high as TEST_EN    nothing starts. START must be seen low at one fall first
+rises
+TEST_EN low              asynchronous reset: DONE, FAIL, TA, TWE and TD low, the array
+                         back on A, WE and D
+======================== ===============================================================
+
+START and TEST_EN are timed as tester inputs that change at the rise of CLK
+and settle within 4 ns. DONE and FAIL are timed for a strobe at the rise of
+CLK with 1 ns of set-up and hold. The controller's own figures are listed
+below.
+
+========================================= ========== ============================================
+Figure                                    Value      Run
+========================================= ========== ============================================
+cases whose outcome was wrong             0 of 30    Verilator bench on a behavioural core
+                                                     (``make march-rtl``): clean run, 18 faults,
+                                                     DR-9 start and reset cases
+outputs unknown after reset               0 of 8     Icarus reset test (``make march-reset``)
+routing and antenna violations            0          stock OpenROAD flow (``flow/run.sh``)
+worst setup slack, slow and fast, 5 %     3.864 ns   slow corner, Q to FAIL, against the fall
+derate
+worst hold slack, slow and fast, 5 %      0.131 ns   fast corner, DONE register
+derate
+cells after synthesis                     128        14 flip-flops
+========================================= ========== ============================================
+
+The faults of the behavioural core are stuck-at 0 and 1, rising and falling
+transition faults, an address that aliases a lower and a higher word, and
+inversion and idempotent coupling faults between two words with the aggressor
+below and above the victim. Every one of them sets FAIL.
+
+8.3 March on the transistor core
+--------------------------------
+
+The March bench runs the controller, compiled by Verilator for ngspice's
+d_cosim, against the whole transistor core with the extracted column at every
+corner, at a 50 MHz test clock. TA, TWE and TD reach the core through kit
+buffers, and Q is loaded by a kit inverter and 10 fF. The bench prints pass
+(1 only when DONE rose after 160 operations, 80 of them writes, and FAIL
+stayed low), the operation count and the time at which DONE rose.
+
+@MARCH_TABLE@
+
+9 Read-access model and shmoo
+=============================
+
+9.1 Model
+---------
+
+The read access time is modelled as
+
+.. code-block:: text
+
+   t_access = t_wl + C_rbl (V_pre - V_trip) / (I_read - I_leak15) + t_out
+
+where t_wl is the clock path from CLK to the read wordline at half supply,
+C_rbl the read-bitline capacitance, V_pre the precharge level, V_trip the
+sense trip, I_read the read stack's current, I_leak15 the leakage of the 15
+unselected cells holding 0, and t_out the sense and output delay. A read of 1
+fails when the leakage of 16 cells over the longest CLK high time (50 ns)
+lowers the read bitline by V_pre - V_trip less three sigma of V_trip. The
+keeper is left out of that check, so it is a bound.
+
+The model command (``python3 -m model.bench``, bench model) takes every
+parameter from block runs at the corner it is given. I_read and I_leak15 come
+from the bit cell's schematic, V_trip and its spread from 16 fixed-seed
+mismatch samples of the sense latch, C_rbl from two known currents (20 and
+40 uA) discharging RBL in the extracted column, whose difference cancels the
+keeper and the leakage, t_wl from CLK through clock_gen to a wordline driver
+with the array's load, and t_out from a read of 0 in the extracted column. In
+the same command a three-cycle full-core run with the extracted column gives
+the simulated access time that the model is compared with. The figures below
+come from the model command in the clean copy of ``signoff run
+build/model/try.toml --only faults``, a configuration with the same cells and
+bench.
+
+================================ ========== ========== ========== ========== ==========
+Figure                           tt         ss_cold    ff_hot     sf_cold    fs_hot
+================================ ========== ========== ========== ========== ==========
+I_read (uA), schematic           79.72      43.44      113.0      48.94      59.73
+I_leak15 (nA), schematic         0.122      0.0006     20.65      0.0013     8.04
+V_trip (mV), schematic           641        536        777        585        548
+V_trip sigma (mV), 16 samples    5.6        6.1        5.7        6.0        5.5
+C_rbl (fF), extracted column     36.82      36.75      37.04      36.77      36.84
+t_wl (ns), model term            0.272      0.430      0.198      0.336      0.354
+bitline term (ns), model         0.258      0.461      0.178      0.372      0.328
+t_out (ns), extracted column     0.428      0.763      0.303      0.592      0.535
+model access (ns)                0.959      1.653      0.679      1.300      1.218
+full-core access (ns)            1.058      1.840      0.739      1.432      1.382
+error (%)                        9.4        10.2       8.1        9.3        11.9
+================================ ========== ========== ========== ========== ==========
+
+The extraction holds 29.48 fF of wiring on RBL, and the simulated 36.8 fF
+adds the junction and gate loads that stay inside the MOS models. The model
+is 8 to 12 % fast at every corner, within the 15 % of row model_access, mostly
+because its bitline term is short: I_read is taken with RWL and RBL at full
+supply, while in a read the wordline is still rising and RBL is falling, and
+the keeper works against the read. The full-core run keeps the 1 ns largest
+step of the access bench, so its access time equals that bench's. At fs_hot a
+30 ps largest step gives 1.298 ns in place of 1.382 ns, against which the
+model's error is about 6 %.
+
+9.2 Shmoo
+---------
+
+``make shmoo`` (outside CI) runs the model's block benches over supply (1.0 to
+1.4 V) and temperature (-40 to 125 C) at each process corner, with the
+corner's passives, and draws the pass region: access within 5.0 ns and a read
+of 1 that survives 50 ns of CLK high. All 125 points pass. The longest access
+is 2.19 ns (ss, 1.0 V, -40 C), and the largest leakage droop is 48 mV against
+a margin of 419 mV (ff, 1.0 V, 125 C).
+
+.. image:: shmoo.png
+
+The boxed corners of the ss plot were checked against the full-core access of
+the transistor core with the extracted column, run by the same command at
+those points. The table gives both figures.
+
+========= ========= ============ ================== =========
+VDD       Temp      Model (ns)   Transistors (ns)   Error
+========= ========= ============ ================== =========
+1.0 V     -40 C     2.186        2.500              12.6 %
+1.0 V     125 C     1.965        2.177              9.7 %
+1.4 V     -40 C     0.813        0.887              8.4 %
+1.4 V     125 C     0.927        1.016              8.8 %
+========= ========= ============ ================== =========
+
+Outside 1.08 to 1.32 V and -40 to 105 C the macro is not specified. The shmoo
+shows the margin that the read path keeps there.
+
+10 Column layout
+================
+
+One bit column is drawn in Magic by ``layout/column.tcl``: 16 bit cells over
+the read-bitline precharge, the sense latch and the write driver. It is
+3.51 um wide and 89.675 um tall, with a bit cell of 3.51 um by 4.56 um and
+16.715 um of periphery. The write bitlines and the read bitline run on Metal3
+in the order WBL, VSS, RBL, VDDA, WBLB, so no read bitline runs beside another
+once columns abut. ``signoff/column.toml`` finds no DRC error in the kit's
+KLayout deck and an LVS match, and its extraction gives 120 fF of wiring, of
+which 29.5 fF is on RBL. The plot below is made by ``make layout-png`` (the
+column is cut into four pieces, the periphery and rows 0 and 1 on the left).
+
+.. image:: column_layout.png
+
+11 Corners
+==========
+
+The corners below are those of every row. The res, cap and hbt columns name
+the kit's corners of its passive and bipolar models, which the macro does not
+use apart from its estimated wire loads.
+
+========= ======= ======= ======= ==============
+Corner    MOS     VDD     Temp    res, cap, hbt
+========= ======= ======= ======= ==============
+tt        tt      1.20 V  27 C    typical
+ss_cold   ss      1.08 V  -40 C   wcs
+ff_hot    ff      1.32 V  105 C   bcs
+sf_cold   sf      1.08 V  -40 C   typical
+fs_hot    fs      1.08 V  105 C   typical
+========= ======= ======= ======= ==============

@@ -106,6 +106,26 @@ The layout script is checked by a rule script of the project's own,
 largest distance from an N+ area outside a well to a substrate tie (LU.b, at
 most 20 um) and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines.
 
+## 1.2 Test mode and model
+
+`rtl/march_ctrl.sv` runs March C- over the 16 words with solid data (160
+operations) when TEST_EN is high, through the core's 21 test multiplexers. It
+launches TA, TWE and TD on the fall of CLK, the core captures them at the
+rise, and the controller compares Q at the next fall. A rising START clears
+DONE and FAIL and starts a run, and TEST_EN low resets it. The controller has
+a Verilator testbench on a behavioural core with 18 injected faults and the
+start and reset cases (`logic/`), an Icarus reset test, and a run through the
+stock OpenROAD flow at 50 MHz (`flow/`). `benches/march.sp` runs it, compiled
+by Verilator for ngspice's d_cosim (`rtl/march_cosim.v` gives it one input and
+one output vector), against the whole transistor core.
+
+`model/` predicts the read access time from the clock path to the read
+wordline, the read-bitline discharge (capacitance times the swing to the sense
+trip over the read current less the leakage of 15 cells) and the sense and
+output delay. Every parameter comes from block runs at the corner, and the
+same command simulates the full core with the extracted column to compare.
+`make shmoo` draws the pass region over supply and temperature.
+
 ## 2 Results
 
 The figures below come from the whole run of `signoff run
@@ -263,29 +283,45 @@ not been simulated.
 
 ## 4 Running
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, xschem,
-Magic, Python 3 with numpy, pytest and the klayout module, and the sign-off
-command `signoff`, which
-judges every row of the specification. Only a run whose last line reads
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
-on the list in `signoff/pending`.
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 (with
+its d_cosim model and the `vlnggen` script), Verilator 5, Icarus Verilog,
+Yosys with its built-in slang front end, OpenROAD with the OpenROAD flow
+scripts under `$FLOW_HOME`, xschem, Magic, Python 3 with numpy, pytest and
+the klayout module, and the sign-off command `signoff`, which judges every
+row of the specification. Only a run whose last line reads SIGNOFF PASS is
+signed off; SIGNOFF OPEN means that everything that failed is on the list in
+`signoff/pending`. The plots also need matplotlib.
 
 The main job, the readback of the whole core at the typical corner:
 
     make && signoff sim signoff/novatestsram.toml readback --corner tt
 
-The column layout and its plot:
+The March C- run on the transistor core, and the controller's own benches and
+flow:
 
-    make gds && make layout-png
+    make && signoff sim signoff/novatestsram.toml march --corner tt
+    make march-rtl march-reset flow
+
+The model against the extracted column at one corner, and its shmoo (outside
+CI, about 36 CPU minutes):
+
+    make && signoff sim signoff/novatestsram.toml model --corner tt
+    make shmoo
+
+The column layout and the datasheet's plots (outside CI):
+
+    make gds && make plots
 
 The tests (Python tests, then `signoff run` on each configuration in
 `signoff/`, with its wall time):
 
     make check
 
-The corner crossings, outside CI (results in `build/crossings/core/spec/`):
+Outside CI, the corner crossings (results in `build/crossings/core/spec/`)
+and the March bench with one storage node held at ground, which must fail:
 
     make crossings
+    make march-fail
 
 `.ci/run` installs what it needs, builds from source, runs `make check`,
 prints its wall time and the CPU time of everything that it ran, and prints
