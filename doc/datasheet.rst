@@ -327,7 +327,28 @@ buffers, and Q is loaded by a kit inverter and 10 fF. The bench prints pass
 (1 only when DONE rose after 160 operations, 80 of them writes, and FAIL
 stayed low), the operation count and the time at which DONE rose.
 
-@MARCH_TABLE@
+The figures below come from ``signoff sim signoff/novatestsram.toml march``
+at each corner, on the deck and circuit of this revision.
+
+========= ====== ============ ======== ============= ============== ============== =========
+Corner    pass   Operations   Writes   DONE (ns)     Pin set-up     Pin hold       CPU (s)
+                                                     least (ns)     least (ns)
+========= ====== ============ ======== ============= ============== ============== =========
+tt        1      160          80       3220.2        9.797          10.14          2163
+ss_cold   1      160          80       3220.3        9.728          10.18          2217
+ff_hot    1      160          80       3220.2        9.839          10.11          2032
+sf_cold   1      160          80       3220.3        9.779          10.14          2228
+fs_hot    1      160          80       3220.3        9.756          10.15          2040
+========= ====== ============ ======== ============= ============== ============== =========
+
+START rises 12 ns into the run and is sampled by the CLK fall at 20 ns, so
+DONE rises 160 cycles (3200 ns) later. The pin set-up and hold are the least
+times from the last edge of TA, TWE or TD to a rise of CLK, and from a rise
+to the next edge, at the core's pins.
+
+A copy of the bench with the storage node of word 9, bit 5 held at ground
+(``make march-fail``, outside CI, at tt) reported pass 0. FAIL rose at
+1360.24 ns, the fall that compares the first read of 1 from that word.
 
 9 Read-access model and shmoo
 =============================

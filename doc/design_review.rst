@@ -250,6 +250,9 @@ The table below gives each case and what became of it.
      - A model that reads the bitline capacitance from the extraction misses
        the junction and gate loads, which stay inside the MOS models.
      - medium
-     - The bitline capacitance is to be measured by simulating the extracted
-       column with a known discharge current.
-     - pending (model, not built yet).
+     - The model discharges RBL of the extracted column with two known
+       currents (20 and 40 uA) and takes C_rbl from the difference of the
+       slopes, which also cancels the keeper and the leakage: 36.8 fF against
+       29.5 fF of wiring.
+     - Bench model prints C_rbl and its three access terms at every corner;
+       row model_access, all five corners (worst 11.9 % at fs_hot).
