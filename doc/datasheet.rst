@@ -166,6 +166,13 @@ the least on: it is not held from the rise of CLK. The pulse appears when a
 read of 0 follows a read of 0 (the access bench's opening read), because the
 output latch opens while the read bitline is still precharged.
 
+The plot below shows a write and a read of word 0 at tt, from the access
+bench (``make access-plot``). The restoring pull-ups (PU_N) turn on after the
+write wordline has fallen. In the read of 1, Q rises as the output latch
+opens on the precharged read bitline, about 0.5 ns after CLK.
+
+.. image:: access_tt.png
+
 The ordering margins inside the core are listed below, from the same run. The
 write-bitline pull-ups turn on after the write wordline has fallen, the
 read-bitline precharge is off before the read wordline reaches half supply,
@@ -302,7 +309,7 @@ Figure                                    Value      Run
 ========================================= ========== ============================================
 cases whose outcome was wrong             0 of 30    Verilator bench on a behavioural core
                                                      (``make march-rtl``): clean run, 18 faults,
-                                                     DR-9 start and reset cases
+                                                     start and reset cases
 outputs unknown after reset               0 of 8     Icarus reset test (``make march-reset``)
 routing and antenna violations            0          stock OpenROAD flow (``flow/run.sh``)
 worst setup slack, slow and fast, 5 %     3.864 ns   slow corner, Q to FAIL, against the fall

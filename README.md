@@ -139,7 +139,9 @@ areas, and estimated wire loads as the kit's cparasitic in the array and the
 core). signoff's own table marks every row "on the schematic", because the
 core around the column is not drawn; its notes list the cells that it took
 from SPICE, and the column is not among them. The cell margins come from the
-bit cell's schematic alone. No figure comes from a model yet. The corners are
+bit cell's schematic alone. model_access compares the model (its parameters
+from block runs of the bit cell's schematic, the sense latch and the
+extracted column) with a full-core run on the extracted column. The corners are
 tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_cold
 (1.08 V, -40 C) and fs_hot (1.08 V, 105 C).
 
@@ -154,9 +156,13 @@ tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_cold
 | active_current | at most 150 uA | 61.9 uA | tt | readback | extracted column |
 | standby_current | at most 200 nA | 34.2 nA | tt | standby | extracted column |
 | leakage_per_bit (stretch) | at most 1 nA | 11.63 nA, missed | ff_hot | standby | extracted column |
-| march | pass | not built | | | |
-| model_access | at most 15 % | not built | | | |
-| march_bench, march_reset, march_route, march_setup, march_hold | | not built | | | |
+| march | pass | 1 at every corner | all five | march | extracted column |
+| model_access | at most 15 % | 11.9 %, fs_hot | all five | model | model against the extracted column |
+| march_bench, failures | 0 | 0 of 30 cases | | march_rtl | Verilator, behavioural core |
+| march_reset, unknown outputs | 0 | 0 of 8 | | march_reset | Icarus |
+| march_route, violations | 0 | 0 | | march_flow | routed controller |
+| march_setup | at least 0 ns | 3.864 ns | slow and fast | march_flow | routed controller |
+| march_hold | at least 0 ns | 0.131 ns | slow and fast | march_flow | routed controller |
 
 The access time runs from CLK at half supply at the core pin to the last Q
 bit entering its final 10 % band, over reads in both data directions. The
@@ -359,8 +365,9 @@ CI then comes to about 350 CPU minutes against the 220 that fit 2 cores.
 
 ## 6 Open items
 
-`signoff/pending` lists every row that is not met and every part of the
-specification that is not built yet: the March C- controller and its rows, the
-read-access model, the datasheet with its shmoo, the read-stack and March
-faults, the missed leakage stretch row, and the two rule-script rows of the
-column, which signoff does not judge.
+`signoff/pending` lists every row that is not met. Nothing of the
+specification is left on it but the stretch row of leakage per bit (11.63 nA
+a bit at ff_hot against 1 nA, no attempt made yet), the two rule-script rows
+of the column, which signoff does not judge (reason 'tool:'), and the cost of
+CI, which is about twice the 220 CPU minutes that keep it within 120 minutes
+on a 2-core machine (section 5).
