@@ -428,9 +428,11 @@ a margin of 419 mV (ff, 1.0 V, 125 C).
 
 .. image:: shmoo.png
 
-The boxed corners of the ss plot were checked against the full-core access of
-the transistor core with the extracted column, run by the same command at
-those points. The table gives both figures.
+The boxed corners of the ss plot were checked against transistor runs of the
+access bench with the extracted column (``signoff sim
+signoff/novatestsram.toml access --corner ss_cold --at vdd=1.0,1.4 --at
+temp=-40,125``), which gave the same figures as the model command's own
+full-core run at those points. The table gives both figures.
 
 ========= ========= ============ ================== =========
 VDD       Temp      Model (ns)   Transistors (ns)   Error
