@@ -334,19 +334,19 @@ buffers, and Q is loaded by a kit inverter and 10 fF. The bench prints pass
 (1 only when DONE rose after 160 operations, 80 of them writes, and FAIL
 stayed low), the operation count and the time at which DONE rose.
 
-The figures below come from ``signoff sim signoff/novatestsram.toml march``
-at each corner, on the deck and circuit of this revision.
+The figures below come from the whole run of ``signoff run
+signoff/novatestsram.toml`` in ``.ci/run``, with the extracted column.
 
-========= ====== ============ ======== ============= ============== ============== =========
-Corner    pass   Operations   Writes   DONE (ns)     Pin set-up     Pin hold       CPU (s)
-                                                     least (ns)     least (ns)
-========= ====== ============ ======== ============= ============== ============== =========
-tt        1      160          80       3220.2        9.797          10.14          2163
-ss_cold   1      160          80       3220.3        9.728          10.18          2217
-ff_hot    1      160          80       3220.2        9.839          10.11          2032
-sf_cold   1      160          80       3220.3        9.779          10.14          2228
-fs_hot    1      160          80       3220.3        9.756          10.15          2040
-========= ====== ============ ======== ============= ============== ============== =========
+========= ====== ============ ============= ============== ============== =========
+Corner    pass   Operations   DONE (ns)     Pin set-up     Pin hold       CPU (s)
+                                            least (ns)     least (ns)
+========= ====== ============ ============= ============== ============== =========
+tt        1      160          3220.25       9.797          10.14          2502
+ss_cold   1      160          3220.32       9.728          10.18          2671
+ff_hot    1      160          3220.21       9.839          10.11          2597
+sf_cold   1      160          3220.27       9.779          10.14          2534
+fs_hot    1      160          3220.27       9.756          10.15          2280
+========= ====== ============ ============= ============== ============== =========
 
 START rises 12 ns into the run and is sampled by the CLK fall at 20 ns, so
 DONE rises 160 cycles (3200 ns) later. The pin set-up and hold are the least
@@ -386,9 +386,8 @@ keeper and the leakage, t_wl from CLK through clock_gen to a wordline driver
 with the array's load, and t_out from a read of 0 in the extracted column. In
 the same command a three-cycle full-core run with the extracted column gives
 the simulated access time that the model is compared with. The figures below
-come from the model command in the clean copy of ``signoff run
-build/model/try.toml --only faults``, a configuration with the same cells and
-bench.
+come from the whole run of ``signoff run signoff/novatestsram.toml`` in
+``.ci/run``.
 
 ================================ ========== ========== ========== ========== ==========
 Figure                           tt         ss_cold    ff_hot     sf_cold    fs_hot

@@ -243,9 +243,13 @@ The table below gives each case and what became of it.
      - With the March at five corners, the model and the column's samples, CI
        comes to about 295 CPU minutes, past 120 minutes on 2 cores.
      - high
-     - One budget for all of CI, at most about 220 CPU minutes.
-       ``.ci/run`` prints its total CPU minutes beside its wall time.
-     - ``.ci/run``. The March and the model are pending.
+     - One budget for all of CI. The March deck sets xtrtol, which XSPICE
+       elements otherwise take as 1, halving its time points. A looser reltol
+       stopped at ss_cold and was dropped. Still open: the clean-clone CI took
+       415.7 CPU minutes (70.4 minutes on 8 cores, about 210 on 2), against
+       about 220.
+     - ``.ci/run`` prints its CPU and wall time; the README gives the split by
+       bench. Open in ``signoff/pending`` (ci_cpu_budget).
    * - RV-8
      - A model that reads the bitline capacitance from the extraction misses
        the junction and gate loads, which stay inside the MOS models.

@@ -130,9 +130,8 @@ same command simulates the full core with the extracted column to compare.
 
 The figures below come from the whole run of `signoff run
 signoff/novatestsram.toml` in `.ci/run` on a clean clone of this revision
-(SIGNOFF OPEN, 18 of 25 rows met, the 7 others the pending rows of parts not
-built yet). An earlier whole run of the same circuits and decks gave the same
-figures. Every full-core bench
+(SIGNOFF PASS, 25 of 25 rows met, and all three planted faults caught).
+Every full-core bench
 simulates the extracted column in all 16 places and the rest of the core from
 its schematic netlists (leaf cells netlisted from xschem, the kit's junction
 areas, and estimated wire loads as the kit's cparasitic in the array and the
@@ -244,13 +243,17 @@ on `signoff/pending` (reason 'tool:'). The test
 `tests/test_rules.py::test_column_meets_both_rules` holds the column's GDS to
 both limits in `make check` in their place.
 
-Two faults are planted by patches under `tests/faults/`, each in a copy of
-the project with the build that remakes what it touches, and the faults check
-of each whole run shows both caught: `pull_up_wide` (bit-cell pull-ups drawn
-0.30 um wide at minimum length, wider than the pass gates, rebuilt by `make
-netlists`) fails write_margin, and `metal1_space` (the bit cell's Q and QB
-lines placed 0.14 um apart, rebuilt by `make gds`) fails drc with 16 M1.b
-errors.
+Four faults are planted by patches under `tests/faults/`, each in a copy of
+the project with the build that remakes what it touches, and the faults
+checks of the whole runs show every one caught: `pull_up_wide` (bit-cell
+pull-ups drawn 0.30 um wide at minimum length, rebuilt by `make netlists`)
+fails write_margin; `read_stack_wide` (the read-stack pull-down entered as
+4.0 um in the bit cell's schematic while the layout keeps 0.40 um, rebuilt by
+`make netlists`) fails model_access with 18.9 to 22.9 % at the five corners;
+`march_skip_read` (the closing read element of the controller compares
+nothing, rebuilt by `make logic`) fails march_bench; and `metal1_space` (the
+bit cell's Q and QB lines placed 0.14 um apart, rebuilt by `make gds`) fails
+drc with 16 M1.b errors.
 
 The shortest bench of each block was also run once at the six crossings of
 supply, temperature and passives that the specification's ranges allow, by
@@ -335,33 +338,37 @@ prints its wall time and the CPU time of everything that it ran, and prints
 
 ## 5 Simulation cost
 
-The extracted column adds its wiring capacitors to every full-core run. One
-readback cycle at tt took 13.0 s of CPU on the schematic column of this
-revision (857 s and 7172 time points for the 66 cycles, `signoff sim` of
-readback beside two other runs) and 14.9 s on the extracted column (987 s and
-7360 time points in the first whole run), with KLU and Gear integration. With
-all eight cores busy, as in CI, the same readback took 1181 s.
-
-The clean-clone `.ci/run` of this revision, on this 8-core machine, took 28.3
-minutes of wall time and 203.6 minutes of CPU (everything that it ran,
-ngspice under signoff included). `signoff run` took 1397 s on
-`signoff/novatestsram.toml` and 279 s on `signoff/column.toml`. The CPU is
-spent as listed below, from the analysis times in the run logs.
+The clean-clone `.ci/run` of this revision, on this 8-core machine, took 70.4
+minutes of wall time and 415.7 minutes of CPU (everything that it ran,
+ngspice under signoff included). `signoff run` took 3920 s on
+`signoff/novatestsram.toml` and 261 s on `signoff/column.toml`. The CPU is
+spent as listed below, from the analysis times in the run logs and the
+model's own figures.
 
 | Bench | Runs | CPU minutes |
 |-------|------|-------------|
-| readback | 5 | 98.4 |
-| column (extracted, 20 samples at five corners) | 100 | 26.4 |
-| write_hold | 5 | 17.6 |
-| access | 5 | 14.6 |
-| walking | 1 | 9.8 |
-| standby, long_high, start | 5 | 8.8 |
-| cell and the pull_up_wide fault (DC sweeps) | 501 | not logged |
+| march (five corners) | 5 | 209.7 |
+| readback | 5 | 96.3 |
+| column (extracted, 20 samples at five corners) | 100 | 24.6 |
+| model (five corners, and again under its fault) | 10 | 16.8 |
+| write_hold | 5 | 15.5 |
+| access | 5 | 13.7 |
+| walking | 1 | 10.3 |
+| standby, long_high, start | 5 | 7.4 |
+| march_flow (OpenROAD, 2 threads) | 1 | about 7 |
+| cell and the pull_up_wide fault (DC sweeps), logic benches | 503 | not logged |
 
-On a 2-core machine the same CI would take about 100 minutes of wall time,
-inside the 120 minutes of CI but with little room. The March at five corners
-adds about 150 minutes of CPU, which this budget cannot hold as it stands:
-CI then comes to about 350 CPU minutes against the 220 that fit 2 cores.
+The March runs 163 cycles of the whole core at each corner, 38 to 45 minutes
+of CPU in CI. With its XSPICE bridges in the circuit ngspice took a
+truncation tolerance of 1 in place of 7 and doubled the time points of every
+cycle, until the deck set xtrtol (section 7.2 of `doc/design_notes.rst`). A
+looser deck at reltol 2e-3 stopped at ss_cold, so the March runs at the
+tolerances of every other bench.
+
+This is about twice the 220 CPU minutes that keep CI within 120 minutes on a
+2-core machine: there it would take about 210 minutes of wall time and would
+not finish in time. On this 8-core machine it takes about 70 minutes. The
+overrun stands in `signoff/pending` as ci_cpu_budget.
 
 ## 6 Open items
 
