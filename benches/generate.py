@@ -246,11 +246,7 @@ def march_deck(sequence, flat=True):
     lines += continued("adrive", ["["] + [f"{net}_d" for net in CONTROLLER_OUTPUTS] + ["]", "["]
                        + [f"{net}_ctl" for net in CONTROLLER_OUTPUTS] + ["]", "to_level"], 12)
     lines += ["", "* test pins through kit buffers; DONE and FAIL into a buffer's load"]
-    for net in CONTROLLER_OUTPUTS:
-        if net in ("done", "fail"):
-            lines.append(f"xbuf_{net} {net} {net}_ctl vbench 0 sg13g2_buf_2")
-        else:
-            lines.append(f"xbuf_{net} {net} {net}_ctl vbench 0 sg13g2_buf_2")
+    lines += [f"xbuf_{net} {net} {net}_ctl vbench 0 sg13g2_buf_2" for net in CONTROLLER_OUTPUTS]
     lines.append("")
 
     lines += macro(["func_low"] * 21, ["test_en", "ta0", "ta1", "ta2", "ta3", "twe", "td"])
