@@ -310,3 +310,25 @@ At fs_hot the full-core clock to Q is 1.382 ns at the benches' 1 ns largest
 step, 1.339 ns at 0.1 ns and 1.298 ns at 30 ps. The model's comparison keeps
 the 1 ns step, so that its simulated access equals access.clk_to_q_ns.
 Against the 30 ps run its error is about 6 %.
+
+9 Controller benches and flow
+=============================
+
+9.1 Figure line not last in the Verilator bench
+-----------------------------------------------
+
+The first Verilator testbench ended with ``$finish``, after which Verilator
+printed a line of its own below ``failures = N``, so the figure was not the
+last line of the run. The bench now stops its clock and ends with no events
+left, run with ``+verilator+quiet``, and ``logic/run_bench.sh`` fails unless
+exactly one figure line is printed. A variable named ``before`` in the core
+model did not compile, because it is a SystemVerilog keyword, and was renamed.
+
+9.2 One routing violation cleared late
+--------------------------------------
+
+In every run of the flow on march_ctrl the detailed router went from 96
+violations at its first iteration to one Metal3 spacing violation between CLK
+and VDD, which held until iteration 11 and then cleared. The routed design has
+no violation, but this is the one place with little room: a change to the
+floorplan or the placement density should be checked against it first.
