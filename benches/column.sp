@@ -153,6 +153,7 @@ foreach flip 0 1
   + v(xdut.xcell8.q)  v(xdut.xcell9.q)  v(xdut.xcell10.q) v(xdut.xcell11.q)
   + v(xdut.xcell12.q) v(xdut.xcell13.q) v(xdut.xcell14.q) v(xdut.xcell15.q)
   run
+  rusage totiter traniter tranpoints
   rusage time
 
   * nodes off their rail

@@ -106,7 +106,8 @@ def opening(title, header, netlist, standard_cells=None):
 
 
 def control(commands):
-    return ["", ".control", "set num_threads=1"] + commands + [".endc", "", ".end", ""]
+    return (["", ".control", "set num_threads=1"] + commands
+            + ["rusage totiter", "rusage time", ".endc", "", ".end", ""])
 
 
 def held(cell, joint, one, vdd="{vdd}"):
@@ -209,7 +210,7 @@ def wordline_deck(header, netlist, standard_cells, vdd, rwl_wire, rclk_wire):
               f"xwire_rclk rclk 0 cparasitic c={array_wire('RCLK')}", ""]
     lines += continued(".ic", nodes)
     lines += ["", ".options method=gear"]
-    lines += control(["tran 5p 5n 0 20p",
+    lines += control(["tran 5p 16n 0 20p",
                       f"meas tran tclk when v(clk)={vdd / 2:.6f} rise=1",
                       f"meas tran trwl when v(rwl0)={vdd / 2:.6f} rise=1",
                       f"meas tran tlow when v(rwl0)={0.1 * vdd:.6f} rise=1",
@@ -282,7 +283,7 @@ def capacitance_deck(header, netlist, standard_cells, joint, currents, start_ns=
     return "\n".join(lines)
 
 
-def read_deck(header, netlist, standard_cells, joint, edge_ns, start_ns=2.0, length_ns=4.0):
+def read_deck(header, netlist, standard_cells, joint, edge_ns, start_ns=2.0, length_ns=16.0):
     """A read of 0 from row 0 of the extracted column, RWL0 ramping up from start_ns."""
     lines = opening("model read bench", header, netlist, standard_cells)
     lines += column_supplies(start_ns - 0.5)
