@@ -97,3 +97,58 @@ def test_generated_pwl_times_rise(tmp_path, flag):
         assert sources, path.name
         for name, times in sources:
             assert rising(times), f"{path.name}: {name} has a time that does not rise"
+
+
+# ---------------------------------------------------------------------------
+# CLK high window of the long-high read
+# ---------------------------------------------------------------------------
+
+LONG_HIGH_NS = 50.0
+
+
+def pwl_points(text, source):
+    """(times in s, level words) of one named PWL source."""
+    for card in cards(text):
+        if card.split()[0].lower() != source:
+            continue
+        words = re.search(r"\bpwl\s*\((.*)\)", card, re.I).group(1).split()
+        return [seconds(word) for word in words[0::2]], words[1::2]
+    raise ValueError(f"no PWL source {source}")
+
+
+def longest_high_ns(text):
+    """Longest CLK high time, from the middle of its rise to the middle of its fall."""
+    times, levels = pwl_points(text, "vclk")
+    high = [level != "0" for level in levels]
+    middles, longest = [], 0.0
+    for index in range(1, len(times)):
+        if high[index] != high[index - 1]:
+            middles.append(((times[index] + times[index - 1]) / 2, high[index]))
+    for (start, rose), (end, _) in zip(middles, middles[1:]):
+        if rose:
+            longest = max(longest, (end - start) * 1e9)
+    return longest
+
+
+def test_high_window_known_answer():
+    deck = ("title\nvclk clk 0 pwl( 0n 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0\n"
+            "+ 30n 0 30.1n {vdd} 79.9n {vdd} 80n 0 )\n")
+    assert longest_high_ns(deck) == pytest.approx(49.9)
+    shorter = deck.replace("79.9n {vdd} 80n 0", "50n {vdd} 50.1n 0")
+    assert longest_high_ns(shorter) == pytest.approx(20.0)
+
+
+def test_deck_without_clock_fails():
+    with pytest.raises(ValueError):
+        longest_high_ns("title\nvdd vdd 0 1.2\n")
+
+
+def test_committed_long_high_window():
+    text = (ROOT / "benches" / "long_high.sp").read_text()
+    assert round(longest_high_ns(text), 6) >= LONG_HIGH_NS
+
+
+def test_generated_long_high_window(tmp_path):
+    subprocess.run([sys.executable, str(ROOT / "benches/generate.py"), str(tmp_path)],
+                   check=True)
+    assert round(longest_high_ns((tmp_path / "long_high.sp").read_text()), 6) >= LONG_HIGH_NS
