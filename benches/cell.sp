@@ -67,6 +67,10 @@ alter rfq = 1e15
 dc vuwbl 1 0 -0.001
 wrdata cell_write0.dat v(wbl) v(xcell.q) v(xcell.qb)
 
+* run cost before the reload clears it
+rusage totiter
+rusage time
+
 * write 1 from Q low
 * The nodeset is a parameter, so the netlist is reloaded to flip it. The
 * reload draws the same mismatch sample.
@@ -75,6 +79,8 @@ reset
 alter vuwwl dc = 1
 dc vuwblb 1 0 -0.001
 wrdata cell_write1.dat v(wblb) v(xcell.q) v(xcell.qb)
+rusage totiter
+rusage time
 .endc
 
 .end
