@@ -4,23 +4,24 @@
 """Run as `python3 -m model.shmoo` from the project root (make shmoo).
 
 The model's block benches run through `signoff sim` at every point of the
-grid, and the full model command, with its full-core deck on the extracted
-column, at the four corners of the ss plane.
+grid, and the access bench of the macro's configuration on the transistor
+core at six points beside the model's edge.
 """
 
 import argparse
 import json
+import math
 import re
 import subprocess
 import sys
 from pathlib import Path
 
+from meas import sequences
 from model import equations
 
 ROOT = Path(__file__).resolve().parent.parent
-OUT = ROOT / "build" / "model"
+OUT = ROOT / "build" / "shmoo"
 SOURCE = ROOT / "signoff" / "novatestsram.toml"
-CONFIG = OUT / "shmoo.toml"
 PLOT = ROOT / "doc" / "shmoo.png"
 CELLS = ('["bitcell", "rbl_precharge", "sense_latch", "write_driver", "row_decoder",\n'
          '           "wl_driver", "input_latch", "test_mux", "clock_gen", "column"]')
@@ -28,12 +29,21 @@ CELLS = ('["bitcell", "rbl_precharge", "sense_latch", "write_driver", "row_decod
 # process, and the signoff corner that brings it with its res, cap and hbt sections
 PROCESSES = [("tt", "tt"), ("ss", "ss_cold"), ("ff", "ff_hot"), ("sf", "sf_cold"),
              ("fs", "fs_hot")]
-SUPPLIES = [1.0, 1.1, 1.2, 1.3, 1.4]
+
+# The model's edge lies between 0.65 V (ff, 40 C and above, below the grid)
+# and 0.85 V (ss, -40 C), so the supply steps by 50 mV up to 0.9 V and
+# coarsely above. At 0.6 V the block runs fail on the simulator (a singular
+# matrix, a wordline that never reaches 90 %), so the axis starts at 0.65 V.
+# 225 block runs take about 51 CPU minutes (27 minutes at 2 at a time) and
+# the six access runs about 9.
+SUPPLIES = [0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 1.0, 1.2, 1.4]
 TEMPERATURES = [-40, 0, 40, 85, 125]
-CHECKED_PROCESS = "ss"
-CHECKED_SUPPLIES = [1.0, 1.4]
-CHECKED_TEMPERATURES = [-40, 125]
-JOBS = 3
+
+# Access runs at -40 C, where each edge is highest: the points just outside
+# and just inside the model's edge, and one step above, where the transistors
+# pass, because the model errs fast.
+CHECKS = {"ss": ([0.8, 0.85, 0.9], [-40]), "ff": ([0.65, 0.7, 0.75], [-40])}
+JOBS = 2
 LARGEST_PLOT = 150_000
 
 
@@ -45,32 +55,26 @@ class ShmooError(Exception):
 # Runs
 # ---------------------------------------------------------------------------
 
-def configuration():
-    """The macro's configuration with its benches replaced by the model's two."""
+def configuration(folder):
+    """The macro's configuration with its benches replaced by the model's block bench."""
     text = SOURCE.read_text()
     tables = re.split(r"(?m)^(?=\[)", text)
     kept = [table for table in tables
             if not table.startswith(("[[bench]]", "[[fault]]"))]
-    benches = f'''
-[[bench]]
-name    = "model"
-cell    = {CELLS}
-command = "python3 -m model.bench"
-
+    benches = f"""
 [[bench]]
 name    = "model_blocks"
 cell    = {CELLS}
 command = "python3 -m model.bench --blocks"
-'''
-    OUT.mkdir(parents=True, exist_ok=True)
-    CONFIG.write_text("".join(kept).rstrip() + "\n" + benches)
+"""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "shmoo.toml"
+    path.write_text("".join(kept).rstrip() + "\n" + benches)
+    return path
 
 
-def simulate(bench, corners, supplies, temperatures, folder, jobs, reuse=False):
-    expected = len(corners) * len(supplies) * len(temperatures)
-    if reuse:
-        return collect(folder, bench, expected, "(runs reused)")
-    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench,
+def sweep(config, bench, corners, supplies, temperatures, folder, jobs):
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench,
                "--corner", ",".join(corners),
                "--at", "vdd=" + ",".join(f"{value:g}" for value in supplies),
                "--at", "temp=" + ",".join(f"{value:g}" for value in temperatures),
@@ -79,22 +83,108 @@ def simulate(bench, corners, supplies, temperatures, folder, jobs, reuse=False):
     done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                           text=True)
     (folder.parent / f"{folder.name}.log").write_text(done.stdout)
-    return collect(folder, bench, expected, done.stdout)
+    return done.stdout
 
 
-def collect(folder, bench, expected, output):
-    """Figures of every run, keyed by (process, supply, temperature)."""
+def point_key(process, supply, temperature):
+    return process, round(float(supply), 3), round(float(temperature), 1)
+
+
+def collect(folder, bench, keys, output):
+    """Figures of the runs at keys, each (process, supply, temperature).
+
+    A run whose read bench ended before Q settled is kept as None, a read
+    that did not complete, and counts as failing. Any other failed run stops
+    the shmoo."""
     points = {}
     for path in sorted((folder / "spec" / bench).glob("*/model/figures.json")):
         record = json.loads(path.read_text())
         point = record["point"]
-        key = (point["signoff_process"], round(float(point["signoff_vdd"]), 3),
-               round(float(point["signoff_temp"]), 1))
-        points[key] = record["figures"]
-    if len(points) != expected:
-        raise ShmooError(f"{bench}: figures of {len(points)} points of {expected}; "
-                         f"signoff said:\n{output[-2000:]}")
+        key = point_key(point["signoff_process"], point["signoff_vdd"], point["signoff_temp"])
+        if key in keys:
+            points[key] = record["figures"]
+    processes = {corner: process for process, corner in PROCESSES}
+    for key, result in parse_results(output, bench, processes).items():
+        if key in keys and key not in points and isinstance(result, str) and NO_READ in result:
+            points[key] = None
+    missing = sorted(set(keys) - set(points))
+    if missing:
+        raise ShmooError(f"{bench}: no result at {len(missing)} of {len(keys)} points, "
+                         f"first {missing[0]}; signoff said:\n{output[-2000:]}")
     return points
+
+
+# the read bench's message when Q has not settled by the end of its window
+NO_READ = "not settled to 0 V"
+RESULT_LINE = re.compile(r"^(\S+) (\S+) temp=(\S+) vdd=(\S+): (.*)$")
+FIGURE_ITEM = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$")
+
+
+def parse_results(output, bench, processes):
+    """Figures from signoff's result lines, keyed by (process, supply, temperature).
+
+    processes maps each signoff corner to its process. A run that failed
+    prints a message in place of its figures, which is kept as a string."""
+    points = {}
+    for line in output.splitlines():
+        match = RESULT_LINE.match(line.strip())
+        if not match or match.group(1) != bench:
+            continue
+        corner, temperature, supply, text = match.group(2, 3, 4, 5)
+        if corner not in processes:
+            raise ShmooError(f"result of an unknown corner: {line.strip()}")
+        key = point_key(processes[corner], supply, temperature)
+        items = [FIGURE_ITEM.match(item) for item in text.split(", ")]
+        if not all(items):
+            points[key] = text
+            continue
+        figures = {}
+        for item in items:
+            name, value = item.groups()
+            try:
+                figures[name] = float(value)
+            except ValueError as error:
+                raise ShmooError(f"{name} is not a number: {value!r}") from error
+        points[key] = figures
+    return points
+
+
+def check_points():
+    return [point_key(process, supply, temperature)
+            for process, (supplies, temperatures) in CHECKS.items()
+            for supply in supplies for temperature in temperatures]
+
+
+def grid_runs(folder, jobs, reuse):
+    config = configuration(folder)
+    runs = folder / "grid"
+    keys = [point_key(process, supply, temperature) for process, _ in PROCESSES
+            for supply in SUPPLIES for temperature in TEMPERATURES]
+    if reuse:
+        output = (folder / f"{runs.name}.log").read_text()
+    else:
+        output = sweep(config, "model_blocks", [corner for _, corner in PROCESSES], SUPPLIES,
+                       TEMPERATURES, runs, jobs)
+    return collect(runs, "model_blocks", keys, output)
+
+
+def check_runs(folder, jobs, reuse):
+    """Access bench figures at the checked points, from the macro's own configuration."""
+    corners = dict(PROCESSES)
+    processes = {corner: process for process, corner in PROCESSES}
+    checks = {}
+    for process, (supplies, temperatures) in CHECKS.items():
+        runs = folder / f"check_{process}"
+        if reuse:
+            output = (folder / f"{runs.name}.log").read_text()
+        else:
+            output = sweep(SOURCE, "access", [corners[process]], supplies, temperatures, runs,
+                           jobs)
+        checks.update(parse_results(output, "access", processes))
+    missing = [key for key in check_points() if key not in checks]
+    if missing:
+        raise ShmooError(f"access: no result line for {missing}")
+    return checks
 
 
 # ---------------------------------------------------------------------------
@@ -102,11 +192,57 @@ def collect(folder, bench, expected, output):
 # ---------------------------------------------------------------------------
 
 def judge(figures):
-    """(access s, read of 1 holds, passes) from one point's printed parameters."""
+    """(access s, read of 1 holds, passes) from one point's printed parameters.
+
+    A read that did not complete gives (None, None, False)."""
+    if figures is None:
+        return None, None, False
     parameters = equations.from_figures(figures)
     access = equations.access_time(parameters)
     holds = equations.read_one_holds(parameters)
     return access, holds, access <= equations.ACCESS_LIMIT and holds
+
+
+def transistor_judge(figures):
+    """(clock to Q s or None, bits right, passes) from one access run's figures.
+
+    A run that printed a message in place of figures fails."""
+    reads = len(sequences.access().expected_reads()) * sequences.BITS
+    if isinstance(figures, str):
+        return None, 0, False
+    for name in ("clk_to_q_ns", "bits_right"):
+        if name not in figures:
+            raise ShmooError(f"access run printed no {name}")
+    access = figures["clk_to_q_ns"] * 1e-9
+    right = int(figures["bits_right"])
+    if not (math.isfinite(access) and access > 0) or not 0 <= right <= reads:
+        raise ShmooError(f"access run figures out of range: {figures}")
+    return access, right, access <= equations.ACCESS_LIMIT and right == reads
+
+
+def edge(passed, supplies):
+    """Lowest supply from which every supply up to the top passes, or None.
+
+    passed maps each supply to its verdict."""
+    lowest = None
+    for supply in sorted(supplies, reverse=True):
+        if not passed[supply]:
+            break
+        lowest = supply
+    return lowest
+
+
+def edges(grid):
+    """(process, temperature, lowest passing supply, highest failing supply)."""
+    rows = []
+    for process, _ in PROCESSES:
+        for temperature in TEMPERATURES:
+            passed = {supply: judge(grid[point_key(process, supply, temperature)])[2]
+                      for supply in SUPPLIES}
+            lowest = edge(passed, SUPPLIES)
+            failing = [supply for supply in SUPPLIES if not passed[supply]]
+            rows.append((process, temperature, lowest, max(failing) if failing else None))
+    return rows
 
 
 def draw(grid, checked, path):
@@ -115,30 +251,37 @@ def draw(grid, checked, path):
     import matplotlib.pyplot as plt
     from matplotlib.patches import Rectangle
 
-    figure, axes = plt.subplots(1, len(PROCESSES), figsize=(11, 2.9), sharey=True)
+    figure, axes = plt.subplots(1, len(PROCESSES), figsize=(11, 4.4), sharey=True)
     for axis, (process, _) in zip(axes, PROCESSES):
         for column, temperature in enumerate(TEMPERATURES):
             for row, supply in enumerate(SUPPLIES):
-                access, holds, passed = judge(grid[(process, supply, float(temperature))])
-                colour = "#9fd89f" if passed else ("#f0a0a0" if holds else "#f5c87a")
+                key = point_key(process, supply, temperature)
+                access, holds, passed = judge(grid[key])
+                if access is None:
+                    colour, label = "#b8b8b8", "none"
+                else:
+                    colour = "#9fd89f" if passed else ("#f0a0a0" if holds else "#f5c87a")
+                    label = f"{access * 1e9:.2f}" if access < 10e-9 else f"{access * 1e9:.1f}"
                 axis.add_patch(Rectangle((column - 0.5, row - 0.5), 1, 1, facecolor=colour,
                                          edgecolor="white"))
-                axis.text(column, row, f"{access * 1e9:.2f}", ha="center", va="center",
-                          fontsize=7)
-                if (process, supply, float(temperature)) in checked:
+                axis.text(column, row, label, ha="center", va="center", fontsize=6.5)
+                if key in checked:
                     axis.add_patch(Rectangle((column - 0.45, row - 0.45), 0.9, 0.9,
                                              fill=False, edgecolor="black", linewidth=1.2))
         axis.set_xlim(-0.5, len(TEMPERATURES) - 0.5)
         axis.set_ylim(-0.5, len(SUPPLIES) - 0.5)
         axis.set_xticks(range(len(TEMPERATURES)), [f"{value:g}" for value in TEMPERATURES],
                         fontsize=7)
-        axis.set_yticks(range(len(SUPPLIES)), [f"{value:.1f}" for value in SUPPLIES], fontsize=7)
+        axis.set_yticks(range(len(SUPPLIES)), [f"{value:.2f}" for value in SUPPLIES],
+                        fontsize=7)
         axis.set_title(process, fontsize=9)
         axis.set_xlabel("temperature (C)", fontsize=7)
-    axes[0].set_ylabel("VDD (V)", fontsize=7)
+    axes[0].set_ylabel("VDD (V), rows not evenly spaced", fontsize=7)
     figure.suptitle("Model read access in ns. Green passes (at most 5.0 ns, and a read of 1 "
                     "held over 50 ns of CLK high), red misses the access, orange loses the "
-                    "read of 1. Boxed points are checked on transistors.", fontsize=8)
+                    "read of 1,\ngrey reads no 0 within the 16 ns of the read bench. Boxed "
+                    "points are checked with the access bench on the transistor core.",
+                    fontsize=8)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=90)
@@ -147,51 +290,66 @@ def draw(grid, checked, path):
         raise ShmooError(f"{path} is {path.stat().st_size} bytes")
 
 
+# ---------------------------------------------------------------------------
+# Tables
+# ---------------------------------------------------------------------------
+
+def edge_table(grid):
+    lines = ["| Process | Temp (C) | Lowest pass (V) | Highest fail (V) |", "|---|---|---|---|"]
+    for process, temperature, lowest, failing in edges(grid):
+        shown = [f"{value:.2f}" if value is not None else "none" for value in (lowest, failing)]
+        lines.append(f"| {process} | {temperature:g} | {shown[0]} | {shown[1]} |")
+    return "\n".join(lines) + "\n"
+
+
 def check_table(grid, checks):
-    lines = ["| Process | VDD (V) | Temp (C) | Model, grid (ns) | Model, check run (ns) "
-             "| Transistors (ns) | Error (%) |",
-             "|---|---|---|---|---|---|---|"]
-    rows = []
-    for key in sorted(checks):
+    reads = len(sequences.access().expected_reads()) * sequences.BITS
+    lines = ["| Process | VDD (V) | Temp (C) | Model (ns) | Model | Transistors (ns) "
+             "| Bits right | Transistors | Error (%) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for key in check_points():
         process, supply, temperature = key
-        figures = checks[key]
-        for name in ("model_access_ns", "sim_access_ns", "access_error_pct"):
-            if name not in figures:
-                raise ShmooError(f"check run at {key} printed no {name}")
-        model = judge(grid[key])[0] * 1e9
-        simulated = figures["sim_access_ns"]
-        error = equations.error_pct(model, simulated)
-        rows.append((process, supply, temperature, model, figures["model_access_ns"],
-                     simulated, error))
-        lines.append(f"| {process} | {supply:.1f} | {temperature:g} | {model:.3f} | "
-                     f"{figures['model_access_ns']:.3f} | {simulated:.3f} | {error:.1f} |")
-    return "\n".join(lines) + "\n", rows
+        model, _, model_passes = judge(grid[key])
+        simulated, right, simulated_passes = transistor_judge(checks[key])
+        shown = f"{simulated * 1e9:.3f}" if simulated is not None else "no result"
+        error = (f"{equations.error_pct(model, simulated):.1f}" if simulated is not None
+                 else "-")
+        lines.append(f"| {process} | {supply:.2f} | {temperature:g} | {model * 1e9:.3f} | "
+                     f"{'pass' if model_passes else 'fail'} | {shown} | {right} of {reads} | "
+                     f"{'pass' if simulated_passes else 'fail'} | {error} |")
+    return "\n".join(lines) + "\n"
+
+
+def cpu_minutes(grid):
+    return sum(figures["cpu_s"] for figures in grid.values() if figures) / 60
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Shmoo of the read-access model.")
     parser.add_argument("--jobs", type=int, default=JOBS, help="signoff runs at a time")
+    parser.add_argument("--out", type=Path, default=OUT, help="folder of the runs")
     parser.add_argument("--reuse", action="store_true",
-                        help="draw from the runs already in build/model")
+                        help="draw from the runs already in the folder")
+    parser.add_argument("--no-checks", action="store_true",
+                        help="model grid only, without the access runs")
     options = parser.parse_args(argv)
+    folder = options.out.resolve()
 
     try:
-        configuration()
-        grid = simulate("model_blocks", [corner for _, corner in PROCESSES], SUPPLIES,
-                        TEMPERATURES, OUT / "shmoo_grid", options.jobs, options.reuse)
-        checked_corner = dict(PROCESSES)[CHECKED_PROCESS]
-        # each full run starts two ngspice processes of its own
-        checks = simulate("model", [checked_corner], CHECKED_SUPPLIES, CHECKED_TEMPERATURES,
-                          OUT / "shmoo_check", 1, options.reuse)
+        grid = grid_runs(folder, options.jobs, options.reuse)
+        checks = {} if options.no_checks else check_runs(folder, options.jobs, options.reuse)
         draw(grid, set(checks), PLOT)
-        table, _ = check_table(grid, checks)
+        table = edge_table(grid)
+        if checks:
+            table += "\n" + check_table(grid, checks)
     except (ShmooError, equations.ModelError, OSError, KeyError, ValueError) as error:
         print(f"model.shmoo: {error}", file=sys.stderr)
         return 1
 
-    (OUT / "shmoo_check.md").write_text(table)
+    (folder / "shmoo.md").write_text(table)
     print(table, end="")
-    print(f"plot: {PLOT.relative_to(ROOT)}, table: {(OUT / 'shmoo_check.md').relative_to(ROOT)}")
+    print(f"grid: {len(grid)} block runs, {cpu_minutes(grid):.1f} CPU minutes")
+    print(f"plot: {PLOT.relative_to(ROOT)}, tables: {folder / 'shmoo.md'}")
     return 0
 
 

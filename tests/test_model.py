@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import decks, equations
+from meas import sequences
+from model import decks, equations, shmoo
 from model.bench import crossing_level
 from model.equations import ModelError, Parameters
 
@@ -190,3 +191,60 @@ def test_bench_without_signoff_fails_and_prints_no_figure():
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "=" not in done.stdout
+
+
+# ---------------------------------------------------------------------------
+# Shmoo edge and access checks
+# ---------------------------------------------------------------------------
+
+def test_edge_is_the_lowest_supply_of_the_unbroken_pass_region():
+    supplies = [0.6, 0.7, 0.8, 0.9, 1.4]
+    verdicts = dict(zip(supplies, [False, False, True, True, True]))
+    assert shmoo.edge(verdicts, supplies) == 0.8
+    assert shmoo.edge(verdicts, list(reversed(supplies))) == 0.8
+
+    # a pass below a failing supply does not lower the edge
+    verdicts = dict(zip(supplies, [True, False, True, True, True]))
+    assert shmoo.edge(verdicts, supplies) == 0.8
+    assert shmoo.edge(dict.fromkeys(supplies, True), supplies) == 0.6
+    assert shmoo.edge({**verdicts, 1.4: False}, supplies) is None
+
+
+def test_access_run_passes_on_time_with_every_bit():
+    reads = len(sequences.access().expected_reads()) * sequences.BITS
+    assert shmoo.transistor_judge({"clk_to_q_ns": 4.9, "bits_right": reads})[2]
+    assert not shmoo.transistor_judge({"clk_to_q_ns": 5.1, "bits_right": reads})[2]
+    assert not shmoo.transistor_judge({"clk_to_q_ns": 4.9, "bits_right": reads - 1})[2]
+    assert shmoo.transistor_judge("the deck of bench access exited with 1") == (None, 0, False)
+
+
+@pytest.mark.parametrize("figures", [{"clk_to_q_ns": 1.0}, {"bits_right": 48},
+                                     {"clk_to_q_ns": -1.0, "bits_right": 48},
+                                     {"clk_to_q_ns": 1.0, "bits_right": 49}])
+def test_garbled_access_figures_are_refused(figures):
+    with pytest.raises(shmoo.ShmooError):
+        shmoo.transistor_judge(figures)
+
+
+def test_result_lines_are_keyed_by_process():
+    output = ("access ss_cold temp=-40.0 vdd=0.85: clk_to_q_ns=4.2, bits_right=48\n"
+              "access ff_hot temp=-40.0 vdd=0.65: the deck of bench access exited with 1\n"
+              "Not a sign-off.\n")
+    points = shmoo.parse_results(output, "access", {"ss_cold": "ss", "ff_hot": "ff"})
+    assert points == {("ss", 0.85, -40.0): {"clk_to_q_ns": 4.2, "bits_right": 48.0},
+                      ("ff", 0.65, -40.0): "the deck of bench access exited with 1"}
+    with pytest.raises(shmoo.ShmooError):
+        shmoo.parse_results(output.replace("ss_cold", "nokit"), "access", {"ff_hot": "ff"})
+    with pytest.raises(shmoo.ShmooError):
+        shmoo.parse_results("access ss_cold temp=-40.0 vdd=0.85: clk_to_q_ns=4.2x",
+                            "access", {"ss_cold": "ss"})
+
+
+def test_only_an_unsettled_read_counts_as_a_failing_point(tmp_path):
+    line = "model_blocks tt temp=-40.0 vdd=0.6: the command of bench model_blocks exited with 1: "
+    unsettled = line + "model.bench: not settled to 0 V by 1.8e-08 s; see command.log\n"
+    key = ("tt", 0.6, -40.0)
+    assert shmoo.collect(tmp_path, "model_blocks", [key], unsettled) == {key: None}
+    assert shmoo.judge(None) == (None, None, False)
+    with pytest.raises(shmoo.ShmooError):
+        shmoo.collect(tmp_path, "model_blocks", [key], line + "model.bench: ngspice exited\n")
