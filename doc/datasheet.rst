@@ -418,20 +418,76 @@ model's error is about 6 %.
 9.2 Shmoo
 ---------
 
-``make shmoo`` (outside CI) runs the model's block benches over supply (1.0 to
-1.4 V) and temperature (-40 to 125 C) at each process corner, with the
-corner's passives, and draws the pass region: access within 5.0 ns and a read
-of 1 that survives 50 ns of CLK high. All 125 points pass. The longest access
-is 2.19 ns (ss, 1.0 V, -40 C), and the largest leakage droop is 48 mV against
-a margin of 419 mV (ff, 1.0 V, 125 C).
+``make shmoo`` (outside CI) runs the model's block benches over supply and
+temperature at each process corner, with the corner's passives, and draws the
+pass region: access within 5.0 ns and a read of 1 that survives 50 ns of CLK
+high. The supply runs from 0.65 V to 1.4 V, in 50 mV steps up to 0.9 V and at
+1.0, 1.2 and 1.4 V, and the temperature from -40 to 125 C. The 225 block runs
+took 50.6 CPU minutes (27 minutes at two at a time), and the six access runs
+below took 79 to 105 s of ngspice CPU each. At 0.6 V the block runs fail on
+the simulator, so the axis stops at 0.65 V.
 
 .. image:: shmoo.png
 
-The boxed corners of the ss plot were checked against transistor runs of the
-access bench with the extracted column (``signoff sim
-signoff/novatestsram.toml access --corner ss_cold --at vdd=1.0,1.4 --at
-temp=-40,125``), which gave the same figures as the model command's own
-full-core run at those points. The table gives both figures.
+Every process corner fails at the foot of the grid (ff only at -40 and 0 C),
+and only on access time. The read of 1 holds at all 225 points. The largest
+leakage droop is 58.7 mV against a margin of 535 mV (ff, 1.4 V, 125 C), and
+the least margin left over the droop is 260 mV (ff, 0.65 V, 125 C). Near the
+edge the macro is slowest when cold, so each edge lies highest at -40 C. Four
+cold points at 0.65 V (grey) read no 0 within the read bench's 16 ns and count
+as failing. The table below gives the lowest supply from which every point of
+the model's grid passes, up to 1.4 V. The failing supply is the next step
+down. At ff from 40 C up the edge lies below 0.65 V.
+
+========= ========= ========= ========= ========= =========
+Process   -40 C     0 C       40 C      85 C      125 C
+========= ========= ========= ========= ========= =========
+tt        0.80 V    0.75 V    0.75 V    0.70 V    0.70 V
+ss        0.85 V    0.85 V    0.85 V    0.80 V    0.80 V
+ff        0.70 V    0.70 V    0.65 V    0.65 V    0.65 V
+sf        0.80 V    0.80 V    0.75 V    0.75 V    0.70 V
+fs        0.75 V    0.75 V    0.75 V    0.70 V    0.70 V
+========= ========= ========= ========= ========= =========
+
+The edge was checked at -40 C on the transistor core (the extracted column in
+all 16 places, the rest from its schematic) with the access bench, ``signoff
+sim signoff/novatestsram.toml access --corner ss_cold --at vdd=0.8,0.85,0.9
+--at temp=-40`` and the same at ff_hot with ``vdd=0.65,0.7,0.75``. The
+first two supplies of each corner lie just outside and just inside the
+model's edge, and the third one step above. The table gives the model's
+access from its grid run beside the bench's clock to output. Every run read
+all 48 checked bits right, so the transistors too fail on access time only.
+
+========= ========= ============ ======= ================== ============ =========
+Process   VDD       Model (ns)   Model   Transistors (ns)   Transistors  Error
+========= ========= ============ ======= ================== ============ =========
+ss        0.80 V    6.424        fail    7.421              fail         13.4 %
+ss        0.85 V    4.572        pass    5.233              fail         12.6 %
+ss        0.90 V    3.437        pass    3.858              pass         10.9 %
+ff        0.65 V    6.188        fail    7.355              fail         15.9 %
+ff        0.70 V    4.320        pass    5.047              fail         14.4 %
+ff        0.75 V    3.196        pass    3.729              pass         14.3 %
+========= ========= ============ ======= ================== ============ =========
+
+The model and the transistors disagree on the side of the edge at ss, 0.85 V
+and at ff, 0.70 V. The model passes both, and the transistors miss 5.0 ns by
+0.233 ns and 0.047 ns. The model is 11 to 16 % fast at these points, against
+8 to 12 % at the five corners of section 9.1, for the same reasons: its read
+current is taken with RWL and RBL at full supply, and the keeper, which works
+against the read, is left out of the bitline term. The keeper's share grows
+as the supply falls. At ss and -40 C the block runs give it as 5.3 % of the
+read current at 1.4 V and 12.2 % at 0.8 V (rbl_other_ua over
+read_current_ua). Interpolated on a log scale between the points, the 5.0 ns
+crossing lies at 0.837 V in the model and 0.857 V on the transistors at ss,
+and at 0.680 V and 0.702 V at ff, so the model's edge is 20 to 22 mV low. On
+the transistors the lowest passing supply of the grid at -40 C is 0.90 V at
+ss and 0.75 V at ff, one step above the model's.
+
+At the four corners of the ss plane from 1.0 to 1.4 V the model was compared
+with the access bench (``signoff sim signoff/novatestsram.toml access
+--corner ss_cold --at vdd=1.0,1.4 --at temp=-40,125``), which gave the same
+figures as the model command's own full-core run at those points. The grid
+above gives the same model figures.
 
 ========= ========= ============ ================== =========
 VDD       Temp      Model (ns)   Transistors (ns)   Error
@@ -443,7 +499,8 @@ VDD       Temp      Model (ns)   Transistors (ns)   Error
 ========= ========= ============ ================== =========
 
 Outside 1.08 to 1.32 V and -40 to 105 C the macro is not specified. The shmoo
-shows the margin that the read path keeps there.
+shows the margin that the read path keeps there: on the transistors the ss
+corner reads within 5.0 ns down to 0.9 V at -40 C.
 
 10 Column layout
 ================

@@ -332,3 +332,29 @@ violations at its first iteration to one Metal3 spacing violation between CLK
 and VDD, which held until iteration 11 and then cleared. The routed design has
 no violation, but this is the one place with little room: a change to the
 floorplan or the placement density should be checked against it first.
+
+10 Shmoo
+========
+
+10.1 Block benches too short below 0.9 V
+----------------------------------------
+
+The model's read bench ended 4 ns after RWL started to rise and its wordline
+bench 3 ns after CLK, which is ample from 1.0 V up. At ss_cold, 0.8 V and
+-40 C the read of 0 had not reached Q by then, so the block run stopped with
+"not settled to 0 V by 6e-09 s" and printed no figures. Both benches now run
+to 16 ns. The largest step is set, so the figures of a run that settled
+within the old window do not change, and at ss_cold, 0.8 V the run gives a
+model access of 6.42 ns.
+
+10.2 Block runs at 0.6 V
+------------------------
+
+At 0.6 V the block runs failed in three ways: the wordline bench's operating
+point met a singular matrix (tt, 0 C), which the model's run treats as an
+error, RWL never reached 90 % of the supply within the wordline bench (ss_cold,
+-40 C), and the read bench's RBL never fell through the trip (ss_cold, 0 C).
+The shmoo's supply axis therefore starts at 0.65 V. There, and at the other
+cold points far below the edge, Q does not settle within the read bench's
+16 ns. The shmoo counts such a point as failing and draws it grey, because
+it lies well below the 5.0 ns edge, and stops on any other failed run.

@@ -260,3 +260,17 @@ The table below gives each case and what became of it.
        29.5 fF of wiring.
      - Bench model prints C_rbl and its three access terms at every corner;
        row model_access, all five corners (worst 11.9 % at fs_hot).
+   * - RV-10
+     - The shmoo spanned 1.0 to 1.4 V, and all 125 of its points passed, so
+       it showed no edge at which a tester could see the macro stop reading.
+     - medium
+     - The supply axis runs from 0.65 to 1.4 V in 50 mV steps up to 0.9 V,
+       so every process corner shows failing points, and the model's read
+       bench and wordline bench run to 16 ns, so their reads complete near
+       the edge. The edge is checked with the access bench on either side
+       at ss and ff.
+     - ``make shmoo`` (``model/shmoo.py``): 225 block runs and six access
+       runs at -40 C (ss_cold at 0.8, 0.85 and 0.9 V, ff_hot at 0.65, 0.7
+       and 0.75 V). The model's edge is 20 to 22 mV below the transistors',
+       and it passes ss at 0.85 V and ff at 0.7 V, which the transistors
+       miss (datasheet section 9.2). Fixed.

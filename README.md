@@ -124,7 +124,9 @@ wordline, the read-bitline discharge (capacitance times the swing to the sense
 trip over the read current less the leakage of 15 cells) and the sense and
 output delay. Every parameter comes from block runs at the corner, and the
 same command simulates the full core with the extracted column to compare.
-`make shmoo` draws the pass region over supply and temperature.
+`make shmoo` draws the pass region over supply (0.65 to 1.4 V) and
+temperature, where every process corner shows its edge, and checks the edge
+with the access bench on the transistor core at ss and ff.
 
 ## 2 Results
 
@@ -312,7 +314,7 @@ flow:
     make march-rtl march-reset flow
 
 The model against the extracted column at one corner, and its shmoo (outside
-CI, about 36 CPU minutes):
+CI, 225 block runs and six access runs, about 60 CPU minutes):
 
     make && signoff sim signoff/novatestsram.toml model --corner tt
     make shmoo
