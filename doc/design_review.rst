@@ -260,6 +260,19 @@ The table below gives each case and what became of it.
        29.5 fF of wiring.
      - Bench model prints C_rbl and its three access terms at every corner;
        row model_access, all five corners (worst 11.9 % at fs_hot).
+   * - RV-9
+     - signoff requires a cell for every command bench of a configuration of
+       kind analog, then voids the rule script's run because it reads no
+       netlist, so ``signoff/column.toml`` ended SIGNOFF OPEN on the two rule
+       rows with reasons starting 'tool:'.
+     - medium
+     - The rules bench and its rows rule_lu_b and rule_wide_space moved,
+       unchanged, into ``signoff/novatestsram.toml`` (kind models) as a
+       command bench with no cell and no corners. Both 'tool:' rows left
+       ``signoff/pending``. ``tests/test_rules.py`` still tests the script.
+     - ``signoff sim signoff/novatestsram.toml rules``: 5.149 um and 0
+       errors, both rows met. The whole runs of both configurations in
+       ``.ci/run`` (README section 2).
    * - RV-10
      - The shmoo spanned 1.0 to 1.4 V, and all 125 of its points passed, so
        it showed no edge at which a tester could see the macro stop reading.
