@@ -163,18 +163,67 @@ def macro(pins, test_pins):
     return lines
 
 
-def transient(name, sequence, flat, options, reason=(), settings=()):
+# ---------------------------------------------------------------------------
+# Accuracy classes
+# ---------------------------------------------------------------------------
+
+# Gear integration: trapezoidal steps of 0.35 ns rang an output latch over
+# while the precharge lifted its read bitline. KLU: at -40 C the default
+# sparse solver spent 0.6 s an iteration on this core, KLU 0.05 s. noopiter:
+# the plain Newton start never converges against the .ic lines and falls back
+# to gmin stepping after 100 iterations, so the deck starts there, which
+# reaches the same operating point.
+START = "method=gear klu noopiter"
+
+TIMING = {
+    "options": START,
+    "largest": "1n",
+    "reason": ["* Timing bench: its figures are edge times, so ngspice's default step",
+               "* control stays."],
+}
+
+# Counts, flags and averages only. The setting was taken after every
+# functional bench gave equal counts and flags at all five corners with it
+# and with the timing class's (design notes, section 11).
+FUNCTIONAL = {
+    "options": START + " reltol=2e-3 vntol=1e-5 abstol=1e-10",
+    "largest": "1n",
+    "reason": ["* Functional bench: its figures are counts, flags and averages, so the",
+               "* step control is looser than a timing bench's."],
+}
+
+# The standby current is an average of a few nA, which moved 3 % at ss_cold
+# under the functional setting, against 2 % allowed.
+STANDBY = {
+    "options": START,
+    "largest": "1n",
+    "reason": ["* Standby current of a few nA: it moved 3 % at ss_cold under a reltol of",
+               "* 2e-3, so ngspice's default step control stays."],
+}
+
+CLASSES = {
+    "access":     TIMING,
+    "write_hold": TIMING,
+    "readback":   FUNCTIONAL,
+    "walking":    FUNCTIONAL,
+    "long_high":  FUNCTIONAL,
+    "standby":    STANDBY,
+    "start":      FUNCTIONAL,
+    "march":      FUNCTIONAL,
+}
+
+
+def transient(name, sequence, flat, reason=(), settings=()):
     rule = "* " + "-" * 75
     saves = [vector for _, vector in saved(name, flat)]
+    accuracy = CLASSES[name]
     lines = [rule, "* Initial state", rule, ""]
     lines += initial_conditions(sequence, flat)
     lines.append("")
-    lines += ["* Gear integration: trapezoidal steps of 0.35 ns rang an output latch",
-              "* over while the precharge lifted its read bitline. KLU: at -40 C the",
-              "* default sparse solver spent 0.6 s an iteration on this core, KLU 0.05 s.",
+    lines += [*accuracy["reason"],
               *reason,
-              f".options {options}",
-              f".tran 0.1n {sequence.end_ns():g}n 0 1n", "",
+              f".options {accuracy['options']}",
+              f".tran 0.1n {sequence.end_ns():g}n 0 {accuracy['largest']}", "",
               ".control",
               "set num_threads=1",
               *settings,
@@ -205,7 +254,7 @@ def deck(name, sequence, flat=True):
               "xbuf_test test_low test_pin vbench 0 sg13g2_buf_2", ""]
 
     lines += macro(["a0", "a1", "a2", "a3", "we"] + d_nets, ["test_low"] * 7)
-    lines += transient(name, sequence, flat, "method=gear klu")
+    lines += transient(name, sequence, flat)
     return "\n".join(lines) + "\n"
 
 
@@ -250,7 +299,7 @@ def march_deck(sequence, flat=True):
     lines.append("")
 
     lines += macro(["func_low"] * 21, ["test_en", "ta0", "ta1", "ta2", "ta3", "twe", "td"])
-    lines += transient("march", sequence, flat, "method=gear klu", [
+    lines += transient("march", sequence, flat, [
         "* With XSPICE bridges in the circuit ngspice takes a truncation tolerance",
         "* of 1 in place of 7 unless xtrtol is set, which doubled the time points",
         "* of every cycle. xtrtol=7 gives the tolerance of the other benches."],

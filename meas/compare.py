@@ -27,7 +27,13 @@ RULES = {
     "nodes":                 EQUAL,
     "done_ns":               ("absolute", 1.0),
     "idd_avg_ua":            ("relative", 0.02),
-    "idd_block_spread_pct":  ("relative", 0.02),
+    "idd_block1_ua":         ("relative", 0.02),
+    "idd_block2_ua":         ("relative", 0.02),
+    "idd_block3_ua":         ("relative", 0.02),
+    "idd_block4_ua":         ("relative", 0.02),
+    # already a percentage: each block current may move 2 %, so the spread
+    # between them is held to 2 points, not to 2 % of itself
+    "idd_block_spread_pct":  ("absolute", 2.0),
     "idd_na":                ("relative", 0.02),
     "idd_array_na":          ("relative", 0.02),
     "idd_periphery_na":      ("relative", 0.02),

@@ -268,7 +268,9 @@ def march(waves, sequence, vdd):
     figure("operations", len(operations), 6)
     figure("writes", writes, 6)
     figure("done_ns", (done[0] if len(done) else 0.0) * 1e9, 6)
-    figure("done_cycles", ((done[0] if len(done) else launch) - launch) / ((rises[1] - rises[0])), 5)
+    # whole cycles: DONE rises a bridge and a buffer after its CLK fall
+    figure("done_cycles", round(((done[0] if len(done) else launch) - launch)
+                                / (rises[1] - rises[0])), 6)
     if setup and hold:
         figure("pin_setup_min_ns", min(setup) * 1e9)
         figure("pin_hold_min_ns", min(hold) * 1e9)

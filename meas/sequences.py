@@ -19,6 +19,10 @@ EDGE_NS = 0.1
 SAMPLE_BEFORE_NS = 0.1
 
 
+# the starting state is checked this long after the run begins, CLK still low
+START_CHECK_NS = 5.0
+
+
 @dataclass
 class Cycle:
     op: str                    # "read" or "write"
@@ -35,6 +39,7 @@ class Sequence:
     cycles: list
     initial: dict = field(default_factory=dict)   # word contents set by .ic
     standby_ns: float = 0.0                       # CLK held low after the last cycle
+    stop_ns: float = None                         # earlier end, where no figure needs more
 
     def starts(self):
         """Start time of each cycle (its opening CLK fall), ns."""
@@ -45,6 +50,8 @@ class Sequence:
         return times
 
     def end_ns(self):
+        if self.stop_ns is not None:
+            return self.stop_ns
         starts = self.starts()
         last = self.cycles[-1]
         return starts[-1] + LOW_NS + last.high_ns + self.standby_ns
@@ -145,29 +152,29 @@ def start():
     # every word different, so a node that an .ic line misses shows
     cycles = [Cycle("read", 0, check=False)]
     initial = {word: 0x5A5A ^ (0x1111 * word) for word in range(WORDS)}
-    return Sequence("start", cycles, initial)
+    return Sequence("start", cycles, initial, stop_ns=START_CHECK_NS + 1.0)
 
 
 # March C- run by the controller: TEST_EN rises in the first CLK low phase and
-# START in the first high phase, so the first CLK fall starts the run
+# START in the first high phase, so the first CLK fall starts the run. DONE
+# rises at the CLK fall after the last operation, and the run stops one low
+# phase later.
 MARCH_OPERATIONS = 160
 MARCH_WRITES = 80
 MARCH_TEST_EN_NS = 2.0
 MARCH_START_NS = LOW_NS + 2.0
-MARCH_CYCLES = MARCH_OPERATIONS + 3
+MARCH_CYCLES = MARCH_OPERATIONS + 1
 
 
 def march():
     cycles = [Cycle("read", 0, check=False) for _ in range(MARCH_CYCLES)]
     initial = {word: checkerboard(word) for word in range(WORDS)}
-    return Sequence("march", cycles, initial)
+    return Sequence("march", cycles, initial, standby_ns=LOW_NS)
 
 
 SEQUENCES = {factory.__name__: factory for factory in
              (readback, walking, access, write_hold, long_high, standby, start, march)}
 
-# the starting state is checked this long after the run begins, CLK still low
-START_CHECK_NS = 5.0
 
 
 def column_node(bit, instance, node, flat=True):

@@ -4,7 +4,7 @@
 
 from pathlib import Path
 
-from benches.generate import (clock_points, initial_conditions, input_changes, macro,
+from benches.generate import (TIMING, clock_points, initial_conditions, input_changes, macro,
                               pwl, steps)
 from meas.sequences import BITS, Cycle, Sequence
 from meas.core_post import read_delays
@@ -57,11 +57,12 @@ def deck(header, netlist, standard_cells, flat=True):
     lines += initial_conditions(schedule, flat)
 
     vectors = " ".join(vector for _, vector in saved())
-    lines += ["", "* Gear and KLU as in the full-core benches",
-              ".options method=gear klu",
-              f".tran 0.1n {schedule.end_ns():g}n 0 1n", "",
+    lines += ["", "* the access bench's timing class",
+              f".options {TIMING['options']}",
+              f".tran 0.1n {schedule.end_ns():g}n 0 {TIMING['largest']}", "",
               ".control", "set num_threads=1", "save " + vectors, "run",
-              "rusage time", f"wrdata core.txt {vectors}", ".endc", "", ".end", ""]
+              "rusage totiter traniter tranpoints", "rusage time",
+              f"wrdata core.txt {vectors}", ".endc", "", ".end", ""]
     return "\n".join(lines)
 
 

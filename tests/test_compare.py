@@ -93,3 +93,14 @@ def test_empty_folder_fails(tmp_path):
     run(tmp_path / "after", "march", "tt", {"pass": 1})
     with pytest.raises(compare.CompareError):
         compare.compare(tmp_path / "before", tmp_path / "after")
+
+
+def test_spread_held_in_points(tmp_path):
+    before, after = tmp_path / "before", tmp_path / "after"
+    run(before, "readback", "sf_cold", {"idd_block_spread_pct": 7.9})
+    run(after, "readback", "sf_cold", {"idd_block_spread_pct": 6.0})
+    assert verdicts(compare.compare(before, after)[0])[
+        ("readback", "sf_cold", "idd_block_spread_pct")] is True
+    run(after, "readback", "sf_cold", {"idd_block_spread_pct": 5.8})
+    assert verdicts(compare.compare(before, after)[0])[
+        ("readback", "sf_cold", "idd_block_spread_pct")] is False

@@ -46,7 +46,7 @@ def square(time, changes):
 def run(operations=sequences.MARCH_OPERATIONS, fail_at=None, done=True):
     """Waves of a run whose controller issues `operations` operations."""
     cycles = sequences.MARCH_CYCLES
-    time = np.arange(0.0, cycles * PERIOD, 0.05) * 1e-9
+    time = np.arange(0.0, sequences.march().end_ns(), 0.05) * 1e-9
     clock = [(0.0, 0)]
     for cycle in range(cycles):
         clock += [(cycle * PERIOD + sequences.LOW_NS, 1), ((cycle + 1) * PERIOD, 0)]
@@ -85,7 +85,7 @@ def test_clean_run_passes(capsys):
     assert result["pass"] == 1
     assert result["operations"] == 160
     assert result["writes"] == 80
-    assert result["done_cycles"] == pytest.approx(160, abs=0.01)
+    assert result["done_cycles"] == 160
     assert result["pin_setup_min_ns"] == pytest.approx(sequences.LOW_NS - 0.05, abs=0.06)
 
 
@@ -95,6 +95,7 @@ def test_fail_fails(capsys):
 
 def test_short_run_fails(capsys):
     result = figures(capsys, run(operations=144))
+    assert result["done_cycles"] == 144
     assert result["pass"] == 0
     assert result["operations"] == 144
 
