@@ -358,3 +358,174 @@ The shmoo's supply axis therefore starts at 0.65 V. There, and at the other
 cold points far below the edge, Q does not settle within the read bench's
 16 ns. The shmoo counts such a point as failing and draws it grey, because
 it lies well below the 5.0 ns edge, and stops on any other failed run.
+
+11 Sign-off cost
+================
+
+The cost of a run is counted in ngspice's Newton iterations (its "Total
+iterations"), which are the same on every machine. On this machine one
+iteration of the whole core takes about 21.5 ms of one core (access at tt,
+2747 transient iterations in 59 s, unloaded).
+
+11.1 Starting operating point
+-----------------------------
+
+The start bench (tt, 20 ns, 528 .ic nodes) took 470 iterations and 29.3 s of
+analysis, of which the operating point took 210 iterations and about 25 s.
+ngspice first tries a plain Newton solve, which never converges against the
+.ic lines and gives up after 100 iterations, and then steps gmin. Each
+iteration with .ic lines held costs about 120 ms in place of 21 ms. The
+variants below were run on the same deck by hand.
+
+=============================== ========== =========== =========================
+Start of the deck               Iterations Analysis s  Waveforms against today's
+=============================== ========== =========== =========================
+528 .ic lines (today)           470        29.3        (reference)
+no .ic lines                    585        11.8        cells start anywhere
+one word's .ic lines            509        10.2        cells start anywhere
+.nodeset in place of .ic        680        25.7        not compared
+.ic on Q only (293 nodes)       470        27.0        1.4 uV apart
+528 .ic lines, noopiter         369        16.5        identical
+.ic on Q only, noopiter         369        13.7        1.4 uV apart
+uic (no operating point)        393        7.0         not compared
+=============================== ========== =========== =========================
+
+``noopiter`` skips the plain Newton try and starts with gmin stepping, which
+reaches the same operating point: the start bench's waveform file is
+byte-identical. Every full-core deck, the model's full-core read included,
+now sets it. The access bench gave byte-identical waveform files and equal
+figures at all five corners, with 101 iterations fewer at each, and
+write_hold gave equal figures at all five corners. ``uic`` was not taken, because every node without an .ic line then
+starts at 0 V, the decoder outputs included, and a write-wordline driver could
+fire before its input settles. The Q-only variant saves 3 s more but moves the
+start by 1.4 uV, so it was not taken either.
+
+11.2 Step control of the functional benches
+-------------------------------------------
+
+Short runs of the March (its first 30 cycles, 600 ns) compared settings one
+at a time at tt, and two at ss_cold. Each has ``method=gear klu`` and the
+deck's xtrtol of 7 unless stated; "loose" stands for ``vntol=1e-5
+abstol=1e-10``.
+
+========================================== ======== ========== ===========
+Setting                                    Corner   Iterations Time points
+========================================== ======== ========== ===========
+default tolerances, 1 ns largest step      tt       15654      3669
+noopiter, reltol 2e-3, loose               tt       11239      2791
+the same with a 4 ns largest step          tt       10674      2527
+noopiter, reltol 4e-3, loose               tt       9700       2403
+the same with a 4 ns largest step          tt       9260       2151
+reltol 4e-3, loose, xtrtol 12              tt       9120       2042
+noopiter, reltol 4e-3, loose               ss_cold  11098      2403
+the same with a 4 ns largest step          ss_cold  10724      2187
+========================================== ======== ========== ===========
+
+In these runs half the time points fall in the first 0.5 ns after a CLK
+edge, where the clock buffer's PWL corners, the controller's bridge events
+and the core's own clocks all cut the step. The rest of the cycle is set by
+the largest step, which is why a 4 ns largest step helps on top of a looser
+reltol.
+
+Each setting below was then run whole at all five corners with the command
+at the end of this section, and compared with the same benches at the
+default setting by ``python3 -m meas.compare``. A setting is taken only when
+every count and flag is equal, DONE moves by less than 1 ns, the supply
+currents (readback's average and its four block currents, and every standby
+current) by less than 2 %, readback's block spread by less than 2 points,
+the lowest read-1 bitline by less than 10 mV, and no run stops on "timestep
+too small".
+
+1. reltol 4e-3, loose, 4 ns largest step. readback at ss_cold stopped with
+   "timestep too small" at 963.37 ns, 3.4 ns after a CLK fall (trouble at
+   node clk). The four other readback corners read every bit, in 17555 to
+   21050 iterations against 29193 to 32394, with every current within
+   1.9 %. The rest of the attempt was stopped.
+2. reltol 2e-3, loose, 4 ns largest step. readback met every bound at all
+   five corners in 22111 to 24804 iterations against 29193 to 33067. The
+   standby current at ss_cold moved from 5.785 nA to 5.604 nA (3.1 %, the
+   periphery's 5.03 nA by 3.6 %), and the March at sf_cold stopped with
+   "timestep too small" at 262.33 ns, 2.3 ns after a CLK fall. Short runs
+   then showed the standby current at 5.60 to 5.61 nA at reltol 2e-3 with
+   either abstol and either largest step, so reltol alone moves it, and the
+   first 300 ns of the March at sf_cold passed with a 1 ns largest step.
+3. reltol 2e-3, loose, 1 ns largest step, with standby left at the default
+   setting (its average of a few nA is what moved).
+
+The third setting was taken. Its runs and today's are compared below
+(iterations today and with the setting, then the judged figures today and
+with the setting). Every count and flag is equal, DONE moved by at most
+0.02 ns, the readback currents by at most 1.3 % (block 2 at sf_cold),
+the block spread by at most 0.65 points (sf_cold, 7.904 to 7.254), the read-1
+bitline by at most 1 mV, and no run stopped. The standby runs, at the default
+setting, are byte-equal in their figures and 101 iterations shorter through
+``noopiter``. Over the 30 runs the iterations fell from 656,649 to 507,989
+(23 %), and the longest run from 83,124 (March, ss_cold) to 63,953 (the same).
+
+========== ======== ======================= ===============================================
+Bench      Corner   Iterations               Figures, today / functional class
+========== ======== ======================= ===============================================
+march      tt       80481 / 58621           pass 1/1, 160/160 operations, 80/80 writes,
+                                            DONE 3220.25/3220.24 ns
+march      ss_cold  83124 / 63953           pass 1/1, 160/160, 80/80, 3220.32/3220.33 ns
+march      ff_hot   75523 / 61395           pass 1/1, 160/160, 80/80, 3220.21/3220.20 ns
+march      sf_cold  82613 / 62177           pass 1/1, 160/160, 80/80, 3220.27/3220.29 ns
+march      fs_hot   75990 / 60375           pass 1/1, 160/160, 80/80, 3220.27/3220.29 ns
+readback   tt       31343 / 23663           512/512 bits, 61.94/61.80 uA, spread
+                                            6.667/6.490 %, read-1 RBL 1200/1200 mV
+readback   ss_cold  33067 / 25677           512/512, 54.78/54.42 uA, 6.655/6.286 %,
+                                            1080/1080 mV
+readback   ff_hot   29193 / 23246           512/512, 76.98/77.32 uA, 6.291/6.322 %,
+                                            1319/1319 mV
+readback   sf_cold  32394 / 23069           512/512, 55.43/55.25 uA, 7.904/7.254 %,
+                                            1080/1080 mV
+readback   fs_hot   29663 / 23773           512/512, 56.80/56.65 uA, 6.536/6.164 %,
+                                            1080/1080 mV
+walking    tt       15981 / 12152           256/256 bits
+walking    ss_cold  17995 / 13892           256/256
+walking    ff_hot   14651 / 11943           256/256
+walking    sf_cold  16315 / 12171           256/256
+walking    fs_hot   14552 / 12118           256/256
+long_high  tt       1571 / 1231             32/32 bits, lowest RBL 1200/1200 mV
+long_high  ss_cold  1602 / 1253             32/32, 1080/1080 mV
+long_high  ff_hot   1559 / 1201             32/32, 1318/1318 mV
+long_high  sf_cold  1673 / 1233             32/32, 1080/1080 mV
+long_high  fs_hot   1518 / 1199             32/32, 1079/1079 mV
+standby    tt       2645 / 2544             32/32 bits, 34.19/34.19 nA
+standby    ss_cold  2766 / 2665             32/32, 5.785/5.785 nA
+standby    ff_hot   2553 / 2452             32/32, 2978/2978 nA
+standby    sf_cold  2792 / 2691             32/32, 8.687/8.687 nA
+standby    fs_hot   2554 / 2453             32/32, 686.4/686.4 nA
+start      tt       470 / 141               528/528 nodes
+start      ss_cold  547 / 169               528/528
+start      ff_hot   449 / 130               528/528
+start      sf_cold  636 / 281               528/528
+start      fs_hot   429 / 121               528/528
+========== ======== ======================= ===============================================
+
+The readback's array current (idd_array_ua, about 1 uA of the 55 to 77 uA,
+and no row's figure) moved by 3 to 10 %, and the March's least pin set-up and
+hold by up to 23 ps. Both are shown by the comparison and judged by no bound. The
+start runs are shorter for the reason in section 11.3 as well.
+
+The printed done_cycles was at first the DONE time over the clock period to
+five digits, so its last digit followed 0.01 ns moves of DONE (160.00 against
+160.01 at tt and ff_hot in this comparison). It now prints the whole number of
+cycles, 160 in every run of both settings, and both sets of March waveforms
+were measured again by the new code for the table.
+
+The runs were made with, on the revision before the classes and on this one::
+
+    signoff sim signoff/novatestsram.toml march readback walking long_high \
+        standby start --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 5 --out build/cmp/base
+    python3 -m meas.compare build/cmp/base build/cmp/functional
+
+11.3 Simulated time that no figure used
+---------------------------------------
+
+The March ran 163 cycles (3260 ns), though DONE rises at 3220.2 to 3220.3 ns
+and nothing is measured after it. It now runs 161 cycles and one CLK low
+phase (3230 ns). The start bench checks its nodes at 5 ns and ran to 20 ns;
+it now stops at 6 ns. The 50 ns CLK-high window of long_high and the 200 ns
+averaging window of standby are kept, and ``tests/test_decks.py`` fails if the
+long-high deck's CLK is high for less than 50 ns.

@@ -260,6 +260,26 @@ The table below gives each case and what became of it.
        29.5 fF of wiring.
      - Bench model prints C_rbl and its three access terms at every corner;
        row model_access, all five corners (worst 11.9 % at fs_hot).
+
+4 Review of the March, model and datasheet work
+===============================================
+
+The landed macro was read as at a design review (its configurations, pending
+list and CI script, the controller, the model's equations, the datasheet and
+the access waveforms at ss_cold), and the plan for the sign-off's cost and
+the wordline-underdrive screen was worked through case by case. The table below
+gives each case and what became of it. RV-12 to RV-14 belong to the screen
+and the retention voltage, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - RV-9
      - signoff requires a cell for every command bench of a configuration of
        kind analog, then voids the rule script's run because it reads no
@@ -287,3 +307,32 @@ The table below gives each case and what became of it.
        and 0.75 V). The model's edge is 20 to 22 mV below the transistors',
        and it passes ss at 0.85 V and ff at 0.7 V, which the transistors
        miss (datasheet section 9.2). Fixed.
+   * - RV-11
+     - One clean-clone ``.ci/run`` took 246.8 CPU minutes on one 8-core
+       machine and 415.7 on another, more than 120 minutes on 2 cores, and a
+       budget in CPU minutes means a different thing on each machine. The
+       operating point with 528 .ic lines cost about 20 s in every
+       full-core run.
+     - high
+     - The budget is counted in ngspice's Newton iterations. Every full-core
+       deck sets ``noopiter`` (same operating point, byte-identical access
+       waveforms, about 13 s less). The functional benches (march,
+       readback, walking, long_high, start) run at reltol 2e-3, vntol 1e-5
+       and abstol 1e-10, taken at the third attempt after a five-corner
+       comparison; standby and the timing benches keep the default. The
+       March and start runs end where their figures do. ``.ci/run`` prints
+       the iterations and analysis seconds of each bench.
+     - Design notes section 11 (the comparison and the two failed
+       attempts). CI_RESULT
+   * - RV-15
+     - A looser step control taken because a bench prints only counts and
+       flags could shorten the 50 ns CLK-high window of long_high, or be
+       given to a screen bench whose verdict turns on a cell near its trip
+       point.
+     - medium
+     - ``benches/generate.py`` names the class of every bench. The looser
+       setting changes tolerances only, and long_high keeps its 50 ns. The
+       screen benches are not built yet; they are to join the timing class.
+     - ``tests/test_decks.py`` fails if the committed or a generated
+       long-high deck holds CLK high for less than 50 ns. The screen benches
+       are not covered yet, because they do not exist.
