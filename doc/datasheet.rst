@@ -198,7 +198,7 @@ the write drivers at least 1271 ps, and the new row select at least 1335 ps,
 after the old write wordline has fallen (ff_hot, the least of five corners).
 A set-up or hold shorter than that has not been simulated. The March
 controller drives TA, TWE and TD from the fall of CLK as well, and in the March
-runs the test pins settle at least 9.8 ns before and change no sooner than
+runs the test pins settle at least 9.7 ns before and change no sooner than
 10.1 ns after each rise of CLK.
 
 6 Supply current
@@ -209,12 +209,14 @@ its inverse written and read at 50 MHz), and the standby current over 200 ns
 with the clock stopped, the wordlines low and the precharge on. The figures
 below come from the whole run of ``signoff run signoff/novatestsram.toml`` in
 ``.ci/run``, with the extracted column. The specification sets 150 uA and
-200 nA at tt.
+200 nA at tt. The readback bench runs at a reltol of 2e-3, which moves its
+average current by at most 0.7 % against ngspice's default (section 11 of the
+design notes), and the standby bench keeps the default.
 
 ======================= ============ ============ ============ ============ ============
 Figure                  tt           ss_cold      ff_hot       sf_cold      fs_hot
 ======================= ============ ============ ============ ============ ============
-active current (uA)     61.9         54.8         77.0         55.4         56.8
+active current (uA)     61.8         54.4         77.3         55.3         56.7
 standby current (nA)    34.2                      2978
 standby, array (nA)     13.8                      912
 standby, periphery (nA) 20.4                      2066
@@ -341,11 +343,11 @@ signoff/novatestsram.toml`` in ``.ci/run``, with the extracted column.
 Corner    pass   Operations   DONE (ns)     Pin set-up     Pin hold       CPU (s)
                                             least (ns)     least (ns)
 ========= ====== ============ ============= ============== ============== =========
-tt        1      160          3220.25       9.797          10.14          2502
-ss_cold   1      160          3220.32       9.728          10.18          2671
-ff_hot    1      160          3220.21       9.839          10.11          2597
-sf_cold   1      160          3220.27       9.779          10.14          2534
-fs_hot    1      160          3220.27       9.756          10.15          2280
+tt        1      160          3220.24       9.791          10.13          1343
+ss_cold   1      160          3220.33       9.714          10.18          1466
+ff_hot    1      160          3220.20       9.837          10.10          1390
+sf_cold   1      160          3220.29       9.762          10.16          1432
+fs_hot    1      160          3220.29       9.733          10.17          1373
 ========= ====== ============ ============= ============== ============== =========
 
 START rises 12 ns into the run and is sampled by the CLK fall at 20 ns, so

@@ -131,8 +131,11 @@ with the access bench on the transistor core at ss and ff.
 ## 2 Results
 
 The figures below come from the whole run of `signoff run
-signoff/novatestsram.toml` in `.ci/run` on a clean clone of this revision
-(SIGNOFF PASS, 25 of 25 rows met, and all three planted faults caught).
+signoff/novatestsram.toml` in `.ci/run` on a clean clone of revision 70d6635,
+held to 6 cores (SIGNOFF PASS, 27 of 27 rows met, and all three planted
+faults caught). The commits after it change documents only. The functional
+benches (readback, walking, long_high, start and the March) run at the looser
+step control of section 5, and their figures moved as stated there.
 Every full-core bench
 simulates the extracted column in all 16 places and the rest of the core from
 its schematic netlists (leaf cells netlisted from xschem, the kit's junction
@@ -154,7 +157,7 @@ tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_cold
 | access_worst (stretch) | at most 3.5 ns | 1.840 ns at ss_cold | all five | access | extracted column |
 | hold_snm, 50 samples at 1.08 V | at least 150 mV | 313.8 mV, ff_hot | all five | cell | schematic bit cell |
 | write_margin, 50 samples at 1.08 V | at least 200 mV | 253.4 mV, ss_cold | all five | cell | schematic bit cell |
-| active_current | at most 150 uA | 61.9 uA | tt | readback | extracted column |
+| active_current | at most 150 uA | 61.8 uA | tt | readback | extracted column |
 | standby_current | at most 200 nA | 34.2 nA | tt | standby | extracted column |
 | leakage_per_bit (stretch) | at most 1 nA | 11.63 nA, missed | ff_hot | standby | extracted column |
 | march | pass | 1 at every corner | all five | march | extracted column |
@@ -192,7 +195,7 @@ write path and the starting state of the decks.
 | undriven_wbl | at least 70 % of VDD | 83.9 %, ff_hot | all five | access | extracted column |
 | rbl_coupling | at least 800 mV | 1080 mV | sf_cold | readback | extracted column |
 | start_state, nodes right | 528 | 528 | tt | start | extracted column |
-| supply_blocks | at most 20 % | 6.7 % | tt | readback | extracted column |
+| supply_blocks | at most 20 % | 6.5 % | tt | readback | extracted column |
 
 undriven_wbl is the lowest level of the write bitline that is not pulled low
 while WWL is above half supply, as a share of VDD. Its limit lies above VDD
@@ -209,10 +212,10 @@ Further figures of the same run are listed below.
 |--------|----|---------|--------|---------|--------|
 | clk_to_q_ns (access) | 1.058 | 1.840 | 0.739 | 1.432 | 1.382 |
 | undriven_wbl_min_pct (access) | 86.1 | 87.7 | 83.9 | 87.2 | 84.8 |
-| idd_avg_ua (readback) | 61.9 | 54.8 | 77.0 | 55.4 | 56.8 |
+| idd_avg_ua (readback) | 61.8 | 54.4 | 77.3 | 55.3 | 56.7 |
 | idd_na, array and periphery (standby) | 34.2 (13.8, 20.4) | | 2978 (912, 2066) | | |
 | rbl_min_mv, 50 ns read of 1 (long_high) | | | 1318 | | 1079 |
-| readback CPU seconds, time points | 1181, 7360 | 1246, 7030 | 1026, 6928 | 1324, 7278 | 1125, 6934 |
+| readback CPU seconds, time points | 475, 5591 | 528, 5499 | 464, 5594 | 465, 5348 | 491, 5556 |
 
 The drawn column is signed off by `signoff/column.toml` (kind analog). Its
 figures below come from the whole run of it in the same `.ci/run`, on the
@@ -224,8 +227,6 @@ extracted column with 20 fixed-seed mismatch samples at each corner.
 | lvs | match | match | | Magic and netgen | layout |
 | column_readback, reads right, 20 samples | 4 | 4 in every sample | tt | column | extracted |
 | column_readback_corners, reads right, 20 samples | 4 | 4 in every sample | all five | column | extracted |
-| rule_lu_b, largest N+ to tie distance | at most 20 um | 5.149 um | | rules | layout (open, see below) |
-| rule_wide_space, wide-metal spacing errors | 0 | 0 | | rules | layout (open, see below) |
 
 The column bench drives WWL, RWL, PRE_N, WCLK, PU_N, RCLK and D through
 sg13g2_buf_2 cells with the edge times of the core's own clocks at tt, loads
@@ -238,12 +239,16 @@ in the read of 0 at row 0 (read_0_ps) spans 625 to 669 ps at tt, 1090 to
 1288 ps at ss_cold, 418 to 453 ps at ff_hot, 872 to 982 ps at sf_cold and
 776 to 863 ps at fs_hot over the 20 samples.
 
-The two rule rows are measured by `layout/rules.py` on `build/gds/column.gds`,
-but signoff refuses their command bench because it never reads the
-simulated netlist, so the configuration ends SIGNOFF OPEN with those two rows
-on `signoff/pending` (reason 'tool:'). The test
-`tests/test_rules.py::test_column_meets_both_rules` holds the column's GDS to
-both limits in `make check` in their place.
+The two rule rows are measured by `layout/rules.py` on `build/gds/column.gds`.
+Their command bench reads no netlist, so it is a bench of
+`signoff/novatestsram.toml` (kind models) with no cell, and both rows are
+judged in the macro's run, listed below. With the rule bench gone,
+`signoff/column.toml` ends SIGNOFF PASS.
+
+| Row | Limit | Measured | Bench | Netlist |
+|-----|-------|----------|-------|---------|
+| rule_lu_b, largest N+ to tie distance | at most 20 um | 5.149 um | rules | column layout |
+| rule_wide_space, wide-metal spacing errors | 0 | 0 | rules | column layout |
 
 Four faults are planted by patches under `tests/faults/`, each in a copy of
 the project with the build that remakes what it touches, and the faults
