@@ -428,10 +428,11 @@ high. The supply runs from 0.65 V to 1.4 V, in 50 mV steps up to 0.9 V and at
 took 50.6 CPU minutes (27 minutes at two at a time), and the six access runs
 below took 79 to 105 s of ngspice CPU each. At 0.6 V the block runs fail on
 the simulator, so the axis stops at 0.65 V. The plot and the tables below were
-drawn by ``python3 -m model.shmoo --reuse`` from grid runs made by an earlier
-revision of the script with the same benches, and from access runs started by
-hand with the commands given below; ``make shmoo`` has not been run end to end
-on this revision.
+first drawn by ``python3 -m model.shmoo --reuse`` from runs made by an earlier
+revision of the script. ``python3 -m model.shmoo --jobs 6`` (the command of
+``make shmoo`` with six runs at a time) was then run end to end on revision
+70d6635 and gave the same two tables, with the grid's 225 block runs taking
+44.4 CPU minutes.
 
 .. image:: shmoo.png
 
