@@ -248,8 +248,9 @@ The table below gives each case and what became of it.
        stopped at ss_cold and was dropped. Still open: the clean-clone CI took
        415.7 CPU minutes (70.4 minutes on 8 cores, about 210 on 2), against
        about 220.
-     - ``.ci/run`` prints its CPU and wall time; the README gives the split by
-       bench. Open in ``signoff/pending`` (ci_cpu_budget).
+     - ``.ci/run`` prints its CPU and wall time and the iterations of each
+       bench. Closed under RV-11 (section 4), where ci_cpu_budget left
+       ``signoff/pending``.
    * - RV-8
      - A model that reads the bitline capacitance from the extraction misses
        the junction and gate loads, which stay inside the MOS models.
@@ -323,7 +324,11 @@ and the retention voltage, which are not built yet.
        March and start runs end where their figures do. ``.ci/run`` prints
        the iterations and analysis seconds of each bench.
      - Design notes section 11 (the comparison and the two failed
-       attempts). CI_RESULT
+       attempts). The clean-clone ``.ci/run`` of revision 70d6635 held to
+       cores 0 and 1 (``taskset -c 0,1``) took 98.2 minutes, and 38.3
+       minutes on 6 cores. The full-core runs took 494,272 iterations
+       against 615,381 and the longest 63,953, so the aims of 60 % and
+       50,000 are missed (README section 5). Fixed for the 2-core time.
    * - RV-15
      - A looser step control taken because a bench prints only counts and
        flags could shorten the 50 ns CLK-high window of long_high, or be

@@ -340,48 +340,89 @@ and the March bench with one storage node held at ground, which must fail:
     make march-fail
 
 `.ci/run` installs what it needs, builds from source, runs `make check`,
-prints its wall time and the CPU time of everything that it ran, and prints
+prints its wall time and the CPU time of everything that it ran, the Newton
+iterations and analysis seconds of each bench (section 5), and
 `signoff/pending`.
 
 ## 5 Simulation cost
 
-The clean-clone `.ci/run` of this revision, on this 8-core machine, took 70.4
-minutes of wall time and 415.7 minutes of CPU (everything that it ran,
-ngspice under signoff included). `signoff run` took 3920 s on
-`signoff/novatestsram.toml` and 261 s on `signoff/column.toml`. The CPU is
-spent as listed below, from the analysis times in the run logs and the
-model's own figures.
+The cost of a run is counted in ngspice's Newton iterations ("Total
+iterations" in each run log), which are the same on every machine. On the
+8-core machine of these runs one iteration of the whole core takes about
+21.5 ms of one core. `.ci/run` prints its wall time and CPU time, then the
+iterations and analysis seconds of each bench summed over its runs
+(`python3 -m meas.cost` on signoff's output folders), the total of the
+full-core runs and the longest run.
 
-| Bench | Runs | CPU minutes |
-|-------|------|-------------|
-| march (five corners) | 5 | 209.7 |
-| readback | 5 | 96.3 |
-| column (extracted, 20 samples at five corners) | 100 | 24.6 |
-| model (five corners, and again under its fault) | 10 | 16.8 |
-| write_hold | 5 | 15.5 |
-| access | 5 | 13.7 |
-| walking | 1 | 10.3 |
-| standby, long_high, start | 5 | 7.4 |
-| march_flow (OpenROAD, 2 threads) | 1 | about 7 |
-| cell and the pull_up_wide fault (DC sweeps), logic benches | 503 | not logged |
+The full-core benches fall into two accuracy classes, named in
+`benches/generate.py`. The timing benches (access, write_hold, the model's
+full-core read and the column bench) keep ngspice's default step control.
+The functional benches (readback, walking, long_high, start and the March),
+whose figures are counts, flags and averages, run at reltol 2e-3, vntol 1e-5
+and abstol 1e-10. That setting was taken at the third attempt, after every
+count and flag of the six functional benches came out equal at all five
+corners (section 11 of `doc/design_notes.rst`, with the two settings that
+failed). The standby bench keeps the default, because its few nA at ss_cold
+moved by 3 % at a reltol of 2e-3. Every full-core deck starts its operating
+point with gmin stepping (`noopiter`), which gives byte-identical access
+waveforms about 13 s sooner, and the March and start runs end where their
+figures do (3230 ns and 6 ns).
 
-The March runs 163 cycles of the whole core at each corner, 38 to 45 minutes
-of CPU in CI. With its XSPICE bridges in the circuit ngspice took a
-truncation tolerance of 1 in place of 7 and doubled the time points of every
-cycle, until the deck set xtrtol (section 7.2 of `doc/design_notes.rst`). A
-looser deck at reltol 2e-3 stopped at ss_cold, so the March runs at the
-tolerances of every other bench.
+The table below is the cost print of the clean-clone `.ci/run` of revision
+70d6635, run held to cores 2 to 7 (6 cores) while the 2-core run below held
+cores 0 and 1. It took 38.3 minutes of wall time and 207.7 minutes of CPU.
+The 2-core run printed the same iterations for every bench, 191.1 minutes of
+CPU and 98.2 minutes of wall time, and ended SIGNOFF PASS on both
+configurations. Its March analysis took 5549 s against 7003 s beside it, so
+runs side by side on one machine slow each other.
 
-This is about twice the 220 CPU minutes that keep CI within 120 minutes on a
-2-core machine: there it would take about 210 minutes of wall time and would
-not finish in time. On this 8-core machine it takes about 70 minutes. The
-overrun stands in `signoff/pending` as ci_cpu_budget.
+| Bench | Runs | Newton iterations | Analysis s | Longest run |
+|-------|------|-------------------|------------|-------------|
+| march | 5 | 306,521 | 7003 | 63,953 (ss_cold) |
+| readback | 5 | 119,428 | 2421 | 25,677 |
+| column (extracted, 20 samples at five corners) | 100 | 403,385 | 722 | 4470 |
+| write_hold | 5 | 22,101 | 500 | 4644 |
+| access | 5 | 14,153 | 333 | 3063 |
+| walking | 1 | 12,152 | 288 | 12,152 |
+| model, full-core read | 5 | 6190 | 219 | 1322 |
+| model, full-core read under read_stack_wide | 5 | 6190 | 195 | 1322 |
+| standby | 2 | 4996 | 137 | 2544 |
+| cell (50 samples at five corners) | 250 | 3,167,625 | 100 | 13,099 |
+| cell under pull_up_wide | 250 | 3,188,306 | 106 | 13,076 |
+| model, block runs | 30 | 39,209 | 79 | 2012 |
+| model, block runs under read_stack_wide | 30 | 39,200 | 60 | 2009 |
+| long_high | 2 | 2400 | 69 | 1201 |
+| start | 1 | 141 | 14 | 141 |
+| all full-core runs | 36 | 494,272 | 11,178 | 63,953 |
+
+The column's and the cell's iterations are of one column and one cell, and
+cost far less each than the whole core's. The March controller's flow
+(OpenROAD, 2 threads), its Verilator and Icarus benches and the rule script
+run no ngspice and are not in the table.
+
+The figures before and after are set against each other below. The earlier
+figures are those of the previous landing's clean-clone run on an 8-core
+machine that took about 21 ms an iteration, as this one does; its 2-core
+wall time is its CPU time over two cores, an estimate.
+
+| Figure | Before | After | Aim |
+|--------|--------|-------|-----|
+| Newton iterations of all full-core runs | 615,381 | 494,272 (80 %) | at most 369,229 (60 %) |
+| Longest run, iterations | 83,124 (March, ss_cold) | 63,953 (March, ss_cold) | at most 50,000 |
+| CPU of `.ci/run`, minutes | 246.8 | 207.7 | |
+| Wall time, all cores | 44.0 min (8 cores) | 38.3 min (6 cores) | 30 min (specification's aim) |
+| Wall time, 2 cores | about 125 min (estimated) | 98.2 min | at most 100 min |
+
+The 2-core run finished within 100 minutes with 1.8 minutes to spare, and
+within CI's 120. The aims in iterations are missed: the full-core runs take
+80 % of their earlier iterations, not 60 %, and the March at ss_cold takes
+63,953, not 50,000. Looser step control was tried twice more and failed
+(design notes, section 11.2), so a further cut must come from elsewhere.
+With all cores the run takes about 38 minutes against the specification's
+aim of 30.
 
 ## 6 Open items
 
 `signoff/pending` lists every row that is not met. Nothing of the
 specification is left on it but the stretch row of leakage per bit (11.63 nA
-a bit at ff_hot against 1 nA, no attempt made yet), the two rule-script rows
-of the column, which signoff does not judge (reason 'tool:'), and the cost of
-CI, which is about twice the 220 CPU minutes that keep it within 120 minutes
-on a 2-core machine (section 5).
+a bit at ff_hot against 1 nA, no attempt made yet).
