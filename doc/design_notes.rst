@@ -251,7 +251,8 @@ was tried next. It stopped at ss_cold with "timestep too small" at 1842.16 ns,
 2.16 ns after a CLK fall, and was given up, so the March deck keeps ngspice's
 default reltol of 1e-3. The earlier deck at reltol 2e-3 and a truncation
 tolerance of 1 had shown the same pass flag, operation count and DONE time at
-tt as the default settings (3220.2 ns), for 17 % less CPU.
+tt as the default settings (3220.2 ns), for 17 % less CPU. The March now runs
+at reltol 2e-3 with xtrtol 7, after the comparison of section 11.2.
 
 7.3 The transistor-level run can fail
 -------------------------------------
