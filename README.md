@@ -410,7 +410,7 @@ wall time is its CPU time over two cores, an estimate.
 | Newton iterations of all full-core runs | 615,381 | 494,272 (80 %) | at most 369,229 (60 %) |
 | Longest run, iterations | 83,124 (March, ss_cold) | 63,953 (March, ss_cold) | at most 50,000 |
 | CPU of `.ci/run`, minutes | 246.8 | 207.7 | |
-| Wall time, all cores | 44.0 min (8 cores) | 38.3 min (6 cores) | 30 min (specification's aim) |
+| Wall time, all cores | 44.0 min (8 cores) | 32.1 min (8 cores) | 30 min (specification's aim) |
 | Wall time, 2 cores | about 125 min (estimated) | 98.2 min | at most 100 min |
 
 The 2-core run finished within 100 minutes with 1.8 minutes to spare, and
@@ -418,8 +418,10 @@ within CI's 120. The aims in iterations are missed: the full-core runs take
 80 % of their earlier iterations, not 60 %, and the March at ss_cold takes
 63,953, not 50,000. Looser step control was tried twice more and failed
 (design notes, section 11.2), so a further cut must come from elsewhere.
-With all cores the run takes about 38 minutes against the specification's
-aim of 30.
+A third clean clone, of revision 52d0bbc (documents, the pending list and
+configuration comments changed since 70d6635), ran alone on all 8 cores in
+32.1 minutes of wall time and 193.7 minutes of CPU, with the same verdicts
+and iterations, against the specification's aim of 30 minutes.
 
 ## 6 Open items
 
