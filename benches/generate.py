@@ -195,8 +195,7 @@ FUNCTIONAL = {
 # The standby current is an average of a few nA, which moved 3 % at ss_cold
 # under the functional setting, against 2 % allowed.
 STANDBY = {
-    "options": START,
-    "largest": "1n",
+    **TIMING,
     "reason": ["* Standby current of a few nA: it moved 3 % at ss_cold under a reltol of",
                "* 2e-3, so ngspice's default step control stays."],
 }

@@ -12,8 +12,9 @@ import re
 import sys
 from pathlib import Path
 
+from meas.cost import CostError, iterations
+
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$")
-ITERATIONS = re.compile(r"^Total iterations = ([0-9]+)\s*$", re.M)
 
 # figure: (kind, bound)
 EQUAL = ("equal", 0.0)
@@ -41,8 +42,6 @@ RULES = {
     "rbl_min_mv":            ("absolute", 10.0),
     "rbl_read1_min_mv":      ("absolute", 10.0),
 }
-# cost figures, and timing figures that no functional row reads, are shown only
-SHOWN = {"cpu_s", "tran_steps", "pin_setup_min_ns", "pin_hold_min_ns"}
 
 
 class CompareError(Exception):
@@ -67,10 +66,13 @@ def run_figures(folder):
         except ValueError as error:
             raise CompareError(f"{post}: unparsed value: {line.strip()}") from error
     text = log.read_text(errors="replace")
-    counts = ITERATIONS.findall(text)
-    if not counts:
+    try:
+        count = iterations(text)
+    except CostError as error:
+        raise CompareError(f"{log}: {error}") from error
+    if count is None:
         raise CompareError(f"{log}: no iteration count")
-    figures["iterations"] = float(sum(int(count) for count in counts))
+    figures["iterations"] = float(count)
     figures["timestep_too_small"] = float("timestep too small" in text.lower())
     return figures
 
@@ -89,7 +91,7 @@ def runs(root):
 
 
 def judge(name, before, after):
-    """True when the figure moved within its rule, None for a figure only shown."""
+    """True when the figure moved within its rule, None for a figure with no rule (shown only)."""
     if name == "timestep_too_small":
         return after == 0
     if name not in RULES:

@@ -10,8 +10,10 @@ log whose deck asks for no iteration count is counted as such, never as zero.
 
 import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
+
+from meas.sequences import SEQUENCES
 
 SECONDS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
 ITERATIONS = re.compile(r"^Total iterations = ([0-9]+)\s*$", re.M)
@@ -28,7 +30,14 @@ class Bench:
     iterations: int = 0
     uncounted: int = 0                      # runs whose log has no iteration count
     longest: tuple = (0, "")                # (iterations, log path)
-    logs: list = field(default_factory=list)
+
+
+def iterations(text):
+    """Newton iterations of one ngspice log summed over its runs, or None."""
+    counts = ITERATIONS.findall(text)
+    if not counts and "Total iterations" in text:
+        raise CostError("unparsed iteration line")
+    return sum(int(value) for value in counts) if counts else None
 
 
 def run_figures(text):
@@ -38,16 +47,11 @@ def run_figures(text):
         if "Total analysis time" in text:
             raise CostError("unparsed analysis time line")
         return None
-    iterations = ITERATIONS.findall(text)
-    if not iterations and "Total iterations" in text:
-        raise CostError("unparsed iteration line")
-    return (sum(float(value) for value in seconds),
-            sum(int(value) for value in iterations) if iterations else None)
+    return sum(float(value) for value in seconds), iterations(text)
 
 
 # decks of the whole core; a command bench's own full-core deck runs in core/
-FULL_CORE = {"start", "readback", "access", "standby", "walking", "write_hold", "long_high",
-             "march"}
+FULL_CORE = set(SEQUENCES)
 
 
 def bench_name(path, root):
@@ -80,7 +84,6 @@ def collect(folders):
             bench = benches.setdefault(bench_name(path, root), Bench())
             bench.runs += 1
             bench.seconds += seconds
-            bench.logs.append(path)
             if iterations is None:
                 bench.uncounted += 1
             else:
