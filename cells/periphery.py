@@ -103,22 +103,28 @@ write("input_latch", "transparent-low latch, storage nodes S and SB",
        ])])
 
 # ---- wl_driver
-def wl_path(tag, clk, node, mid, wl, np_, nn, why):
+# The write wordline's high level comes from VWL, which a tester lowers in
+# the underdrive screen. The NAND and the driver's n-well stay on VDD, so VWL
+# must stay at or below VDD and rise no earlier than it.
+def wl_path(tag, clk, node, mid, wl, np_, nn, why, high="VDD"):
     return [
         P(tag + "PC", clk, node, "VDD", "0.40u", "0.13u", "NAND pull-up, small load"),
         P(tag + "PS", "SEL", node, "VDD", "0.40u", "0.13u", "NAND pull-up, small load"),
         N(tag + "NC", clk, node, mid, "0.80u", "0.13u", "clock near the output, it arrives last"),
         N(tag + "NS", "SEL", mid, "VSS", "0.80u", "0.13u", "2 x a single device, series stack"),
-        P(tag + "IP", node, wl, "VDD", np_, "0.13u", why[0]),
+        P(tag + "IP", node, wl, high, np_, "0.13u", why[0]),
         N(tag + "IN", node, wl, "VSS", nn, "0.13u", why[1]),
     ]
 
 write("wl_driver", "read and write wordline AND drivers",
-      [("ipin", "SEL"), ("ipin", "RCLK"), ("ipin", "WCLK"), ("opin", "RWL"), ("opin", "WWL"), (IO, "VDD"), (IO, "VSS")],
+      [("ipin", "SEL"), ("ipin", "RCLK"), ("ipin", "WCLK"), ("opin", "RWL"), ("opin", "WWL"), (IO, "VWL"),
+       (IO, "VDD"), (IO, "VSS")],
       [("read wordline", wl_path("R", "RCLK", "RN", "RX", "RWL", "3.0u", "1.2u",
                                  ("drives RWL, 16 access gates and 20 fF", "RWL falls well before the next SEL"))),
        ("write wordline", wl_path("W", "WCLK", "WN", "WX", "WWL", "3.0u", "1.2u",
-                                  ("drives WWL, 32 pass gates and 30 fF", "WWL falls well before PU_N and D_L")))])
+                                  ("drives WWL, 32 pass gates and 30 fF; source on VWL, well on VDD, "
+                                   "so WN at VDD keeps it off for any VWL up to VDD",
+                                   "WWL falls well before PU_N and D_L"), high="VWL"))])
 
 # ---- row_decoder
 comp = []

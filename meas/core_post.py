@@ -21,11 +21,10 @@ def figure(name, value, digits=4):
 
 
 def supply_current(waves, start_ns, stop_ns):
-    """Average current into the periphery and the array supplies, A."""
+    """Average current into the periphery, array and write-wordline supplies, A."""
     start, stop = start_ns * 1e-9, stop_ns * 1e-9
-    periphery = -average(waves["time"], waves["i_vdd"], start, stop)
-    array = -average(waves["time"], waves["i_vdda"], start, stop)
-    return periphery, array
+    return tuple(-average(waves["time"], waves[name], start, stop)
+                 for name in ("i_vdd", "i_vdda", "i_vwl"))
 
 
 def require_defined(waves, when_ns, vdd):
@@ -62,16 +61,17 @@ def readback(waves, sequence, vdd):
     for block in range(4):
         first = 1 + 16 * block
         stop = starts[first + 16] if first + 16 < len(starts) else sequence.end_ns() - sequences.LOW_NS
-        periphery, array = supply_current(waves, starts[first], stop)
-        blocks.append((periphery + array) * 1e6)
+        blocks.append(sum(supply_current(waves, starts[first], stop)) * 1e6)
         figure(f"idd_block{block + 1}_ua", blocks[-1])
     spread = max(abs(blocks[0] - blocks[2]) / blocks[0], abs(blocks[1] - blocks[3]) / blocks[1])
     figure("idd_block_spread_pct", 100 * spread)
 
     stop = sequence.end_ns() - sequences.LOW_NS
-    periphery, array = supply_current(waves, window_open, stop)
-    figure("idd_avg_ua", (periphery + array) * 1e6)
+    periphery, array, wordline = supply_current(waves, window_open, stop)
+    figure("idd_avg_ua", (periphery + array + wordline) * 1e6)
+    figure("idd_periphery_ua", periphery * 1e6)
     figure("idd_array_ua", array * 1e6)
+    figure("idd_vwl_ua", wordline * 1e6)
 
     figure("rbl_read1_min_mv", 1e3 * read_one_floor(waves, sequence))
 
@@ -203,12 +203,19 @@ def standby(waves, sequence, vdd):
     end = sequence.end_ns()
     window_open = end - 200.0
     require_defined(waves, window_open, vdd)
-    periphery, array = supply_current(waves, window_open, end)
-    total = periphery + array
+    periphery, array, wordline = supply_current(waves, window_open, end)
+    total = periphery + array + wordline
     figure("idd_na", total * 1e9)
     figure("idd_array_na", array * 1e9)
     figure("idd_periphery_na", periphery * 1e9)
+    figure("idd_vwl_na", wordline * 1e9)
     figure("leakage_per_bit_na", total * 1e9 / (sequences.WORDS * BITS))
+
+
+def retention(waves, sequence, vdd):
+    """Every word read after the hold at the retention level, and that level."""
+    report_reads(waves, sequence, vdd)
+    figure("vdda_min_mv", 1e3 * waves["vdda"].min())
 
 
 def start(waves, sequence, vdd):
@@ -277,7 +284,8 @@ def march(waves, sequence, vdd):
 
 
 BENCHES = {function.__name__: function for function in
-           (readback, walking, access, write_hold, long_high, standby, start, march)}
+           (readback, walking, access, write_hold, long_high, standby, start, march,
+            retention)}
 
 
 def main(argv):

@@ -4,7 +4,8 @@
 """Cycle lists and saved vectors shared by the deck generator and the post
 scripts.
 
-A cycle starts with CLK low for LOW_NS, then CLK is high for its high time.
+A cycle starts with CLK low for its low time (LOW_NS unless it sets one),
+then CLK is high for its high time.
 Inputs change at the CLK fall that opens the cycle, or, where a cycle sets
 early_ns, that many ns after the CLK rise of the cycle before it.
 """
@@ -29,6 +30,7 @@ class Cycle:
     address: int
     data: int = 0              # written word
     high_ns: float = HIGH_NS
+    low_ns: float = LOW_NS
     early_ns: float = None     # inputs change this long after the previous rise
     check: bool = True         # a read compared with the expected word
 
@@ -46,7 +48,7 @@ class Sequence:
         times, now = [], 0.0
         for cycle in self.cycles:
             times.append(now)
-            now += LOW_NS + cycle.high_ns
+            now += cycle.low_ns + cycle.high_ns
         return times
 
     def end_ns(self):
@@ -54,10 +56,10 @@ class Sequence:
             return self.stop_ns
         starts = self.starts()
         last = self.cycles[-1]
-        return starts[-1] + LOW_NS + last.high_ns + self.standby_ns
+        return starts[-1] + last.low_ns + last.high_ns + self.standby_ns
 
     def rises(self):
-        return [start + LOW_NS for start in self.starts()]
+        return [start + cycle.low_ns for start, cycle in zip(self.starts(), self.cycles)]
 
     def expected_reads(self, unchecked=False):
         """(cycle index, word, sample time in ns) of each checked read.
@@ -172,8 +174,68 @@ def march():
     return Sequence("march", cycles, initial, standby_ns=LOW_NS)
 
 
+# Retention screen: VDDA falls to the retention level alone after the first
+# cycle, stays there RETENTION_HOLD_NS, and is back RETENTION_SETTLE_NS before
+# the reads of every word begin.
+RETENTION_VDDA = 0.5
+RETENTION_DROP_NS = 25.0
+RETENTION_RAMP_NS = 10.0
+RETENTION_HOLD_NS = 1000.0
+RETENTION_SETTLE_NS = 50.0
+
+
+def retention():
+    restored = RETENTION_DROP_NS + 2 * RETENTION_RAMP_NS + RETENTION_HOLD_NS + RETENTION_SETTLE_NS
+    first = Cycle("read", 0, check=False)
+    cycles = [first, Cycle("read", 0, low_ns=restored - first.low_ns - first.high_ns)]
+    cycles += [Cycle("read", word) for word in range(1, WORDS)]
+    initial = {word: checkerboard(word) for word in range(WORDS)}
+    return Sequence("retention", cycles, initial, standby_ns=LOW_NS)
+
+
+def retention_vdda_points():
+    """VDDA against time, ns and volts as PWL level expressions."""
+    down = RETENTION_DROP_NS
+    low = down + RETENTION_RAMP_NS
+    up = low + RETENTION_HOLD_NS
+    return [(0.0, "{vdd}"), (down, "{vdd}"), (low, f"{RETENTION_VDDA:g}"),
+            (up, f"{RETENTION_VDDA:g}"), (up + RETENTION_RAMP_NS, "{vdd}")]
+
+
 SEQUENCES = {factory.__name__: factory for factory in
-             (readback, walking, access, write_hold, long_high, standby, start, march)}
+             (readback, walking, access, write_hold, long_high, standby, start, march,
+              retention)}
+
+
+# Underdrive screen on the whole core: word 5 holds the boundary cell in bit 7
+# and word 9 is healthy. Both start at 0xAAAA and are written 0x5555 with the
+# write wordlines at VWL = VDD - dV, so every bit flips, bit 7 of word 5 from
+# 1 to 0 against the test device, then both are read with VWL back at VDD.
+SCREEN_WEAK_WORD = 5
+SCREEN_WEAK_BIT = 7
+SCREEN_HEALTHY_WORD = 9
+SCREEN_START = 0xAAAA
+SCREEN_DATA = 0x5555
+SCREEN_RAMP_NS = 1.0
+
+
+def screen():
+    cycles = [Cycle("read", 0, check=False),
+              Cycle("write", SCREEN_WEAK_WORD, SCREEN_DATA),
+              Cycle("write", SCREEN_HEALTHY_WORD, SCREEN_DATA),
+              Cycle("read", SCREEN_WEAK_WORD),
+              Cycle("read", SCREEN_HEALTHY_WORD)]
+    initial = {SCREEN_WEAK_WORD: SCREEN_START, SCREEN_HEALTHY_WORD: SCREEN_START}
+    return Sequence("screen", cycles, initial, standby_ns=LOW_NS)
+
+
+def screen_vwl_points(sequence, dv):
+    """VWL at VDD - dV through the writes, back at VDD 2 ns into the first read."""
+    first_read = next(index for index, cycle in enumerate(sequence.cycles)
+                      if index > 0 and cycle.op == "read")
+    back = sequence.starts()[first_read] + 2.0
+    low = f"{{vdd-{dv:g}}}"
+    return [(0.0, low), (back, low), (back + SCREEN_RAMP_NS, "{vdd}")]
 
 
 
@@ -204,6 +266,8 @@ PROBES = {
     "write_hold": [("wwl3", "xdut.wwl3"), ("wwl12", "xdut.wwl12"), ("dl0", "xdut.dl0"),
                    ("sel12", "xdut.sel12")],
     "long_high": [("rbl0", "xdut.xarray.xcolumn0.rbl"), ("rbl15", "xdut.xarray.xcolumn15.rbl")],
+    "retention": [("vdda", "vdda")],
+    "screen": [("vwl", "vwl"), ("wwl5", "xdut.wwl5")],
     "march": [(name, name) for name in
               ("test_en", "start", "ta0", "ta1", "ta2", "ta3", "twe", "td", "done", "fail")],
 }
@@ -213,7 +277,7 @@ def saved(name, flat=True):
     """(short name, ngspice vector) of each vector a bench writes, in file order."""
     vectors = [("clk", "v(clk)")]
     vectors += [(f"q{bit}", f"v(q{bit})") for bit in range(BITS)]
-    vectors += [("i_vdd", "i(vdd)"), ("i_vdda", "i(vdda)")]
+    vectors += [("i_vdd", "i(vdd)"), ("i_vdda", "i(vdda)"), ("i_vwl", "i(vvwl)")]
     if name == "start":
         probes = [(short, net) for short, net, _ in state_nodes(start().initial, flat)]
     else:

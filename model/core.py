@@ -42,7 +42,8 @@ def deck(header, netlist, standard_cells, flat=True):
              f".include {header}", f".include {netlist}", f".include {standard_cells}",
              f".include {ROOT}/spice/array.spice",
              f".include {ROOT}/spice/sram_core.spice", "",
-             "vdd    vdd    0 {vdd}", "vdda   vdda   0 {vdd}", "vbench vbench 0 {vdd}", ""]
+             "vdd    vdd    0 {vdd}", "vdda   vdda   0 {vdd}", "vvwl   vwl    0 {vdd}",
+             "vbench vbench 0 {vdd}", ""]
 
     lines += pwl("vclk clk_pin 0", clock_points(schedule))
     lines.append("xbuf_clk clk clk_pin vbench 0 sg13g2_buf_8")

@@ -194,9 +194,9 @@ def wordline_deck(header, netlist, standard_cells, vdd, rwl_wire, rclk_wire):
               "xbuf_clk clk clk_pin vbench 0 sg13g2_buf_8",
               "xclock clk 0 pre_n rclk wclk pu_n lclk vdd 0 clock_gen", "",
               "* row 0 selected, the other drivers load RCLK and WCLK",
-              "xrow0 vdd rclk wclk rwl0 wwl0 vdd 0 wl_driver"]
+              "xrow0 vdd rclk wclk rwl0 wwl0 vdd vdd 0 wl_driver"]
     for row in range(1, ROWS):
-        lines.append(f"xrow{row} 0 rclk wclk rwl{row} wwl{row} vdd 0 wl_driver")
+        lines.append(f"xrow{row} 0 rclk wclk rwl{row} wwl{row} vdd vdd 0 wl_driver")
     lines += ["", "* every column's sense latch on RCLK, and its read gate on RWL0"]
     for column in range(COLUMNS):
         lines.append(f"xsense{column} vdd rclk q{column} vdd 0 sense_latch")

@@ -6,7 +6,7 @@
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 + TEST_EN TA0 TA1 TA2 TA3 TWE TD
-+ VDD VDDA VSS
++ VDD VDDA VWL VSS
 
 * ---------------------------------------------------------------------------
 * Test multiplexers
@@ -72,26 +72,29 @@ xclock CLK WE_L PRE_N RCLK WCLK PU_N LCLK VDD VSS clock_gen
 * Row path
 * ---------------------------------------------------------------------------
 
+* The write wordlines swing to VWL, the underdrive screen's supply, which is
+* tied to VDD in use. Everything else in the row path stays on VDD.
+
 xdecoder AL0 AL1 AL2 AL3
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 + VDD VSS row_decoder
 
-xrow0  SEL0  RCLK WCLK RWL0  WWL0  VDD VSS wl_driver
-xrow1  SEL1  RCLK WCLK RWL1  WWL1  VDD VSS wl_driver
-xrow2  SEL2  RCLK WCLK RWL2  WWL2  VDD VSS wl_driver
-xrow3  SEL3  RCLK WCLK RWL3  WWL3  VDD VSS wl_driver
-xrow4  SEL4  RCLK WCLK RWL4  WWL4  VDD VSS wl_driver
-xrow5  SEL5  RCLK WCLK RWL5  WWL5  VDD VSS wl_driver
-xrow6  SEL6  RCLK WCLK RWL6  WWL6  VDD VSS wl_driver
-xrow7  SEL7  RCLK WCLK RWL7  WWL7  VDD VSS wl_driver
-xrow8  SEL8  RCLK WCLK RWL8  WWL8  VDD VSS wl_driver
-xrow9  SEL9  RCLK WCLK RWL9  WWL9  VDD VSS wl_driver
-xrow10 SEL10 RCLK WCLK RWL10 WWL10 VDD VSS wl_driver
-xrow11 SEL11 RCLK WCLK RWL11 WWL11 VDD VSS wl_driver
-xrow12 SEL12 RCLK WCLK RWL12 WWL12 VDD VSS wl_driver
-xrow13 SEL13 RCLK WCLK RWL13 WWL13 VDD VSS wl_driver
-xrow14 SEL14 RCLK WCLK RWL14 WWL14 VDD VSS wl_driver
-xrow15 SEL15 RCLK WCLK RWL15 WWL15 VDD VSS wl_driver
+xrow0  SEL0  RCLK WCLK RWL0  WWL0  VWL VDD VSS wl_driver
+xrow1  SEL1  RCLK WCLK RWL1  WWL1  VWL VDD VSS wl_driver
+xrow2  SEL2  RCLK WCLK RWL2  WWL2  VWL VDD VSS wl_driver
+xrow3  SEL3  RCLK WCLK RWL3  WWL3  VWL VDD VSS wl_driver
+xrow4  SEL4  RCLK WCLK RWL4  WWL4  VWL VDD VSS wl_driver
+xrow5  SEL5  RCLK WCLK RWL5  WWL5  VWL VDD VSS wl_driver
+xrow6  SEL6  RCLK WCLK RWL6  WWL6  VWL VDD VSS wl_driver
+xrow7  SEL7  RCLK WCLK RWL7  WWL7  VWL VDD VSS wl_driver
+xrow8  SEL8  RCLK WCLK RWL8  WWL8  VWL VDD VSS wl_driver
+xrow9  SEL9  RCLK WCLK RWL9  WWL9  VWL VDD VSS wl_driver
+xrow10 SEL10 RCLK WCLK RWL10 WWL10 VWL VDD VSS wl_driver
+xrow11 SEL11 RCLK WCLK RWL11 WWL11 VWL VDD VSS wl_driver
+xrow12 SEL12 RCLK WCLK RWL12 WWL12 VWL VDD VSS wl_driver
+xrow13 SEL13 RCLK WCLK RWL13 WWL13 VWL VDD VSS wl_driver
+xrow14 SEL14 RCLK WCLK RWL14 WWL14 VWL VDD VSS wl_driver
+xrow15 SEL15 RCLK WCLK RWL15 WWL15 VWL VDD VSS wl_driver
 
 * ---------------------------------------------------------------------------
 * Array

@@ -1,0 +1,136 @@
+# ---------------------------------------------------------------------------
+# screen_core.py  -  underdrive screen on the whole core
+# ---------------------------------------------------------------------------
+"""Run as `python3 -m meas.screen_core` by signoff, with SIGNOFF_DIR,
+SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD set.
+
+The boundary cell at the weak-cell threshold is found at the corner by the
+cell-level search, placed in word 5, bit 7 of the core through
+tests/cases/screen_weak_cell.sp, and the screen's writes and reads run on
+the whole core with the extracted column.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from benches.generate import deck
+from meas import screen, sequences
+from meas.margins import MarginError
+from meas.waves import WaveError, compare_reads, load_wrdata
+from model import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+WEAK_CASE = ROOT / "tests" / "cases" / "screen_weak_cell.sp"
+BITS = sequences.BITS
+
+
+class CoreScreenError(Exception):
+    """A run or a wave file that leaves no verdict."""
+
+
+def figure(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}")
+
+
+# ---------------------------------------------------------------------------
+# Deck and verdict
+# ---------------------------------------------------------------------------
+
+def core_deck(header, netlist, standard_cells, width_um, dv_mv, flat=True):
+    """The screen sequence on sram_core with the boundary cell in word 5, bit 7."""
+    schedule = sequences.screen()
+    includes = [f".include {header}", f".include {netlist}", f".include {standard_cells}",
+                f".include {ROOT}/spice/array.spice",
+                f".include {ROOT}/spice/sram_core.spice"]
+    weak = ["* ---------------------------------------------------------------------------",
+            "* Boundary cell, a test input",
+            "* ---------------------------------------------------------------------------", "",
+            f".param weak_width_um = {width_um:.6g}",
+            f".include {WEAK_CASE}", ""]
+    return deck("screen", schedule, flat, includes=includes,
+                vwl=sequences.screen_vwl_points(schedule, 1e-3 * dv_mv), extra=weak)
+
+
+def write_wordline(waves, schedule):
+    """Highest level of the weak word's write wordline in its write cycle, V."""
+    index = next(index for index, cycle in enumerate(schedule.cycles)
+                 if cycle.op == "write" and cycle.address == sequences.SCREEN_WEAK_WORD)
+    start = schedule.starts()[index] * 1e-9
+    stop = start + (schedule.cycles[index].low_ns + schedule.cycles[index].high_ns) * 1e-9
+    inside = (waves["time"] >= start) & (waves["time"] <= stop)
+    if not inside.any():
+        raise CoreScreenError("no time point in the weak word's write cycle")
+    return waves["wwl5"][inside].max()
+
+
+def verdict(waves, schedule, vdd):
+    """(healthy bits right, weak bit caught, other bits of the weak word right)."""
+    _, misses = compare_reads(waves, schedule.expected_reads(), vdd)
+    cycles = {cycle.address: index for index, cycle in enumerate(schedule.cycles)
+              if cycle.op == "read" and cycle.check}
+    weak_cycle = cycles[sequences.SCREEN_WEAK_WORD]
+    healthy_cycle = cycles[sequences.SCREEN_HEALTHY_WORD]
+    for cycle, bit, expected, level in misses:
+        print(f"# miss: cycle {cycle} bit {bit} expected {expected} read {level}")
+
+    healthy_misses = sum(1 for cycle, *_ in misses if cycle == healthy_cycle)
+    weak_misses = [bit for cycle, bit, *_ in misses if cycle == weak_cycle]
+    caught = int(sequences.SCREEN_WEAK_BIT in weak_misses)
+    others = BITS - 1 - sum(1 for bit in weak_misses if bit != sequences.SCREEN_WEAK_BIT)
+    return BITS - healthy_misses, caught, others
+
+
+# ---------------------------------------------------------------------------
+# Run
+# ---------------------------------------------------------------------------
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise CoreScreenError(f"not set: {', '.join(missing)}")
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    for path in (header, netlist, WEAK_CASE):
+        if not path.is_file():
+            raise CoreScreenError(f"missing: {path}")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError as error:
+        raise CoreScreenError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") \
+            from error
+    return Path(os.environ["SIGNOFF_DIR"]).resolve(), header, netlist, vdd
+
+
+def main():
+    try:
+        folder, header, netlist, vdd = environment()
+        width, margin = screen.boundary_width(folder / "search", header, netlist, vdd,
+                                              screen.WEAK_MV)
+        figure("weak_width_um", width)
+        figure("weak_margin_mv", margin)
+        figure("screen_dv_mv", screen.SCREEN_DV_MV)
+
+        standard_cells = spice.kit_file(spice.STANDARD_CELLS)
+        log = spice.run(core_deck(header, netlist, standard_cells, width, screen.SCREEN_DV_MV),
+                        folder / "core")
+        names = [short for short, _ in sequences.saved("screen")]
+        waves = load_wrdata(folder / "core" / "screen_waves.txt", names)
+        healthy, caught, others = verdict(waves, sequences.screen(), vdd)
+        wordline = write_wordline(waves, sequences.screen())
+    except (screen.ScreenError, MarginError, spice.SimulationError, WaveError,
+            CoreScreenError, OSError) as error:
+        print(f"screen_core: {error}", file=sys.stderr)
+        return 1
+
+    figure("healthy_bits_right", healthy, 6)
+    figure("weak_caught", caught, 6)
+    figure("weak_word_others_right", others, 6)
+    figure("wwl_write_mv", 1e3 * wordline)
+    figure("cpu_s", spice.cpu_seconds(log))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,126 @@
+# ---------------------------------------------------------------------------
+# test_screen_core.py  -  screen decks and the core screen's verdict
+# ---------------------------------------------------------------------------
+
+import re
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meas import screen, screen_core, sequences
+from meas.waves import WaveError
+
+ROOT = Path(__file__).resolve().parent.parent
+VDD = 1.08
+
+
+# ---------------------------------------------------------------------------
+# Synthetic screen runs
+# ---------------------------------------------------------------------------
+
+def waves_reading(words):
+    """Q levels that present words[word] during each checked read of the screen."""
+    schedule = sequences.screen()
+    time = np.arange(0.0, schedule.end_ns(), 0.05)
+    waves = {"time": time * 1e-9}
+    rises = schedule.rises()
+    for bit in range(sequences.BITS):
+        level = np.zeros_like(time)
+        for index, cycle in enumerate(schedule.cycles):
+            if cycle.op == "read" and cycle.check:
+                after = time >= rises[index] + 1.0
+                level[after] = VDD * ((words[cycle.address] >> bit) & 1)
+        waves[f"q{bit}"] = level
+    waves["wwl5"] = np.zeros_like(time)
+    return waves
+
+
+WRITTEN = {sequences.SCREEN_WEAK_WORD: sequences.SCREEN_DATA,
+           sequences.SCREEN_HEALTHY_WORD: sequences.SCREEN_DATA}
+WEAK_HELD = 1 << sequences.SCREEN_WEAK_BIT
+
+
+def test_weak_bit_held_is_caught():
+    words = dict(WRITTEN)
+    words[sequences.SCREEN_WEAK_WORD] |= WEAK_HELD
+    assert screen_core.verdict(waves_reading(words), sequences.screen(), VDD) == (16, 1, 15)
+
+
+def test_weak_bit_written_is_not_caught():
+    assert screen_core.verdict(waves_reading(WRITTEN), sequences.screen(), VDD) == (16, 0, 15)
+
+
+def test_misses_are_kept_apart_by_word():
+    # a healthy-word miss and another weak-word bit, in both words' orders
+    for wrong_word, right_word in ((sequences.SCREEN_HEALTHY_WORD, sequences.SCREEN_WEAK_WORD),
+                                   (sequences.SCREEN_WEAK_WORD, sequences.SCREEN_HEALTHY_WORD)):
+        words = dict(WRITTEN)
+        words[wrong_word] ^= 0b11
+        healthy, caught, others = screen_core.verdict(waves_reading(words), sequences.screen(),
+                                                      VDD)
+        assert caught == 0
+        assert (healthy, others) == ((14, 15) if wrong_word == sequences.SCREEN_HEALTHY_WORD
+                                     else (16, 13))
+
+
+def test_wave_without_a_bit_fails():
+    waves = waves_reading(WRITTEN)
+    del waves["q3"]
+    with pytest.raises((KeyError, WaveError)):
+        screen_core.verdict(waves, sequences.screen(), VDD)
+
+
+def test_write_wordline_level_known_answer():
+    waves = waves_reading(WRITTEN)
+    schedule = sequences.screen()
+    start = schedule.starts()[1]
+    inside = (waves["time"] >= (start + 10.5) * 1e-9) & (waves["time"] <= (start + 19.0) * 1e-9)
+    waves["wwl5"][inside] = 0.93
+    assert screen_core.write_wordline(waves, schedule) == pytest.approx(0.93)
+
+
+# ---------------------------------------------------------------------------
+# Sequences and decks
+# ---------------------------------------------------------------------------
+
+def test_screen_sequence_flips_every_bit_and_the_weak_one_from_one():
+    assert sequences.SCREEN_START ^ sequences.SCREEN_DATA == 0xFFFF
+    assert (sequences.SCREEN_START >> sequences.SCREEN_WEAK_BIT) & 1 == 1
+
+
+def test_vwl_back_at_vdd_before_the_first_read():
+    schedule = sequences.screen()
+    points = sequences.screen_vwl_points(schedule, 0.15)
+    assert points[0][1] == "{vdd-0.15}"
+    assert points[-1][1] == "{vdd}"
+    first_read_rise = schedule.rises()[3]
+    assert points[-1][0] < first_read_rise
+    last_write_fall = schedule.rises()[2] + schedule.cycles[2].high_ns
+    assert points[-2][0] > last_write_fall
+
+
+def test_weak_case_places_the_screen_device():
+    text = (ROOT / "tests" / "cases" / "screen_weak_cell.sp").read_text()
+    assert text.startswith("* Test input, not part of the macro")
+    card = " ".join(line.lstrip("+ ") for line in text.splitlines()
+                    if line and not line.startswith("*"))
+    q = sequences.column_node(sequences.SCREEN_WEAK_BIT, f"xcell{sequences.SCREEN_WEAK_WORD}", "q")
+    qb = sequences.column_node(sequences.SCREEN_WEAK_BIT, f"xcell{sequences.SCREEN_WEAK_WORD}", "qb")
+    assert card.split()[1:6] == [q, qb, "vdda", "vdda", "sg13_lv_pmos"]
+    assert f"l={screen.LENGTH_UM:.2f}u" in card
+
+
+def test_supply_bench_screen_level_matches():
+    text = (ROOT / "benches" / "wl_supply.sp").read_text()
+    value = float(re.search(r"^\.param screen_dv = (\S+)", text, re.M).group(1))
+    assert value == pytest.approx(1e-3 * screen.SCREEN_DV_MV)
+
+
+def test_core_deck_carries_the_weak_cell_and_vwl(tmp_path):
+    text = screen_core.core_deck("header.spice", "netlist.spice", "cells.spice", 1.25, 150)
+    assert ".param weak_width_um = 1.25" in text
+    assert f".include {screen_core.WEAK_CASE}" in text
+    assert re.search(r"^vvwl\s+vwl\s+0 pwl\( 0n \{vdd-0.15\}", text, re.M)
+    assert "+ vdd vdda vwl 0 sram_core" in text
