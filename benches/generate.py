@@ -221,10 +221,10 @@ CLASSES = {
 }
 
 
-def transient(name, sequence, flat, reason=(), settings=()):
+def transient(name, sequence, flat, reason=(), settings=(), accuracy=None):
     rule = "* " + "-" * 75
     saves = [vector for _, vector in saved(name, flat)]
-    accuracy = CLASSES[name]
+    accuracy = accuracy or CLASSES[name]
     lines = [rule, "* Initial state", rule, ""]
     lines += initial_conditions(sequence, flat)
     lines.append("")
@@ -271,10 +271,10 @@ def deck(name, sequence, flat=True, includes=PLAIN_INCLUDES, vdda=None, vwl=None
 CONTROLLER_OUTPUTS = ["fail", "done", "td", "twe", "ta3", "ta2", "ta1", "ta0"]
 
 
-def march_deck(sequence, flat=True):
+def march_deck(sequence, flat=True, includes=PLAIN_INCLUDES, vwl=None, extra=(), accuracy=None):
     """The controller in d_cosim drives the core's test pins; the functional pins stay low."""
     rule = "* " + "-" * 75
-    lines = header("march")
+    lines = header("march", includes, vwl=vwl)
 
     lines += [rule, "* Clock, TEST_EN and START through kit buffers", rule, ""]
     lines += pwl("vclk clk_pin 0", clock_points(sequence))
@@ -309,11 +309,12 @@ def march_deck(sequence, flat=True):
     lines.append("")
 
     lines += macro(["func_low"] * 21, ["test_en", "ta0", "ta1", "ta2", "ta3", "twe", "td"])
+    lines += extra
     lines += transient("march", sequence, flat, [
         "* With XSPICE bridges in the circuit ngspice takes a truncation tolerance",
         "* of 1 in place of 7 unless xtrtol is set, which doubled the time points",
         "* of every cycle. xtrtol=7 gives the tolerance of the other benches."],
-        ["set xtrtol=7"])
+        ["set xtrtol=7"], accuracy)
     return "\n".join(lines) + "\n"
 
 

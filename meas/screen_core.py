@@ -37,19 +37,26 @@ def figure(name, value, digits=4):
 # Deck and verdict
 # ---------------------------------------------------------------------------
 
+def core_includes(header, netlist, standard_cells):
+    return [f".include {header}", f".include {netlist}", f".include {standard_cells}",
+            f".include {ROOT}/spice/array.spice",
+            f".include {ROOT}/spice/sram_core.spice"]
+
+
+def weak_lines(width_um):
+    """The boundary cell in word 5, bit 7, for a deck of the whole core."""
+    rule = "* " + "-" * 75
+    return [rule, "* Boundary cell, a test input", rule, "",
+            f".param weak_width_um = {width_um:.6g}",
+            f".include {WEAK_CASE}", ""]
+
+
 def core_deck(header, netlist, standard_cells, width_um, dv_mv, flat=True):
     """The screen sequence on sram_core with the boundary cell in word 5, bit 7."""
     schedule = sequences.screen()
-    includes = [f".include {header}", f".include {netlist}", f".include {standard_cells}",
-                f".include {ROOT}/spice/array.spice",
-                f".include {ROOT}/spice/sram_core.spice"]
-    weak = ["* ---------------------------------------------------------------------------",
-            "* Boundary cell, a test input",
-            "* ---------------------------------------------------------------------------", "",
-            f".param weak_width_um = {width_um:.6g}",
-            f".include {WEAK_CASE}", ""]
-    return deck("screen", schedule, flat, includes=includes,
-                vwl=sequences.screen_vwl_points(schedule, 1e-3 * dv_mv), extra=weak)
+    return deck("screen", schedule, flat, includes=core_includes(header, netlist, standard_cells),
+                vwl=sequences.screen_vwl_points(schedule, 1e-3 * dv_mv),
+                extra=weak_lines(width_um))
 
 
 def write_wordline(waves, schedule):
@@ -65,20 +72,23 @@ def write_wordline(waves, schedule):
 
 
 def verdict(waves, schedule, vdd):
-    """(healthy bits right, weak bit caught, other bits of the weak word right)."""
+    """(healthy bits right, weak bit caught, other bits of the weak word right,
+    weak bit written in the normal mode) of the screen sequence."""
     _, misses = compare_reads(waves, schedule.expected_reads(), vdd)
-    cycles = {cycle.address: index for index, cycle in enumerate(schedule.cycles)
-              if cycle.op == "read" and cycle.check}
-    weak_cycle = cycles[sequences.SCREEN_WEAK_WORD]
-    healthy_cycle = cycles[sequences.SCREEN_HEALTHY_WORD]
     for cycle, bit, expected, level in misses:
         print(f"# miss: cycle {cycle} bit {bit} expected {expected} read {level}")
+    reads = [(index, cycle.address) for index, cycle in enumerate(schedule.cycles)
+             if cycle.op == "read" and cycle.check]
+    screened, normal = [index for index, word in reads if word == sequences.SCREEN_WEAK_WORD]
+    healthy = next(index for index, word in reads if word == sequences.SCREEN_HEALTHY_WORD)
 
-    healthy_misses = sum(1 for cycle, *_ in misses if cycle == healthy_cycle)
-    weak_misses = [bit for cycle, bit, *_ in misses if cycle == weak_cycle]
-    caught = int(sequences.SCREEN_WEAK_BIT in weak_misses)
-    others = BITS - 1 - sum(1 for bit in weak_misses if bit != sequences.SCREEN_WEAK_BIT)
-    return BITS - healthy_misses, caught, others
+    def missed(cycle):
+        return [bit for index, bit, *_ in misses if index == cycle]
+
+    weak = sequences.SCREEN_WEAK_BIT
+    others = BITS - 1 - len([bit for bit in missed(screened) if bit != weak])
+    return (BITS - len(missed(healthy)), int(weak in missed(screened)), others,
+            int(weak not in missed(normal)))
 
 
 # ---------------------------------------------------------------------------
@@ -117,7 +127,7 @@ def main():
                         folder / "core")
         names = [short for short, _ in sequences.saved("screen")]
         waves = load_wrdata(folder / "core" / "screen_waves.txt", names)
-        healthy, caught, others = verdict(waves, sequences.screen(), vdd)
+        healthy, caught, others, normal = verdict(waves, sequences.screen(), vdd)
         wordline = write_wordline(waves, sequences.screen())
     except (screen.ScreenError, MarginError, spice.SimulationError, WaveError,
             CoreScreenError, OSError) as error:
@@ -127,6 +137,7 @@ def main():
     figure("healthy_bits_right", healthy, 6)
     figure("weak_caught", caught, 6)
     figure("weak_word_others_right", others, 6)
+    figure("weak_written_normal", normal, 6)
     figure("wwl_write_mv", 1e3 * wordline)
     figure("cpu_s", spice.cpu_seconds(log))
     return 0

@@ -211,6 +211,8 @@ SEQUENCES = {factory.__name__: factory for factory in
 # and word 9 is healthy. Both start at 0xAAAA and are written 0x5555 with the
 # write wordlines at VWL = VDD - dV, so every bit flips, bit 7 of word 5 from
 # 1 to 0 against the test device, then both are read with VWL back at VDD.
+# Word 5 is then written and read once more at VWL = VDD, which shows whether
+# the normal mode alone would have written the boundary cell.
 SCREEN_WEAK_WORD = 5
 SCREEN_WEAK_BIT = 7
 SCREEN_HEALTHY_WORD = 9
@@ -224,7 +226,9 @@ def screen():
               Cycle("write", SCREEN_WEAK_WORD, SCREEN_DATA),
               Cycle("write", SCREEN_HEALTHY_WORD, SCREEN_DATA),
               Cycle("read", SCREEN_WEAK_WORD),
-              Cycle("read", SCREEN_HEALTHY_WORD)]
+              Cycle("read", SCREEN_HEALTHY_WORD),
+              Cycle("write", SCREEN_WEAK_WORD, SCREEN_DATA),
+              Cycle("read", SCREEN_WEAK_WORD)]
     initial = {SCREEN_WEAK_WORD: SCREEN_START, SCREEN_HEALTHY_WORD: SCREEN_START}
     return Sequence("screen", cycles, initial, standby_ns=LOW_NS)
 
