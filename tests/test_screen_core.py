@@ -21,59 +21,59 @@ VDD = 1.08
 # ---------------------------------------------------------------------------
 
 def waves_reading(words):
-    """Q levels that present words[word] during each checked read of the screen."""
+    """Q levels that present each checked read's word, in read order, at its sample."""
     schedule = sequences.screen()
     time = np.arange(0.0, schedule.end_ns(), 0.05)
     waves = {"time": time * 1e-9}
     rises = schedule.rises()
+    reads = [index for index, cycle in enumerate(schedule.cycles)
+             if cycle.op == "read" and cycle.check]
+    assert len(reads) == len(words)
     for bit in range(sequences.BITS):
         level = np.zeros_like(time)
-        for index, cycle in enumerate(schedule.cycles):
-            if cycle.op == "read" and cycle.check:
-                after = time >= rises[index] + 1.0
-                level[after] = VDD * ((words[cycle.address] >> bit) & 1)
+        for index, word in zip(reads, words):
+            level[time >= rises[index] + 1.0] = VDD * ((word >> bit) & 1)
         waves[f"q{bit}"] = level
     waves["wwl5"] = np.zeros_like(time)
     return waves
 
 
-WRITTEN = {sequences.SCREEN_WEAK_WORD: sequences.SCREEN_DATA,
-           sequences.SCREEN_HEALTHY_WORD: sequences.SCREEN_DATA}
-WEAK_HELD = 1 << sequences.SCREEN_WEAK_BIT
+DATA = sequences.SCREEN_DATA
+HELD = DATA | (1 << sequences.SCREEN_WEAK_BIT)
 
 
 def test_weak_bit_held_is_caught():
-    words = dict(WRITTEN)
-    words[sequences.SCREEN_WEAK_WORD] |= WEAK_HELD
-    assert screen_core.verdict(waves_reading(words), sequences.screen(), VDD) == (16, 1, 15)
+    waves = waves_reading([HELD, DATA, HELD])
+    assert screen_core.verdict(waves, sequences.screen(), VDD) == (16, 1, 15, 0)
 
 
 def test_weak_bit_written_is_not_caught():
-    assert screen_core.verdict(waves_reading(WRITTEN), sequences.screen(), VDD) == (16, 0, 15)
+    waves = waves_reading([DATA, DATA, DATA])
+    assert screen_core.verdict(waves, sequences.screen(), VDD) == (16, 0, 15, 1)
+
+
+def test_caught_by_the_screen_alone():
+    waves = waves_reading([HELD, DATA, DATA])
+    assert screen_core.verdict(waves, sequences.screen(), VDD) == (16, 1, 15, 1)
 
 
 def test_misses_are_kept_apart_by_word():
     # a healthy-word miss and another weak-word bit, in both words' orders
-    for wrong_word, right_word in ((sequences.SCREEN_HEALTHY_WORD, sequences.SCREEN_WEAK_WORD),
-                                   (sequences.SCREEN_WEAK_WORD, sequences.SCREEN_HEALTHY_WORD)):
-        words = dict(WRITTEN)
-        words[wrong_word] ^= 0b11
-        healthy, caught, others = screen_core.verdict(waves_reading(words), sequences.screen(),
-                                                      VDD)
-        assert caught == 0
-        assert (healthy, others) == ((14, 15) if wrong_word == sequences.SCREEN_HEALTHY_WORD
-                                     else (16, 13))
+    assert screen_core.verdict(waves_reading([DATA, DATA ^ 0b11, DATA]), sequences.screen(),
+                               VDD) == (14, 0, 15, 1)
+    assert screen_core.verdict(waves_reading([DATA ^ 0b11, DATA, DATA]), sequences.screen(),
+                               VDD) == (16, 0, 13, 1)
 
 
 def test_wave_without_a_bit_fails():
-    waves = waves_reading(WRITTEN)
+    waves = waves_reading([DATA, DATA, DATA])
     del waves["q3"]
     with pytest.raises((KeyError, WaveError)):
         screen_core.verdict(waves, sequences.screen(), VDD)
 
 
 def test_write_wordline_level_known_answer():
-    waves = waves_reading(WRITTEN)
+    waves = waves_reading([DATA, DATA, DATA])
     schedule = sequences.screen()
     start = schedule.starts()[1]
     inside = (waves["time"] >= (start + 10.5) * 1e-9) & (waves["time"] <= (start + 19.0) * 1e-9)
