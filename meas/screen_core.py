@@ -22,6 +22,7 @@ from model import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 WEAK_CASE = ROOT / "tests" / "cases" / "screen_weak_cell.sp"
+PASS_CASE = ROOT / "tests" / "cases" / "screen_pass_cell.sp"
 BITS = sequences.BITS
 
 
@@ -43,20 +44,22 @@ def core_includes(header, netlist, standard_cells):
             f".include {ROOT}/spice/sram_core.spice"]
 
 
-def weak_lines(width_um):
-    """The boundary cell in word 5, bit 7, for a deck of the whole core."""
+def boundary_lines(weak_um, pass_um=None):
+    """The boundary cells, test inputs, for a deck of the whole core."""
     rule = "* " + "-" * 75
-    return [rule, "* Boundary cell, a test input", rule, "",
-            f".param weak_width_um = {width_um:.6g}",
-            f".include {WEAK_CASE}", ""]
+    lines = [rule, "* Boundary cells, test inputs", rule, "",
+             f".param weak_width_um = {weak_um:.6g}", f".include {WEAK_CASE}"]
+    if pass_um is not None:
+        lines += [f".param pass_width_um = {pass_um:.6g}", f".include {PASS_CASE}"]
+    return lines + [""]
 
 
-def core_deck(header, netlist, standard_cells, width_um, dv_mv, flat=True):
-    """The screen sequence on sram_core with the boundary cell in word 5, bit 7."""
+def core_deck(header, netlist, standard_cells, weak_um, pass_um, dv_mv, flat=True):
+    """The screen sequence on sram_core with both boundary cells in place."""
     schedule = sequences.screen()
     return deck("screen", schedule, flat, includes=core_includes(header, netlist, standard_cells),
                 vwl=sequences.screen_vwl_points(schedule, 1e-3 * dv_mv),
-                extra=weak_lines(width_um))
+                extra=boundary_lines(weak_um, pass_um))
 
 
 def write_wordline(waves, schedule):
@@ -72,23 +75,27 @@ def write_wordline(waves, schedule):
 
 
 def verdict(waves, schedule, vdd):
-    """(healthy bits right, weak bit caught, other bits of the weak word right,
-    weak bit written in the normal mode) of the screen sequence."""
+    """Figures of the screen sequence's reads, by name."""
     _, misses = compare_reads(waves, schedule.expected_reads(), vdd)
     for cycle, bit, expected, level in misses:
         print(f"# miss: cycle {cycle} bit {bit} expected {expected} read {level}")
     reads = [(index, cycle.address) for index, cycle in enumerate(schedule.cycles)
              if cycle.op == "read" and cycle.check]
-    screened, normal = [index for index, word in reads if word == sequences.SCREEN_WEAK_WORD]
-    healthy = next(index for index, word in reads if word == sequences.SCREEN_HEALTHY_WORD)
 
-    def missed(cycle):
+    def missed(word, which=0):
+        cycle = [index for index, address in reads if address == word][which]
         return [bit for index, bit, *_ in misses if index == cycle]
 
-    weak = sequences.SCREEN_WEAK_BIT
-    others = BITS - 1 - len([bit for bit in missed(screened) if bit != weak])
-    return (BITS - len(missed(healthy)), int(weak in missed(screened)), others,
-            int(weak not in missed(normal)))
+    def others(word, bit):
+        return BITS - 1 - len([other for other in missed(word) if other != bit])
+
+    weak, boundary = sequences.SCREEN_WEAK_BIT, sequences.SCREEN_PASS_BIT
+    return {"healthy_bits_right": BITS - len(missed(sequences.SCREEN_HEALTHY_WORD)),
+            "weak_caught": int(weak in missed(sequences.SCREEN_WEAK_WORD)),
+            "weak_word_others_right": others(sequences.SCREEN_WEAK_WORD, weak),
+            "pass_written": int(boundary not in missed(sequences.SCREEN_PASS_WORD)),
+            "pass_word_others_right": others(sequences.SCREEN_PASS_WORD, boundary),
+            "weak_written_normal": int(weak not in missed(sequences.SCREEN_WEAK_WORD, 1))}
 
 
 # ---------------------------------------------------------------------------
@@ -102,7 +109,7 @@ def environment():
         raise CoreScreenError(f"not set: {', '.join(missing)}")
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    for path in (header, netlist, WEAK_CASE):
+    for path in (header, netlist, WEAK_CASE, PASS_CASE):
         if not path.is_file():
             raise CoreScreenError(f"missing: {path}")
     try:
@@ -116,28 +123,30 @@ def environment():
 def main():
     try:
         folder, header, netlist, vdd = environment()
-        width, margin = screen.boundary_width(folder / "search", header, netlist, vdd,
-                                              screen.WEAK_MV)
-        figure("weak_width_um", width)
-        figure("weak_margin_mv", margin)
+        weak_um, weak_mv = screen.boundary_width(folder / "search_weak", header, netlist, vdd,
+                                                 screen.WEAK_MV)
+        pass_um, pass_mv = screen.boundary_width(folder / "search_pass", header, netlist, vdd,
+                                                 screen.PASS_MV)
+        figure("weak_width_um", weak_um)
+        figure("weak_margin_mv", weak_mv)
+        figure("pass_width_um", pass_um)
+        figure("pass_margin_mv", pass_mv)
         figure("screen_dv_mv", screen.SCREEN_DV_MV)
 
         standard_cells = spice.kit_file(spice.STANDARD_CELLS)
-        log = spice.run(core_deck(header, netlist, standard_cells, width, screen.SCREEN_DV_MV),
-                        folder / "core")
+        log = spice.run(core_deck(header, netlist, standard_cells, weak_um, pass_um,
+                                  screen.SCREEN_DV_MV), folder / "core")
         names = [short for short, _ in sequences.saved("screen")]
         waves = load_wrdata(folder / "core" / "screen_waves.txt", names)
-        healthy, caught, others, normal = verdict(waves, sequences.screen(), vdd)
+        results = verdict(waves, sequences.screen(), vdd)
         wordline = write_wordline(waves, sequences.screen())
     except (screen.ScreenError, MarginError, spice.SimulationError, WaveError,
             CoreScreenError, OSError) as error:
         print(f"screen_core: {error}", file=sys.stderr)
         return 1
 
-    figure("healthy_bits_right", healthy, 6)
-    figure("weak_caught", caught, 6)
-    figure("weak_word_others_right", others, 6)
-    figure("weak_written_normal", normal, 6)
+    for name, value in results.items():
+        figure(name, value, 6)
     figure("wwl_write_mv", 1e3 * wordline)
     figure("cpu_s", spice.cpu_seconds(log))
     return 0

@@ -53,7 +53,7 @@ class ScreenMarchError(Exception):
 def deck(header, netlist, standard_cells, dv_mv, width_um=None):
     """The March bench at the screen level, with the boundary cell where width_um is given."""
     low = f"{{vdd-{1e-3 * dv_mv:g}}}"
-    extra = screen_core.weak_lines(width_um) if width_um is not None else []
+    extra = screen_core.boundary_lines(width_um) if width_um is not None else []
     text = march_deck(sequences.march(),
                       includes=screen_core.core_includes(header, netlist, standard_cells),
                       vwl=[(0.0, low)], extra=extra, accuracy=TIMING)

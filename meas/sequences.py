@@ -207,14 +207,18 @@ SEQUENCES = {factory.__name__: factory for factory in
               retention)}
 
 
-# Underdrive screen on the whole core: word 5 holds the boundary cell in bit 7
-# and word 9 is healthy. Both start at 0xAAAA and are written 0x5555 with the
-# write wordlines at VWL = VDD - dV, so every bit flips, bit 7 of word 5 from
-# 1 to 0 against the test device, then both are read with VWL back at VDD.
-# Word 5 is then written and read once more at VWL = VDD, which shows whether
-# the normal mode alone would have written the boundary cell.
+# Underdrive screen on the whole core: word 5 holds the boundary cell at the
+# weak-cell threshold in bit 7, word 12 the boundary cell at the
+# specification's write margin in bit 3, and word 9 is healthy. All three
+# start at 0xAAAA and are written 0x5555 with the write wordlines at
+# VWL = VDD - dV, so every bit flips, both boundary cells from 1 to 0 against
+# their test devices, then they are read with VWL back at VDD. Word 5 is then
+# written and read once more at VWL = VDD, which shows whether the normal mode
+# alone would have written its boundary cell.
 SCREEN_WEAK_WORD = 5
 SCREEN_WEAK_BIT = 7
+SCREEN_PASS_WORD = 12
+SCREEN_PASS_BIT = 3
 SCREEN_HEALTHY_WORD = 9
 SCREEN_START = 0xAAAA
 SCREEN_DATA = 0x5555
@@ -222,14 +226,12 @@ SCREEN_RAMP_NS = 1.0
 
 
 def screen():
-    cycles = [Cycle("read", 0, check=False),
-              Cycle("write", SCREEN_WEAK_WORD, SCREEN_DATA),
-              Cycle("write", SCREEN_HEALTHY_WORD, SCREEN_DATA),
-              Cycle("read", SCREEN_WEAK_WORD),
-              Cycle("read", SCREEN_HEALTHY_WORD),
-              Cycle("write", SCREEN_WEAK_WORD, SCREEN_DATA),
-              Cycle("read", SCREEN_WEAK_WORD)]
-    initial = {SCREEN_WEAK_WORD: SCREEN_START, SCREEN_HEALTHY_WORD: SCREEN_START}
+    words = (SCREEN_WEAK_WORD, SCREEN_HEALTHY_WORD, SCREEN_PASS_WORD)
+    cycles = [Cycle("read", 0, check=False)]
+    cycles += [Cycle("write", word, SCREEN_DATA) for word in words]
+    cycles += [Cycle("read", word) for word in words]
+    cycles += [Cycle("write", SCREEN_WEAK_WORD, SCREEN_DATA), Cycle("read", SCREEN_WEAK_WORD)]
+    initial = {word: SCREEN_START for word in words}
     return Sequence("screen", cycles, initial, standby_ns=LOW_NS)
 
 

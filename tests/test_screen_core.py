@@ -40,40 +40,53 @@ def waves_reading(words):
 
 DATA = sequences.SCREEN_DATA
 HELD = DATA | (1 << sequences.SCREEN_WEAK_BIT)
+PASS_HELD = DATA | (1 << sequences.SCREEN_PASS_BIT)
+
+
+def figures(weak, healthy, boundary, normal):
+    return screen_core.verdict(waves_reading([weak, healthy, boundary, normal]),
+                               sequences.screen(), VDD)
 
 
 def test_weak_bit_held_is_caught():
-    waves = waves_reading([HELD, DATA, HELD])
-    assert screen_core.verdict(waves, sequences.screen(), VDD) == (16, 1, 15, 0)
+    result = figures(HELD, DATA, DATA, HELD)
+    assert result == {"healthy_bits_right": 16, "weak_caught": 1, "weak_word_others_right": 15,
+                      "pass_written": 1, "pass_word_others_right": 15, "weak_written_normal": 0}
 
 
 def test_weak_bit_written_is_not_caught():
-    waves = waves_reading([DATA, DATA, DATA])
-    assert screen_core.verdict(waves, sequences.screen(), VDD) == (16, 0, 15, 1)
+    result = figures(DATA, DATA, DATA, DATA)
+    assert (result["weak_caught"], result["weak_written_normal"]) == (0, 1)
 
 
 def test_caught_by_the_screen_alone():
-    waves = waves_reading([HELD, DATA, DATA])
-    assert screen_core.verdict(waves, sequences.screen(), VDD) == (16, 1, 15, 1)
+    result = figures(HELD, DATA, DATA, DATA)
+    assert (result["weak_caught"], result["weak_written_normal"]) == (1, 1)
+
+
+def test_boundary_cell_overkilled():
+    result = figures(HELD, DATA, PASS_HELD, HELD)
+    assert (result["pass_written"], result["pass_word_others_right"]) == (0, 15)
 
 
 def test_misses_are_kept_apart_by_word():
-    # a healthy-word miss and another weak-word bit, in both words' orders
-    assert screen_core.verdict(waves_reading([DATA, DATA ^ 0b11, DATA]), sequences.screen(),
-                               VDD) == (14, 0, 15, 1)
-    assert screen_core.verdict(waves_reading([DATA ^ 0b11, DATA, DATA]), sequences.screen(),
-                               VDD) == (16, 0, 13, 1)
+    # a miss of two bits in one word at a time, each word in turn
+    assert figures(HELD, DATA ^ 0b11, DATA, HELD)["healthy_bits_right"] == 14
+    result = figures(HELD ^ 0b11, DATA, DATA, HELD)
+    assert (result["weak_word_others_right"], result["healthy_bits_right"]) == (13, 16)
+    result = figures(HELD, DATA, DATA ^ 0b11, HELD)
+    assert (result["pass_word_others_right"], result["pass_written"]) == (13, 1)
 
 
 def test_wave_without_a_bit_fails():
-    waves = waves_reading([DATA, DATA, DATA])
+    waves = waves_reading([DATA, DATA, DATA, DATA])
     del waves["q3"]
     with pytest.raises((KeyError, WaveError)):
         screen_core.verdict(waves, sequences.screen(), VDD)
 
 
 def test_write_wordline_level_known_answer():
-    waves = waves_reading([DATA, DATA, DATA])
+    waves = waves_reading([DATA, DATA, DATA, DATA])
     schedule = sequences.screen()
     start = schedule.starts()[1]
     inside = (waves["time"] >= (start + 10.5) * 1e-9) & (waves["time"] <= (start + 19.0) * 1e-9)
@@ -85,9 +98,8 @@ def test_write_wordline_level_known_answer():
 # Sequences and decks
 # ---------------------------------------------------------------------------
 
-def test_screen_sequence_flips_every_bit_and_the_weak_one_from_one():
+def test_screen_sequence_flips_every_bit():
     assert sequences.SCREEN_START ^ sequences.SCREEN_DATA == 0xFFFF
-    assert (sequences.SCREEN_START >> sequences.SCREEN_WEAK_BIT) & 1 == 1
 
 
 def test_vwl_back_at_vdd_before_the_first_read():
@@ -95,21 +107,29 @@ def test_vwl_back_at_vdd_before_the_first_read():
     points = sequences.screen_vwl_points(schedule, 0.15)
     assert points[0][1] == "{vdd-0.15}"
     assert points[-1][1] == "{vdd}"
-    first_read_rise = schedule.rises()[3]
+    first_read_rise = schedule.rises()[4]
     assert points[-1][0] < first_read_rise
-    last_write_fall = schedule.rises()[2] + schedule.cycles[2].high_ns
+    last_write_fall = schedule.rises()[3] + schedule.cycles[3].high_ns
     assert points[-2][0] > last_write_fall
 
 
-def test_weak_case_places_the_screen_device():
-    text = (ROOT / "tests" / "cases" / "screen_weak_cell.sp").read_text()
+@pytest.mark.parametrize("case, word, bit, width", [
+    ("screen_weak_cell.sp", sequences.SCREEN_WEAK_WORD, sequences.SCREEN_WEAK_BIT, "weak_width_um"),
+    ("screen_pass_cell.sp", sequences.SCREEN_PASS_WORD, sequences.SCREEN_PASS_BIT, "pass_width_um"),
+])
+def test_case_places_the_screen_device(case, word, bit, width):
+    text = (ROOT / "tests" / "cases" / case).read_text()
     assert text.startswith("* Test input, not part of the macro")
     card = " ".join(line.lstrip("+ ") for line in text.splitlines()
                     if line and not line.startswith("*"))
-    q = sequences.column_node(sequences.SCREEN_WEAK_BIT, f"xcell{sequences.SCREEN_WEAK_WORD}", "q")
-    qb = sequences.column_node(sequences.SCREEN_WEAK_BIT, f"xcell{sequences.SCREEN_WEAK_WORD}", "qb")
+    q = sequences.column_node(bit, f"xcell{word}", "q")
+    qb = sequences.column_node(bit, f"xcell{word}", "qb")
     assert card.split()[1:6] == [q, qb, "vdda", "vdda", "sg13_lv_pmos"]
+    assert f"w={{{width}*1e-6}}" in card
     assert f"l={screen.LENGTH_UM:.2f}u" in card
+    # a boundary cell starts at 1 and is written 0
+    assert (sequences.SCREEN_START >> bit) & 1 == 1
+    assert (sequences.SCREEN_DATA >> bit) & 1 == 0
 
 
 def test_supply_bench_screen_level_matches():
@@ -119,8 +139,9 @@ def test_supply_bench_screen_level_matches():
 
 
 def test_core_deck_carries_the_weak_cell_and_vwl(tmp_path):
-    text = screen_core.core_deck("header.spice", "netlist.spice", "cells.spice", 1.25, 150)
+    text = screen_core.core_deck("header.spice", "netlist.spice", "cells.spice", 1.25, 0.5, 150)
     assert ".param weak_width_um = 1.25" in text
+    assert ".param pass_width_um = 0.5" in text
     assert f".include {screen_core.WEAK_CASE}" in text
     assert re.search(r"^vvwl\s+vwl\s+0 pwl\( 0n \{vdd-0.15\}", text, re.M)
     assert "+ vdd vdda vwl 0 sram_core" in text

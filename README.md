@@ -33,7 +33,8 @@ CLK -> clock_gen ---LCLK--> input_latch x 21 (transparent while LCLK is low)
        |  WCLK PU_N     row_decoder          +-> clock_gen |
        |                     |SEL[15:0]                   |
        +------------> wl_driver x 16 --> RWL[15:0], WWL[15:0]
-                                   |                      |
+                          ^        |                      |
+VWL (WWL high level) -----+        |                      |
        +---------------------------v----------------------v----------+
        | array: 16 columns, each of                                   |
        |   16 bitcell on RBL, WBL, WBLB                               |
@@ -271,9 +272,11 @@ figures are in section 6 of `doc/design_notes.rst`.
 
 ## 3 Pins
 
-The core pins are listed below. The array and the periphery have separate
-supplies (VDDA and VDD) so that their currents can be measured apart; both are
-tied to the same supply in use.
+The core pins are listed below. The array, the periphery and the write
+wordlines have separate supplies (VDDA, VDD and VWL) so that their currents
+can be measured apart and a tester can move VDDA and VWL alone in the screens
+of `doc/datasheet.rst`, section 10. All three are tied to the same supply in
+use. VWL must stay at or below VDD and must not rise before VDD.
 
 | Pin         | Direction | Function |
 |-------------|-----------|----------|
@@ -285,6 +288,7 @@ tied to the same supply in use.
 | TEST_EN     | in        | high hands the array to TA, TWE and TD in place of A, WE and D |
 | TA[3:0], TWE, TD | in   | test address, write enable and data (TD is broadcast to all bits) |
 | VDD, VDDA, VSS | supply | periphery, array and ground |
+| VWL         | supply    | high level of the write wordlines; VDD in use, VDD - 145 mV in the underdrive screen |
 
 The timing that the benches apply is listed below. A figure outside it has
 not been simulated.
