@@ -4,7 +4,7 @@ novatestsram write-wordline supply bench
 * ---------------------------------------------------------------------------
 
 * Screen level, VDD less this; equal to SCREEN_DV_MV of meas/screen.py
-.param screen_dv = 0.145
+.param screen_dv = 0.06
 .param over_vdd  = 0.1
 
 * ---------------------------------------------------------------------------

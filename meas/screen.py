@@ -11,7 +11,11 @@ import numpy as np
 from meas.margins import MarginError, check_start, load_sweep, write_trip
 from model import decks, spice
 
-SCREEN_DV_MV = 145
+# Screen level, mid-window through the column's write driver at 1.08 V: the
+# weak cell's edge is highest at ss_cold (19.8 mV) and the 200 mV cell's
+# lowest at ff_hot (98.8 mV). With an ideal bitline at 0 V the window would
+# be 94.8 to 194.8 mV, which overkills in the macro.
+SCREEN_DV_MV = 60
 WEAK_MV      = 100
 PASS_MV      = 200          # the write_margin row's limit
 
@@ -26,6 +30,7 @@ TOLERANCE_MV = 1.0
 
 # Sweeps
 STEP_V       = 0.5e-3
+DRIVER_OVERDRIVE_V = 0.3    # wordline sweep past vdd through the write driver
 # The write bitline goes on below 0 V, so a cell that is not written still
 # gives a trip, negative by its distance from being written.
 FLOOR_V      = -0.2
@@ -101,6 +106,32 @@ def wordline_deck(header, netlist, vdd, width_um):
     commands = ["set wr_singlescale", "set wr_vecnames",
                 f"dc vwwl 0 {vdd:.6f} {STEP_V:.6f}",
                 f"wrdata wordline.dat v(wwl) {Q} {QB}"]
+    return "\n".join(lines + decks.control(commands))
+
+
+def driver_deck(header, netlist, vdd, width_um):
+    """Write wordline swept up, WBL pulled low by the column's own write driver.
+
+    The driver's two series NMOS hold WBL up by the current that a weak cell
+    draws through its pass gate, so the macro writes a cell of a given write
+    margin less easily than an ideal bitline at 0 V does. The sweep runs past
+    vdd so that a cell the driver cannot write at the supply still gives its
+    edge, below zero.
+    """
+    lines = decks.opening("screen write-driver bench", header, netlist)
+    lines += [".param start = 1", "",
+              "xcell  wwl 0 wbl wblb vdd vdd 0 bitcell"]
+    if width_um is not None:
+        lines.append(weak_device("weak", "xcell.q", "xcell.qb", "vdd", width_um))
+    lines += ["",
+              "* D at 0, WCLK and PU_N high: WBL pulled low, WBLB held at vdd",
+              "xwrite wbl wblb 0 vdd vdd vdd 0 write_driver", "",
+              "vdd   vdd  0 {vdd}",
+              "vwwl  wwl  0 0", "",
+              ".nodeset v(xcell.q)={vdd} v(xcell.qb)=0"]
+    commands = ["set wr_singlescale", "set wr_vecnames",
+                f"dc vwwl 0 {vdd + DRIVER_OVERDRIVE_V:.6f} {STEP_V:.6f}",
+                f"wrdata driver.dat v(wwl) v(wbl) {Q} {QB}"]
     return "\n".join(lines + decks.control(commands))
 
 
@@ -214,3 +245,16 @@ def wordline_edge(folder, header, netlist, vdd, width_um):
     folder = Path(folder)
     spice.run(wordline_deck(header, netlist, vdd, width_um), folder)
     return float(1e3 * (vdd - read_wordline(folder / "wordline.dat", vdd)))
+
+
+def driver_edge(folder, header, netlist, vdd, width_um):
+    """Largest underdrive dV, mV, at which the column's write driver still writes
+    the cell, and WBL's level at the flip, mV; below zero where the driver
+    needs the wordline above vdd.
+    """
+    folder = Path(folder)
+    spice.run(driver_deck(header, netlist, vdd, width_um), folder)
+    sweep = load_sweep(folder / "driver.dat", ["v(wwl)", "v(wbl)", Q, QB])
+    flip = -write_trip(-sweep["v(wwl)"], sweep[Q], sweep[QB], vdd=vdd)
+    bitline = float(np.interp(flip, sweep["v(wwl)"], sweep["v(wbl)"]))
+    return float(1e3 * (vdd - flip)), 1e3 * bitline

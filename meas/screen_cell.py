@@ -12,7 +12,7 @@ from pathlib import Path
 from meas import cost
 from meas.margins import MarginError
 from meas.screen import (PASS_MV, SCREEN_DV_MV, WEAK_MV, ScreenError, boundary_width,
-                         wordline_edge, write_check)
+                         driver_edge, wordline_edge, write_check)
 from model.spice import SimulationError
 
 # each window edge is confirmed by write checks this far to either side
@@ -73,23 +73,22 @@ def measure(folder, header, netlist, vdd):
     printed.update(pass_width_um=pass_width, pass_margin_mv=pass_margin,
                    weak_width_um=weak_width, weak_margin_mv=weak_margin)
 
-    # Window edges
-    printed["dv_catch_mv"] = confirmed_edge(folder / "weak", header, netlist, vdd, weak_width)
-    printed["dv_overkill_mv"] = confirmed_edge(folder / "pass", header, netlist, vdd, pass_width)
+    # The cell's own window, write bitline at 0 V
+    printed["dv_catch_ideal_mv"] = confirmed_edge(folder / "weak", header, netlist, vdd,
+                                                  weak_width)
+    printed["dv_overkill_ideal_mv"] = confirmed_edge(folder / "pass", header, netlist, vdd,
+                                                     pass_width)
 
-    # Verdicts at the screen level
-    pass_written, pass_trip = write_check(folder / "pass" / "screen", header, netlist, vdd,
-                                          SCREEN_DV_MV, pass_width)
-    weak_written, weak_trip = write_check(folder / "weak" / "screen", header, netlist, vdd,
-                                          SCREEN_DV_MV, weak_width)
-    if pass_trip is None:
-        raise ScreenError("the pass cell does not flip at the screen level")
-    printed.update(screen_dv_mv=SCREEN_DV_MV, pass_written=int(pass_written),
-                   weak_written=int(weak_written), pass_trip_mv=pass_trip)
+    # The macro's window, through the column's write driver
+    for name, width in (("catch", weak_width), ("overkill", pass_width), ("nominal", None)):
+        edge, bitline = driver_edge(folder / f"driver_{name}", header, netlist, vdd, width)
+        printed[f"dv_{name}_mv"] = edge
+        printed[f"wbl_{name}_mv"] = bitline
 
-    # the weak cell may hold all the way down to the sweep's floor
-    if weak_trip is not None:
-        printed["weak_trip_mv"] = weak_trip
+    # Verdicts at the screen level: written while the cell's edge lies above it
+    printed.update(screen_dv_mv=SCREEN_DV_MV,
+                   pass_written=int(printed["dv_overkill_mv"] > SCREEN_DV_MV),
+                   weak_written=int(printed["dv_catch_mv"] > SCREEN_DV_MV))
     return printed
 
 

@@ -219,6 +219,41 @@ def test_write_check_without_flip(monkeypatch, tmp_path):
     assert screen.write_check(tmp_path, "h", "n", VDD, 145, 0.7) == (False, None)
 
 
+def planted_driver(monkeypatch, flip_v, bitline_v, flips=True):
+    """A write-driver sweep whose Q flips at wordline flip_v with WBL at bitline_v."""
+    def run(deck, folder):
+        wordline = np.arange(0.0, VDD + screen.DRIVER_OVERDRIVE_V, 0.002)
+        high = (wordline < flip_v) | (not flips)
+        q = np.where(high, VDD, 0.0)
+        qb = VDD - q
+        wbl = np.where(high, 0.2 * wordline / VDD, 0.0) + np.where(wordline < flip_v, 0.0, bitline_v)
+        with open(Path(folder) / "driver.dat", "w") as handle:
+            handle.write("v(wwl) v(wbl) v(xcell.q) v(xcell.qb)\n")
+            for row in zip(wordline, wbl, q, qb):
+                handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+        return ""
+    monkeypatch.setattr(screen.spice, "run", run)
+
+
+@pytest.mark.parametrize("flip_v", [0.95, 1.15])
+def test_driver_edge_both_signs(monkeypatch, tmp_path, flip_v):
+    planted_driver(monkeypatch, flip_v, 0.0)
+    edge, _ = screen.driver_edge(tmp_path, "h", "n", VDD, 0.7)
+    assert edge == pytest.approx(1e3 * (VDD - flip_v), abs=2.5)
+
+
+def test_driver_edge_without_flip_fails(monkeypatch, tmp_path):
+    planted_driver(monkeypatch, 0.9, 0.0, flips=False)
+    with pytest.raises(MarginError):
+        screen.driver_edge(tmp_path, "h", "n", VDD, 0.7)
+
+
+def test_driver_deck_uses_the_write_driver():
+    text = screen.driver_deck("h", "n", VDD, 0.7)
+    assert "xwrite wbl wblb 0 vdd vdd vdd 0 write_driver" in text
+    assert f"dc vwwl 0 {VDD + screen.DRIVER_OVERDRIVE_V:.6f}" in text
+
+
 # ---------------------------------------------------------------------------
 # Command bench
 # ---------------------------------------------------------------------------

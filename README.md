@@ -288,7 +288,7 @@ use. VWL must stay at or below VDD and must not rise before VDD.
 | TEST_EN     | in        | high hands the array to TA, TWE and TD in place of A, WE and D |
 | TA[3:0], TWE, TD | in   | test address, write enable and data (TD is broadcast to all bits) |
 | VDD, VDDA, VSS | supply | periphery, array and ground |
-| VWL         | supply    | high level of the write wordlines; VDD in use, VDD - 145 mV in the underdrive screen |
+| VWL         | supply    | high level of the write wordlines; VDD in use, VDD - 60 mV in the underdrive screen |
 
 The timing that the benches apply is listed below. A figure outside it has
 not been simulated.
