@@ -8,3 +8,10 @@
 # minutes, three signoff runs at a time
 shmoo: netlists gds
 	$(PYTHON) -m model.shmoo
+
+.PHONY: screen-window
+
+# model screen window over supply and temperature, outside CI: about 11 CPU
+# minutes, two signoff runs at a time
+screen-window: netlists
+	$(PYTHON) -m model.screen_window

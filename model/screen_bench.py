@@ -1,0 +1,180 @@
+# ---------------------------------------------------------------------------
+# screen_bench.py  -  write margin against the write-wordline level
+# ---------------------------------------------------------------------------
+"""Run as `python3 -m model.screen_bench` from the project root, with
+signoff's SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD set."""
+
+import json
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from meas.cost import CostError, run_figures
+from meas.margins import MarginError, check_start, load_sweep, write_trip
+from model import screen, spice
+from model.decks import continued, control, opening
+from model.screen import ScreenError
+from model.spice import SimulationError
+
+# Wordline underdrives of the sweep, V. The window edges sit where the
+# nominal margin has fallen by 100 and 200 mV, near 0.10 and 0.21 V at tt
+# and 1.08 V.
+UNDERDRIVES = [0.025 * step for step in range(13)]
+BITLINE_STEP = 2e-3
+Q = "v(xzero.q)"
+QB = "v(xzero.qb)"
+Q_ONE = "v(xone.q)"
+QB_ONE = "v(xone.qb)"
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+def sweep_file(kind, index):
+    return f"{kind}_{index:02d}.dat"
+
+
+def trip_deck(header, netlist, vdd, underdrives):
+    """Write-0 and write-1 sweeps of two nominal cells at each wordline level.
+
+    Cell xzero holds 1 and is written 0 from WBL, cell xone holds 0 and is
+    written 1 from WBLB. Every dc analysis starts from the nodesets, so each
+    sweep starts from its cell's held state whatever the last one left.
+    """
+    lines = opening("model write-trip bench", header, netlist)
+    lines += ["vdd    vdd    0 {vdd}", "vwwl   wwl    0 {vdd}", "vrbl   rbl    0 {vdd}",
+              "vwbl   wbl    0 {vdd}", "vwblb  wblb   0 {vdd}", "",
+              "xzero  wwl 0 wbl vdd  rbl vdd 0 bitcell",
+              "xone   wwl 0 vdd wblb rbl vdd 0 bitcell", ""]
+    lines += continued(".nodeset", ["v(xzero.q)={vdd}", "v(xzero.qb)=0",
+                                    "v(xone.q)=0", "v(xone.qb)={vdd}"])
+    commands = ["set wr_singlescale", "set wr_vecnames"]
+    sweep = f"{vdd:.6f} 0 {-BITLINE_STEP:g}"
+    for index, underdrive in enumerate(underdrives):
+        commands += [f"alter vwwl dc = {vdd - underdrive:.6f}",
+                     f"dc vwbl {sweep}",
+                     f"wrdata {sweep_file('write0', index)} v(wbl) {Q} {QB}",
+                     f"dc vwblb {sweep}",
+                     f"wrdata {sweep_file('write1', index)} v(wblb) {Q_ONE} {QB_ONE}"]
+    lines += control(commands)
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------
+# Trips
+# ---------------------------------------------------------------------------
+
+def trip_or_none(bitline, low_side, high_side):
+    """Write trip, V, or None where the written node never crosses the other.
+
+    A sweep that flips but ends outside the written state still fails."""
+    if not (low_side - high_side <= 0).any():
+        check_start(low_side, high_side, bitline[0], "write sweep")
+        return None
+    return write_trip(bitline, low_side, high_side)
+
+
+def trips(folder, underdrives):
+    """(write-0 trip, write-1 trip) at each underdrive, V, None where not written."""
+    found = []
+    for index, _ in enumerate(underdrives):
+        zero = load_sweep(folder / sweep_file("write0", index), ["v(wbl)", Q, QB])
+        one = load_sweep(folder / sweep_file("write1", index), ["v(wblb)", Q_ONE, QB_ONE])
+        found.append((trip_or_none(zero["v(wbl)"], zero[Q], zero[QB]),
+                      trip_or_none(one["v(wblb)"], one[QB_ONE], one[Q_ONE])))
+    return found
+
+
+def written_margins(underdrives, found):
+    """Underdrives and margins, the lower trip, of the points where both writes flip.
+
+    The points stop at the first underdrive that leaves either write undone."""
+    kept, margins = [], []
+    for underdrive, (zero, one) in zip(underdrives, found):
+        if zero is None or one is None:
+            break
+        kept.append(underdrive)
+        margins.append(min(zero, one))
+    return kept, margins
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+def figures(underdrives, found):
+    """Printed figures of one point, in their printed units.
+
+    The fit is printed where at least screen.LEAST_POINTS underdrives write,
+    and the window where the nominal margin exceeds the specified one."""
+    zero, one = found[0]
+    if zero is None or one is None:
+        raise ScreenError("the nominal cell is not written at dV = 0")
+    printed = {"write0_trip_mv": zero * 1e3, "write1_trip_mv": one * 1e3,
+               "write_margin_mv": min(zero, one) * 1e3}
+    kept, margins = written_margins(underdrives, found)
+    printed.update(fit_points=len(kept), fit_top_mv=kept[-1] * 1e3)
+    if len(kept) < screen.LEAST_POINTS:
+        return printed
+
+    curve, residuals = screen.fit(kept, margins)
+    printed.update(screen.to_figures(curve))
+    printed.update(fit_rms_mv=float(np.sqrt(np.mean(residuals ** 2))) * 1e3,
+                   fit_worst_mv=float(np.max(np.abs(residuals))) * 1e3)
+    edges = screen.window(curve)
+    if edges is not None:
+        catch, overkill = edges
+        printed.update(dv_catch_mv=catch * 1e3, dv_overkill_mv=overkill * 1e3,
+                       window_mv=(overkill - catch) * 1e3)
+    return printed
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise ScreenError(f"not set: {', '.join(missing)}")
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise ScreenError(f"missing: {path}")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError as error:
+        raise ScreenError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from error
+    return Path(os.environ["SIGNOFF_DIR"]).resolve() / "screen", header, netlist, vdd
+
+
+def main():
+    try:
+        folder, header, netlist, vdd = environment()
+        log = spice.run(trip_deck(header, netlist, vdd, UNDERDRIVES), folder)
+        printed = figures(UNDERDRIVES, trips(folder, UNDERDRIVES))
+        cost = run_figures(log)
+        if cost is None or cost[1] is None:
+            raise SimulationError("run log has no iteration count")
+        printed.update(iterations=cost[1], analysis_s=cost[0])
+    except (SimulationError, MarginError, ScreenError, CostError, OSError) as error:
+        print(f"model.screen_bench: {error}", file=sys.stderr)
+        return 1
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    printed["cpu_s"] = usage.ru_utime + usage.ru_stime
+    for name, value in printed.items():
+        print(f"{name} = {value:.5g}")
+
+    # the window plot reads each run's figures with the point they were taken at
+    point = {name.lower(): os.environ.get(name, "") for name in
+             ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP")}
+    (folder / "figures.json").write_text(json.dumps({"point": point, "figures": printed},
+                                                    indent=1) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
