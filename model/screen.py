@@ -27,6 +27,11 @@ The window runs from catch, dV(WEAK) for the weak-cell threshold, to no
 overkill, dV(SPECIFIED) for the specification's margin. An added pull-up
 only lowers the margin, so a boundary cell of margin M exists only where
 WM0 > M, and a point without one of SPECIFIED has no window.
+
+The shift is an assumption, and it errs high. At 1.08 V the cell-level
+screen bench puts catch 10.2 and 13.4 mV and no overkill 9.8 and 17.2 mV
+below the model at ss_cold and ff_hot, because the boundary cells lose
+margin faster than the nominal cell.
 """
 
 import math

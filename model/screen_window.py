@@ -28,8 +28,9 @@ PLOT = ROOT / "doc" / "screen_window.png"
 BENCH = "screen_blocks"
 CHECK_BENCH = "screen_cell"
 
-# The shmoo's grid and the screen supply: 250 block runs and the five
-# corners took 11 CPU minutes, under 6 minutes at 2 at a time.
+# The shmoo's grid with the screen supply added. Its 250 block runs and the
+# five corners took about 10 CPU minutes and the two cell-level runs 41 s,
+# 6 minutes in all at 2 at a time.
 PROCESSES = shmoo.PROCESSES
 SCREEN_SUPPLY = 1.08
 SUPPLIES = sorted(shmoo.SUPPLIES + [SCREEN_SUPPLY])
@@ -269,9 +270,12 @@ def draw(grid, checked, path):
                               color="#9fd89f", alpha=0.35, linewidth=0)
         axis.axvline(SCREEN_SUPPLY, color="black", linestyle=":", linewidth=1)
         if corner in checked:
-            catch, overkill = checked[corner]
-            axis.plot([SCREEN_SUPPLY] * 2, [catch * 1e3, overkill * 1e3], "kx", markersize=6,
-                      markeredgewidth=1.5)
+            model, simulated = checked[corner]
+            if model is not None:
+                axis.plot([SCREEN_SUPPLY] * 2, [edge * 1e3 for edge in model], "o",
+                          color="black", fillstyle="none", markersize=6)
+            axis.plot([SCREEN_SUPPLY] * 2, [edge * 1e3 for edge in simulated], "kx",
+                      markersize=6, markeredgewidth=1.5)
         axis.set_xlim(SUPPLIES[0] - 0.03, SUPPLIES[-1] + 0.03)
         axis.set_title(process, fontsize=9)
         axis.set_xlabel("VDD (V)", fontsize=7)
@@ -279,12 +283,15 @@ def draw(grid, checked, path):
         axis.grid(True, linewidth=0.3)
     axes[0].set_ylabel("write-wordline underdrive dV (mV)", fontsize=7)
     axes[0].legend(fontsize=6, loc="upper left")
-    crosses = " Crosses: the cell-level screen bench." if checked else ""
+    crosses = ""
+    if checked:
+        crosses = (" At " + " and ".join(checked) + ", 1.08 V and the corner's own "
+                   "temperature: the model (circles) and the cell-level screen bench (crosses).")
     figure.suptitle("Model screen window. Solid: catch, the dV from which a cell of 100 mV "
                     "write margin is no longer written. Dashed: no overkill, the largest dV\n"
                     "at which a cell of 200 mV is still written. Green: the window common to "
-                    f"every temperature. Dotted: 1.08 V.{crosses}\n"
-                    "No edge is drawn where the nominal cell's margin is at most 200 mV.",
+                    "every temperature. Dotted: 1.08 V. No edge is drawn where the nominal\n"
+                    f"cell's margin is at most 200 mV.{crosses}",
                     fontsize=8)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -373,8 +380,8 @@ def main(argv=None):
         found = corner_runs(folder, options.jobs, options.reuse, corners)
         checks = {} if options.no_checks else check_runs(folder, options.jobs, options.reuse,
                                                          corners)
-        draw(grid, {corner: transistor_judge(figures) for corner, figures in checks.items()},
-             PLOT)
+        draw(grid, {corner: (judge(found[corner]), transistor_judge(figures))
+                    for corner, figures in checks.items()}, PLOT)
         table = corner_rows(found, corners)
         if checks:
             table += "\n" + check_table(found, checks, corners)
