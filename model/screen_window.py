@@ -219,7 +219,7 @@ def transistor_judge(figures):
     """(catch, no overkill) underdrives, V, of one cell-level screen run."""
     if isinstance(figures, str):
         raise WindowError(f"{CHECK_BENCH} run failed: {figures}")
-    names = ("dv_catch_mv", "dv_overkill_mv")
+    names = ("dv_catch_ideal_mv", "dv_overkill_ideal_mv")
     missing = [name for name in names if name not in figures]
     if missing:
         raise WindowError(f"{CHECK_BENCH} run printed no {', '.join(missing)}")

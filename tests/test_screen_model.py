@@ -238,8 +238,8 @@ def test_a_point_without_the_fit_needs_a_weak_nominal_cell():
 
 CHECK_OUTPUT = """\
 $ signoff sim signoff/novatestsram.toml screen_cell --corner ss_cold --at vdd=1.08
-screen_cell ss_cold vdd=1.08: dv_catch_mv=89.5, dv_overkill_mv=176.0
-screen_cell ff_hot temp=105.0 vdd=1.08: dv_catch_mv=92.0, dv_overkill_mv=195.5
+screen_cell ss_cold vdd=1.08: dv_catch_ideal_mv=89.5, dv_overkill_ideal_mv=176.0
+screen_cell ff_hot temp=105.0 vdd=1.08: dv_catch_ideal_mv=92.0, dv_overkill_ideal_mv=195.5
 screen_cell ff_hot: the command of bench screen_cell exited with 1
 Not a sign-off.
 """
@@ -247,14 +247,14 @@ Not a sign-off.
 
 def test_check_lines_are_keyed_by_corner_supply_and_own_temperature():
     points = screen_window.parse_results(CHECK_OUTPUT, "screen_cell", CORNERS)
-    assert points[("ss_cold", 1.08, -40.0)] == {"dv_catch_mv": 89.5, "dv_overkill_mv": 176.0}
-    assert points[("ff_hot", 1.08, 105.0)]["dv_overkill_mv"] == 195.5
+    assert points[("ss_cold", 1.08, -40.0)] == {"dv_catch_ideal_mv": 89.5, "dv_overkill_ideal_mv": 176.0}
+    assert points[("ff_hot", 1.08, 105.0)]["dv_overkill_ideal_mv"] == 195.5
     assert points[("ff_hot", 1.32, 105.0)] == "the command of bench screen_cell exited with 1"
     with pytest.raises(WindowError):
         screen_window.parse_results(CHECK_OUTPUT.replace("ss_cold", "nokit"), "screen_cell",
                                     CORNERS)
     with pytest.raises(WindowError):
-        screen_window.parse_results("screen_cell ss_cold: dv_catch_mv=8x", "screen_cell",
+        screen_window.parse_results("screen_cell ss_cold: dv_catch_ideal_mv=8x", "screen_cell",
                                     CORNERS)
 
 
@@ -269,8 +269,8 @@ def test_check_table_gives_model_less_transistors():
 
 
 @pytest.mark.parametrize("figures", ["the command of bench screen_cell exited with 1",
-                                     {"dv_catch_mv": 90.0}, {"dv_overkill_mv": 190.0},
-                                     {"dv_catch_mv": math.nan, "dv_overkill_mv": 190.0}])
+                                     {"dv_catch_ideal_mv": 90.0}, {"dv_overkill_ideal_mv": 190.0},
+                                     {"dv_catch_ideal_mv": math.nan, "dv_overkill_ideal_mv": 190.0}])
 def test_a_failed_or_garbled_check_run_is_refused(figures):
     with pytest.raises(WindowError):
         screen_window.transistor_judge(figures)
