@@ -5,10 +5,14 @@
 import os
 import sys
 
-from meas.margins import MarginError, butterfly_snm, check_start, load_sweep, write_trip
+from meas.margins import (MarginError, butterfly_snm, check_forcing, check_start, load_sweep,
+                          retention_voltage, signed_snm, write_trip)
 
 Q = "v(xcell.q)"
 QB = "v(xcell.qb)"
+WORDLINE_DROPS_MV = (50, 100, 150, 200)
+SCREEN_LEVEL_MV = 250
+RETENTION_LEVELS_MV = tuple(range(SCREEN_LEVEL_MV, 30, -10))
 
 
 def butterfly(folder, condition):
@@ -20,6 +24,42 @@ def butterfly(folder, condition):
     show(f"{condition} Q sweep", q_sweep)
     show(f"{condition} QB sweep", qb_sweep)
     return butterfly_snm(q_sweep[Q], q_sweep[QB], qb_sweep[QB], qb_sweep[Q])
+
+
+def write_trips(folder, suffix, label, vdd=None):
+    write0 = load_sweep(os.path.join(folder, f"cell_write0{suffix}.dat"), ["v(wbl)", Q, QB])
+    write1 = load_sweep(os.path.join(folder, f"cell_write1{suffix}.dat"), ["v(wblb)", Q, QB])
+    show(f"write 0{label}", write0)
+    show(f"write 1{label}", write1)
+    trip0 = write_trip(write0["v(wbl)"], write0[Q], write0[QB], vdd)
+    trip1 = write_trip(write1["v(wblb)"], write1[QB], write1[Q], vdd)
+    return write0, write1, trip0, trip1
+
+
+def retention(folder):
+    sweeps = []
+    for level in RETENTION_LEVELS_MV:
+        q_sweep = load_sweep(os.path.join(folder, f"cell_vdda{level}_q.dat"), [Q, QB])
+        qb_sweep = load_sweep(os.path.join(folder, f"cell_vdda{level}_qb.dat"), [QB, Q])
+        check_forcing(q_sweep[Q], level / 1e3, f"VDDA {level} mV Q sweep")
+        check_forcing(qb_sweep[QB], level / 1e3, f"VDDA {level} mV QB sweep")
+        sweeps.append((q_sweep, qb_sweep))
+
+    # Rails at the screen level only
+    # Near the retention voltage the hot corners' high node sags below the
+    # rail window through the pull-down's leakage, which the margin measures.
+    q_sweep, qb_sweep = sweeps[0]
+    vdda = q_sweep[Q][-1]
+    check_start(q_sweep[QB], q_sweep[Q], vdda, f"VDDA {SCREEN_LEVEL_MV} mV Q sweep")
+    check_start(qb_sweep[Q], qb_sweep[QB], vdda, f"VDDA {SCREEN_LEVEL_MV} mV QB sweep")
+
+    margins = []
+    for q_sweep, qb_sweep in sweeps:
+        margins.append(signed_snm(q_sweep[Q], q_sweep[QB], qb_sweep[QB], qb_sweep[Q]))
+        if margins[-1] <= 0:
+            break
+    levels = [level / 1e3 for level in RETENTION_LEVELS_MV[:len(margins)]]
+    return retention_voltage(levels, margins), margins[0]
 
 
 def show(label, sweep):
@@ -38,12 +78,16 @@ def main():
         hold = butterfly(folder, "hold")
         read = butterfly(folder, "read")
 
-        write0 = load_sweep(os.path.join(folder, "cell_write0.dat"), ["v(wbl)", Q, QB])
-        write1 = load_sweep(os.path.join(folder, "cell_write1.dat"), ["v(wblb)", Q, QB])
-        show("write 0", write0)
-        show("write 1", write1)
-        trip0 = write_trip(write0["v(wbl)"], write0[Q], write0[QB])
-        trip1 = write_trip(write1["v(wblb)"], write1[QB], write1[Q])
+        write0, write1, trip0, trip1 = write_trips(folder, "", "")
+
+        # Wordline drop sweeps start below vdd, so vdd comes from the full sweep
+        vdd = write0["v(wbl)"][0]
+        drops = []
+        for drop in WORDLINE_DROPS_MV:
+            *_, drop0, drop1 = write_trips(folder, f"_dv{drop}", f" at dV {drop} mV", vdd)
+            drops.append((drop, min(drop0, drop1)))
+
+        retention_level, screen_margin = retention(folder)
     except MarginError as error:
         print(f"cell_post: {error}", file=sys.stderr)
         return 1
@@ -56,6 +100,12 @@ def main():
         ("write1_trip_mv",   1e3 * trip1,            1),
         ("write0_q_start_v", write0[Q][0],           4),
         ("write1_q_start_v", write1[Q][0],           4),
+    ]
+    for drop, margin in drops:
+        figures.append((f"write_margin_dv{drop}_mv", 1e3 * margin, 1))
+    figures += [
+        ("retention_mv",                         1e3 * retention_level, 1),
+        (f"hold_snm_vdda{SCREEN_LEVEL_MV}_mv",   1e3 * screen_margin,   1),
     ]
     for name, value, digits in figures:
         print(f"{name} = {value:.{digits}f}")

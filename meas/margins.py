@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# margins.py  -  bit-cell noise and write margins from sweeps
+# margins.py  -  bit-cell noise, write and retention margins from sweeps
 # ---------------------------------------------------------------------------
 
 import math
@@ -7,6 +7,7 @@ import math
 import numpy as np
 
 RAIL_FRACTION = 0.10
+FORCING_FRACTION = 0.01
 LOBE_FRACTION = 2e-3
 GRID_POINTS = 4001
 MIN_POINTS = 11
@@ -79,6 +80,15 @@ def check_start(high, low, vdd, label):
             f"not within {RAIL_FRACTION:.0%} of the rails of {vdd:.3f} V")
 
 
+def check_forcing(forced, level, label):
+    """Raise unless the forced node runs from 0 to level."""
+    limit = FORCING_FRACTION * level
+    if not (abs(forced[0]) <= limit and abs(forced[-1] - level) <= limit):
+        raise MarginError(
+            f"{label}: forced node runs from {forced[0]:.4f} V to {forced[-1]:.4f} V, "
+            f"not from 0 to {level:.4f} V")
+
+
 # ---------------------------------------------------------------------------
 # Butterfly noise margin
 # ---------------------------------------------------------------------------
@@ -95,12 +105,8 @@ def _rotated(x, y, label):
     return u, v
 
 
-def butterfly_lobes(q_forced, qb_read, qb_forced, q_read):
-    """Side of the largest square in each butterfly lobe, in sweep order.
-
-    The first curve is QB against forced Q, the second Q against forced QB,
-    mirrored into the same (Q, QB) plane.
-    """
+def _butterfly_gap(q_forced, qb_read, qb_forced, q_read):
+    # Gap of QB(Q) over Q(QB) in the rotated frame, on a grid of u
     q_forced = _as_curve(q_forced, "Q sweep axis")
     qb_read = _as_curve(qb_read, "QB read")
     qb_forced = _as_curve(qb_forced, "QB sweep axis")
@@ -118,9 +124,19 @@ def butterfly_lobes(q_forced, qb_read, qb_forced, q_read):
 
     grid = np.linspace(low, high, GRID_POINTS)
     gap = np.interp(grid, u1, v1) - np.interp(grid, u2, v2)
+    span = max(np.ptp(q_forced), np.ptp(qb_forced))
+    return grid, gap, span
+
+
+def butterfly_lobes(q_forced, qb_read, qb_forced, q_read):
+    """Side of the largest square in each butterfly lobe, in sweep order.
+
+    The first curve is QB against forced Q, the second Q against forced QB,
+    mirrored into the same (Q, QB) plane.
+    """
+    grid, gap, span = _butterfly_gap(q_forced, qb_read, qb_forced, q_read)
 
     # Lobes
-    span = max(np.ptp(q_forced), np.ptp(qb_forced))
     marked = np.abs(gap) > LOBE_FRACTION * span
     signs = np.sign(gap[marked])
     if signs.size == 0:
@@ -138,6 +154,59 @@ def butterfly_lobes(q_forced, qb_read, qb_forced, q_read):
 def butterfly_snm(q_forced, qb_read, qb_forced, q_read):
     """Static noise margin, the smaller of the two lobe squares."""
     return min(butterfly_lobes(q_forced, qb_read, qb_forced, q_read))
+
+
+def signed_snm(q_forced, qb_read, qb_forced, q_read):
+    """Static noise margin that turns negative once a lobe has closed.
+
+    Each lobe is measured on its own side of the diagonal Q = QB, where
+    QB(Q) lies outside Q(QB) while the lobe is open. The tails beyond the
+    stable points, which at a low supply are larger than LOBE_FRACTION of
+    the span, are then never taken for lobes. A closed lobe gives the least
+    distance by which the curves miss each other, with a negative sign.
+    """
+    grid, gap, _ = _butterfly_gap(q_forced, qb_read, qb_forced, q_read)
+    low_q = gap[grid < 0]
+    high_q = -gap[grid > 0]
+    if low_q.size == 0 or high_q.size == 0:
+        raise MarginError("butterfly: curves do not reach both sides of the diagonal")
+    return min(np.max(low_q), np.max(high_q)) / math.sqrt(2.0)
+
+
+# ---------------------------------------------------------------------------
+# Retention voltage
+# ---------------------------------------------------------------------------
+
+def retention_voltage(levels, margins):
+    """Lowest supply down to which the hold margin stays positive.
+
+    The levels are taken from the highest down. The result is interpolated
+    between the last level with a positive margin and the first level
+    without one, and levels below that are not looked at.
+    """
+    levels = np.asarray(levels, dtype=float)
+    margins = np.asarray(margins, dtype=float)
+    if levels.ndim != 1 or levels.size == 0 or levels.shape != margins.shape:
+        raise MarginError("retention: needs levels, each with one margin")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(margins))):
+        raise MarginError("retention: non-finite level or margin")
+    order = np.argsort(levels)[::-1]
+    levels, margins = levels[order], margins[order]
+    if not np.all(np.diff(levels) < 0):
+        raise MarginError("retention: repeated level")
+
+    if not margins[0] > 0:
+        raise MarginError(
+            f"retention: hold margin {margins[0]:.4g} V is not positive at the "
+            f"highest level, {levels[0]:.4g} V")
+    closed = np.nonzero(margins <= 0)[0]
+    if closed.size == 0:
+        raise MarginError(f"retention: hold margin still positive at the lowest level, {levels[-1]:.4g} V")
+
+    index = closed[0]
+    upper, lower = levels[index - 1], levels[index]
+    share = margins[index - 1] / (margins[index - 1] - margins[index])
+    return upper + share * (lower - upper)
 
 
 # ---------------------------------------------------------------------------

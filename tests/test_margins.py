@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from meas.margins import MarginError, butterfly_lobes, butterfly_snm, load_sweep, write_trip
+from meas.margins import (MarginError, butterfly_lobes, butterfly_snm, check_forcing, load_sweep,
+                          retention_voltage, signed_snm, write_trip)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -23,9 +24,9 @@ TOLERANCE = 3e-3
 # Synthetic curves
 # ---------------------------------------------------------------------------
 
-def step_inverter(threshold, vdd=1.0, points=1001):
+def step_inverter(threshold, vdd=1.0, points=1001, low=0.0, high=None):
     forced = np.linspace(0.0, vdd, points)
-    return forced, np.where(forced < threshold, vdd, 0.0)
+    return forced, np.where(forced < threshold, vdd if high is None else high, low)
 
 
 def step_butterfly(threshold_q, threshold_qb, vdd=1.0):
@@ -35,8 +36,16 @@ def step_butterfly(threshold_q, threshold_qb, vdd=1.0):
     return q_forced, qb_read, qb_forced, q_read
 
 
-def write_sweep(vdd=1.08, trip=0.30, low_start=0.06, points=1001):
-    bitline = np.linspace(vdd, 0.0, points)
+def stuck_butterfly(level, stuck=0.06, points=1001):
+    # Q(QB) stops at a low level of stuck volts, so the low-Q lobe is
+    # 0.5 level - stuck and closes at level = 2 stuck
+    q_forced, qb_read = step_inverter(0.5 * level, level, points)
+    qb_forced, q_read = step_inverter(0.5 * level, level, points, low=stuck)
+    return q_forced, qb_read, qb_forced, q_read
+
+
+def write_sweep(vdd=1.08, trip=0.30, low_start=0.06, points=1001, top=None, bottom=0.0):
+    bitline = np.linspace(vdd if top is None else top, bottom, points)
     written = bitline >= trip
     low_side = np.where(written, vdd, 0.0)
     high_side = np.where(written, low_start, vdd)
@@ -123,6 +132,119 @@ def test_missing_points_rejected():
 
 
 # ---------------------------------------------------------------------------
+# Signed margin
+# ---------------------------------------------------------------------------
+
+def test_signed_equals_butterfly_on_open_lobes():
+    for thresholds in [(0.3, 0.5), (0.7, 0.5)]:
+        butterfly = step_butterfly(*thresholds)
+        assert signed_snm(*butterfly) == pytest.approx(0.3, abs=TOLERANCE)
+        assert signed_snm(*butterfly) == pytest.approx(butterfly_snm(*butterfly), abs=1e-9)
+    assert signed_snm(*step_butterfly(0.6, 0.6, vdd=1.2)) == pytest.approx(0.6, abs=TOLERANCE)
+
+
+def test_signed_closed_low_q_lobe():
+    # Q(QB) stuck at 0.45 passes QB(Q)'s step at 0.40 by 0.05
+    q_forced, qb_read = step_inverter(0.4)
+    qb_forced, q_read = step_inverter(0.5, low=0.45)
+    assert signed_snm(q_forced, qb_read, qb_forced, q_read) == pytest.approx(-0.05, abs=TOLERANCE)
+    with pytest.raises(MarginError):
+        butterfly_snm(q_forced, qb_read, qb_forced, q_read)
+
+
+def test_signed_closed_high_q_lobe():
+    q_forced, qb_read = step_inverter(0.5, low=0.45)
+    qb_forced, q_read = step_inverter(0.4)
+    assert signed_snm(q_forced, qb_read, qb_forced, q_read) == pytest.approx(-0.05, abs=TOLERANCE)
+
+
+def test_signed_ignores_tails():
+    # Outputs 10 mV inside the rails leave tails that the lobe count takes for lobes
+    q_forced, qb_read = step_inverter(0.3, low=0.01, high=0.99)
+    qb_forced, q_read = step_inverter(0.5, low=0.01, high=0.99)
+    assert signed_snm(q_forced, qb_read, qb_forced, q_read) == pytest.approx(0.29, abs=TOLERANCE)
+    with pytest.raises(MarginError):
+        butterfly_snm(q_forced, qb_read, qb_forced, q_read)
+
+
+def test_signed_through_zero():
+    for level in [0.25, 0.13, 0.11, 0.10]:
+        assert signed_snm(*stuck_butterfly(level)) == pytest.approx(0.5 * level - 0.06, abs=1e-3)
+
+
+def test_signed_garbled_curves_rejected():
+    forced = np.linspace(0.0, 1.0, 101)
+    with pytest.raises(MarginError):
+        signed_snm(forced, forced, forced, 1.0 - forced)
+    q_forced, qb_read, qb_forced, q_read = step_butterfly(0.5, 0.5)
+    qb_read = qb_read.copy()
+    qb_read[10] = np.nan
+    with pytest.raises(MarginError):
+        signed_snm(q_forced, qb_read, qb_forced, q_read)
+    with pytest.raises(MarginError):
+        signed_snm(q_forced, qb_read[:-5], qb_forced, q_read)
+
+
+# ---------------------------------------------------------------------------
+# Retention voltage
+# ---------------------------------------------------------------------------
+
+RETENTION_LEVELS = np.arange(250, 30, -10) / 1e3
+
+
+def test_retention_of_linear_margin():
+    margins = 0.5 * (RETENTION_LEVELS - 0.137)
+    assert retention_voltage(RETENTION_LEVELS, margins) == pytest.approx(0.137, abs=1e-9)
+
+
+def test_retention_interpolates_unequal_margins():
+    # 30 mV above, 10 mV below: three quarters of the way down
+    assert retention_voltage([0.2, 0.1], [0.03, -0.01]) == pytest.approx(0.125, abs=1e-9)
+    assert retention_voltage([0.1, 0.2], [-0.01, 0.03]) == pytest.approx(0.125, abs=1e-9)
+    assert retention_voltage([0.2, 0.1], [0.01, -0.03]) == pytest.approx(0.175, abs=1e-9)
+
+
+def test_retention_takes_first_closing_from_the_top():
+    levels = [0.25, 0.24, 0.23, 0.22, 0.21]
+    margins = [0.05, 0.02, -0.01, 0.01, -0.02]
+    expected = 0.24 - 0.01 * 2 / 3
+    assert retention_voltage(levels, margins) == pytest.approx(expected, abs=1e-9)
+    assert retention_voltage(levels[::-1], margins[::-1]) == pytest.approx(expected, abs=1e-9)
+
+
+def test_retention_zero_margin_is_closed():
+    assert retention_voltage([0.2, 0.1], [0.02, 0.0]) == pytest.approx(0.1, abs=1e-9)
+
+
+def test_retention_out_of_range_rejected():
+    with pytest.raises(MarginError):
+        retention_voltage(RETENTION_LEVELS, 0.5 * (RETENTION_LEVELS - 0.30))
+    with pytest.raises(MarginError):
+        retention_voltage(RETENTION_LEVELS, 0.5 * (RETENTION_LEVELS - 0.02))
+    with pytest.raises(MarginError):
+        retention_voltage(RETENTION_LEVELS, -0.5 * (RETENTION_LEVELS - 0.137))
+
+
+def test_retention_garbled_input_rejected():
+    with pytest.raises(MarginError):
+        retention_voltage([0.2, 0.1], [0.03, np.nan])
+    with pytest.raises(MarginError):
+        retention_voltage([0.2, 0.2, 0.1], [0.03, 0.02, -0.01])
+    with pytest.raises(MarginError):
+        retention_voltage([0.2, 0.1], [0.03])
+    with pytest.raises(MarginError):
+        retention_voltage([], [])
+
+
+def test_forcing_follows_level():
+    check_forcing(np.linspace(0.0, 0.25, 51), 0.25, "sweep")
+    with pytest.raises(MarginError):
+        check_forcing(np.linspace(0.0, 1.08, 51), 0.25, "sweep")
+    with pytest.raises(MarginError):
+        check_forcing(np.linspace(0.05, 0.25, 51), 0.25, "sweep")
+
+
+# ---------------------------------------------------------------------------
 # Write trip
 # ---------------------------------------------------------------------------
 
@@ -157,6 +279,16 @@ def test_write_never_flips_rejected():
     bitline = np.linspace(1.08, 0.0, 1001)
     with pytest.raises(MarginError):
         write_trip(bitline, np.full_like(bitline, 1.08), np.full_like(bitline, 0.06))
+
+
+def test_write_trip_below_ground():
+    bitline, low_side, high_side = write_sweep(trip=-0.02, top=0.648, bottom=-0.108, points=351)
+    assert write_trip(bitline, low_side, high_side, 1.08) == pytest.approx(-0.02, abs=2.5e-3)
+
+    # a sweep that starts past its trip
+    bitline, low_side, high_side = write_sweep(trip=0.70, top=0.648, bottom=-0.108, points=351)
+    with pytest.raises(MarginError):
+        write_trip(bitline, low_side, high_side, 1.08)
 
 
 def test_write_rising_bitline_rejected():
@@ -211,28 +343,66 @@ def run_post(folder):
                           capture_output=True, text=True, timeout=60)
 
 
+# Wordline drop in mV: write 0 and write 1 trips in V
+DROP_TRIPS = {50: (0.30, 0.28), 100: (0.25, 0.22), 150: (0.10, 0.12), 200: (0.05, -0.02)}
+
+
+def save_write(folder, suffix, vdd, trip0, trip1, **sweep):
+    bitline, low_side, high_side = write_sweep(vdd, trip=trip0, **sweep)
+    save(folder / f"cell_write0{suffix}.dat", ["v-sweep", "v(wbl)", Q, QB],
+         bitline / vdd, bitline, low_side, high_side)
+    bitline, low_side, high_side = write_sweep(vdd, trip=trip1, **sweep)
+    save(folder / f"cell_write1{suffix}.dat", ["v-sweep", "v(wblb)", Q, QB],
+         bitline / vdd, bitline, high_side, low_side)
+
+
+def save_retention(folder, stuck=0.06):
+    for level in range(250, 30, -10):
+        q_forced, qb_read, qb_forced, q_read = stuck_butterfly(level / 1e3, stuck)
+        save(folder / f"cell_vdda{level}_q.dat", ["v-sweep", Q, QB], q_forced, q_forced, qb_read)
+        save(folder / f"cell_vdda{level}_qb.dat", ["v-sweep", QB, Q], qb_forced, qb_forced, q_read)
+
+
 def fill_run_folder(folder, vdd=1.08):
     q_forced, qb_read, qb_forced, q_read = step_butterfly(0.4 * vdd, 0.5 * vdd, vdd)
     for condition in ("hold", "read"):
         save(folder / f"cell_{condition}_q.dat", ["v-sweep", Q, QB], q_forced / vdd, q_forced, qb_read)
         save(folder / f"cell_{condition}_qb.dat", ["v-sweep", QB, Q], qb_forced / vdd, qb_forced, q_read)
-    bitline, low_side, high_side = write_sweep(vdd, trip=0.35)
-    save(folder / "cell_write0.dat", ["v-sweep", "v(wbl)", Q, QB], bitline / vdd, bitline, low_side, high_side)
-    bitline, low_side, high_side = write_sweep(vdd, trip=0.25)
-    save(folder / "cell_write1.dat", ["v-sweep", "v(wblb)", Q, QB], bitline / vdd, bitline, high_side, low_side)
+    save_write(folder, "", vdd, 0.35, 0.25)
+    for drop, (trip0, trip1) in DROP_TRIPS.items():
+        save_write(folder, f"_dv{drop}", vdd, trip0, trip1, top=0.6 * vdd, bottom=-0.1 * vdd, points=351)
+    save_retention(folder)
+
+
+def figures_of(result):
+    return dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
 
 
 def test_post_prints_figures(tmp_path):
     fill_run_folder(tmp_path)
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    figures = figures_of(result)
     assert float(figures["hold_snm_mv"]) == pytest.approx(432, abs=3)
     assert float(figures["write0_trip_mv"]) == pytest.approx(350, abs=2)
     assert float(figures["write1_trip_mv"]) == pytest.approx(250, abs=2)
     assert float(figures["write_margin_mv"]) == pytest.approx(250, abs=2)
     assert float(figures["write0_q_start_v"]) == pytest.approx(1.08)
     assert float(figures["write1_q_start_v"]) == pytest.approx(0.06)
+    for drop, trips in DROP_TRIPS.items():
+        assert float(figures[f"write_margin_dv{drop}_mv"]) == pytest.approx(1e3 * min(trips), abs=2.5)
+    assert float(figures["retention_mv"]) == pytest.approx(120, abs=1)
+    assert float(figures["hold_snm_vdda250_mv"]) == pytest.approx(65, abs=1)
+
+
+def test_post_retention_follows_the_cell(tmp_path):
+    fill_run_folder(tmp_path)
+    save_retention(tmp_path, stuck=0.045)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result)
+    assert float(figures["retention_mv"]) == pytest.approx(90, abs=1)
+    assert float(figures["hold_snm_vdda250_mv"]) == pytest.approx(80, abs=1)
 
 
 def test_post_fails_on_missing_sweep(tmp_path):
@@ -241,3 +411,38 @@ def test_post_fails_on_missing_sweep(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "write_margin_mv" not in result.stdout
+
+
+def test_post_fails_when_a_drop_write_never_flips(tmp_path):
+    fill_run_folder(tmp_path)
+    bitline = np.linspace(0.648, -0.108, 351)
+    save(tmp_path / "cell_write1_dv200.dat", ["v-sweep", "v(wblb)", Q, QB],
+         bitline / 1.08, bitline, np.full_like(bitline, 0.06), np.full_like(bitline, 1.08))
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "write_margin_dv200_mv" not in result.stdout
+
+
+def test_post_fails_on_missing_retention_level(tmp_path):
+    fill_run_folder(tmp_path)
+    (tmp_path / "cell_vdda40_qb.dat").unlink()
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "retention_mv" not in result.stdout
+
+
+def test_post_fails_when_cell_holds_at_every_level(tmp_path):
+    fill_run_folder(tmp_path)
+    save_retention(tmp_path, stuck=0.0)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "retention_mv" not in result.stdout
+
+
+def test_post_fails_when_forcing_ignores_vdda(tmp_path):
+    fill_run_folder(tmp_path)
+    q_forced, qb_read, qb_forced, q_read = stuck_butterfly(1.08)
+    save(tmp_path / "cell_vdda120_q.dat", ["v-sweep", Q, QB], q_forced, q_forced, qb_read)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "retention_mv" not in result.stdout
