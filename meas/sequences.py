@@ -177,7 +177,7 @@ def march():
 # Retention screen: VDDA falls to the retention level alone after the first
 # cycle, stays there RETENTION_HOLD_NS, and is back RETENTION_SETTLE_NS before
 # the reads of every word begin.
-RETENTION_VDDA = 0.5
+RETENTION_VDDA = 0.25
 RETENTION_DROP_NS = 25.0
 RETENTION_RAMP_NS = 10.0
 RETENTION_HOLD_NS = 1000.0

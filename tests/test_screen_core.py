@@ -145,3 +145,16 @@ def test_core_deck_carries_the_weak_cell_and_vwl(tmp_path):
     assert f".include {screen_core.WEAK_CASE}" in text
     assert re.search(r"^vvwl\s+vwl\s+0 pwl\( 0n \{vdd-0.15\}", text, re.M)
     assert "+ vdd vdda vwl 0 sram_core" in text
+
+
+def test_retention_level_matches_its_row():
+    rows = tomllib.loads((ROOT / "signoff" / "novatestsram.toml").read_text())["spec"]
+    row = next(row for row in rows if row["name"] == "retention")
+    assert row["max"] == pytest.approx(0.9 * 1e3 * sequences.RETENTION_VDDA)
+
+
+def test_retention_deck_lowers_vdda_alone():
+    text = (ROOT / "benches" / "retention.sp").read_text()
+    assert re.search(r"^vdda\s+vdda\s+0 pwl\(.* 0\.25 ", text, re.M)
+    assert re.search(r"^vdd\s+vdd\s+0 \{vdd\}$", text, re.M)
+    assert re.search(r"^vvwl\s+vwl\s+0 \{vdd\}$", text, re.M)
