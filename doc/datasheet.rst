@@ -46,7 +46,8 @@ addressed row.
          |  WCLK PU_N     row_decoder          +-> clock_gen |
          |                     |SEL[15:0]                   |
          +------------> wl_driver x 16 --> RWL[15:0], WWL[15:0]
-                                     |                      |
+                            ^        |                      |
+  VWL (WWL high level) -----+        |                      |
          +---------------------------v----------------------v----------+
          | array: 16 columns, each of                                   |
          |   16 bitcell on RBL, WBL, WBLB                               |
@@ -78,9 +79,10 @@ march_ctrl     rtl/march_ctrl.sv                       128 cells
 3 Pins
 ======
 
-The pins of the macro are listed below. The array and the periphery have
-separate supplies so that their currents can be measured apart. Both are tied
-to the same supply in use.
+The pins of the macro are listed below. The array, the periphery and the
+write wordlines have separate supplies so that their currents can be measured
+apart and a tester can move VDDA or VWL alone in the screens of section 10.
+All three are tied to the same supply in use.
 
 ============= ========= ==============================================================
 Pin           Direction Function
@@ -95,7 +97,8 @@ START         in        a rising edge while TEST_EN is high starts one March C- 
 DONE          out       1 once a run has finished, until START rises again or TEST_EN falls
 FAIL          out       1 if any read of the run miscompared, valid while DONE is 1
 VDD           supply    periphery and controller, 1.08 to 1.32 V
-VDDA          supply    array, tied to VDD
+VDDA          supply    array, tied to VDD; 250 mV in the retention screen
+VWL           supply    write-wordline high level, tied to VDD; VDD - 60 mV in the underdrive screen
 VSS           supply    ground
 ============= ========= ==============================================================
 
@@ -509,7 +512,8 @@ Outside 1.08 to 1.32 V and -40 to 105 C the macro is not specified. The shmoo
 shows the margin that the read path keeps there: on the transistors the ss
 corner reads within 5.0 ns down to 0.9 V at -40 C.
 
-10 Column layout
+@@SCREENS@@
+11 Column layout
 ================
 
 One bit column is drawn in Magic by ``layout/column.tcl``: 16 bit cells over
@@ -524,7 +528,7 @@ column is cut into four pieces, the periphery and rows 0 and 1 on the left).
 
 .. image:: column_layout.png
 
-11 Corners
+12 Corners
 ==========
 
 The corners below are those of every row. The res, cap and hbt columns name

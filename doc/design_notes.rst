@@ -530,3 +530,90 @@ phase (3230 ns). The start bench checks its nodes at 5 ns and ran to 20 ns;
 it now stops at 6 ns. The 50 ns CLK-high window of long_high and the 200 ns
 averaging window of standby are kept, and ``tests/test_decks.py`` fails if the
 long-high deck's CLK is high for less than 50 ns.
+
+12 Screens
+==========
+
+The write-wordline drivers take their high level from VWL, the array from
+VDDA, and the underdrive and retention screens move one of them alone. The
+figures here come from ``signoff sim`` runs of the benches named, at 1.08 V,
+on the bit cell's and the write driver's schematics (``screen_cell``) and on
+the whole core with the extracted column (``screen_core``).
+
+12.1 Test device at minimum length
+----------------------------------
+
+The boundary cell's test PMOS, in parallel with the Q-side pull-up, was first
+drawn at 0.13 um. The narrowest device the kit allows (0.15 um) already took
+the ss_cold write-0 trip from 309 to 177 mV, below the 200 mV boundary, and
+at tt the trip rose with width (219 mV at 0.15 um, 229 mV at 0.20 um), so the
+width search could not bisect. At the pull-up's own length of 0.40 um the
+trip falls steadily with width at every corner, and both boundary widths
+(0.315 to 1.843 um) lie well inside the 0.15 to 8 um search range.
+
+12.2 Screen level set from an ideal bitline overkilled in the macro
+-------------------------------------------------------------------
+
+The first screen level, 145 mV, was the middle of the window that the bit
+cell gives with its write bitline held at 0 V by an ideal source: 94.8 to
+194.8 mV over the five corners. On the whole core at tt with VWL at 1.08 V
+less 145 mV the cell of 200 mV write margin stayed unwritten, so that level
+would have failed good parts. The cell of 100 mV margin was not written at tt
+even with the write wordline at VDD: column 7's WBL settled at 100 mV through
+the write cycle and the cell sat at its trip point (Q at 0.81 V, QB at
+0.11 V). The write driver pulls WBL low through two NMOS in series (0.6 and
+1.2 um), and a boundary cell, whose test device makes its Q side strong,
+drives a steady current through its pass gate into them. The write margin
+of the specification assumes an ideal bitline, so the macro needs more of it
+to write a cell than the definition says.
+
+The window is now judged through the column's own write driver. A DC sweep
+raises the write wordline on the bit cell with the driver pulling WBL low
+(D at 0, WCLK and PU_N high), and the window edge is VDD less the wordline
+level at which Q flips. The edges are listed below, with those of the ideal
+bitline for comparison.
+
+========= ================== =================== ================== ===================
+Corner    Catch, ideal (mV)  No overkill, ideal  Catch, driver      No overkill, driver
+========= ================== =================== ================== ===================
+tt        92.3               195.8               -7.2               128.8
+ss_cold   91.8               194.8               19.8               151.3
+ff_hot    94.8               199.3               -43.2              98.8
+sf_cold   92.8               196.3               12.3               145.8
+fs_hot    93.3               196.3               -39.7              105.3
+========= ================== =================== ================== ===================
+
+The five corners share 19.8 to 98.8 mV through the driver, and the screen
+level is 60 mV, 40 mV from the catch edge at ss_cold and 39 mV from the
+no-overkill edge at ff_hot. A negative catch edge means that the normal mode
+already fails the 100 mV cell, which the whole core showed at tt, ff_hot and
+fs_hot. At ss_cold and sf_cold the normal mode writes it and only the screen
+fails it. The whole core agrees with the DC edges at every corner, both
+boundary cells included (datasheet section 10.4).
+
+12.3 Planted fault caught at the cold corners only
+--------------------------------------------------
+
+The planted fault wires the write-wordline driver's source to VDD. Its first
+run, at tt, still met the catch row, because the 100 mV cell is not written
+at tt with the write wordline at VDD either (section 12.2). The fault is
+caught at ss_cold and sf_cold, where the normal mode writes that cell (a copy
+of the project with the patch: weak_caught 0 and the write wordline at
+1085 mV at ss_cold). The row screen_core_level, which holds the write
+wordline of the screen's write at or below VWL plus 20 mV, fails under the
+fault (1086 mV at tt and 1085 mV at ss_cold against 1040 mV).
+
+12.4 Hold margin measure at low VDDA
+------------------------------------
+
+The butterfly measurement of the hold rows rejected healthy butterflies at
+low VDDA: the curve ends beyond the stable points exceed 0.2 % of the span,
+so it counted three or four lobes (tt at 190 mV, ff_hot and fs_hot at 240 to
+280 mV, with 50 to 90 mV of margin left). It also cannot return a margin at
+or below zero, which the retention voltage must interpolate across. The
+retention voltage uses a signed margin that measures each lobe on its own
+side of the Q = QB diagonal, equal to the old measure on all 500 butterflies
+at 1.08 V. Near the retention voltage at fs_hot the high node sits at only 76
+to 92 % of VDDA from the pull-down's leakage, so the 10 % start window of the
+hold sweeps is applied at the highest level (250 mV) alone, and at every
+level the forced node is checked to run from 0 to VDDA.

@@ -269,8 +269,7 @@ The landed macro was read as at a design review (its configurations, pending
 list and CI script, the controller, the model's equations, the datasheet and
 the access waveforms at ss_cold), and the plan for the sign-off's cost and
 the wordline-underdrive screen was worked through case by case. The table below
-gives each case and what became of it. RV-12 to RV-14 belong to the screen
-and the retention voltage, which are not built yet.
+gives each case and what became of it.
 
 .. list-table::
    :header-rows: 1
@@ -329,6 +328,52 @@ and the retention voltage, which are not built yet.
        minutes on 6 cores. The full-core runs took 494,272 iterations
        against 615,381 and the longest 63,953, so the aims of 60 % and
        50,000 are missed (README section 5). Fixed for the 2-core time.
+   * - RV-12
+     - One weak cell and one screen level cannot hold the screen's window
+       at five corners: the write margin's mean runs from about 299 mV
+       (ss_cold) to 459 mV (ff_hot) at 1.08 V, and no mismatch sample
+       reaches either boundary.
+     - high
+     - Boundary cells are made at each corner by a width search of a test
+       PMOS beside the Q-side pull-up, inside the benches that judge them
+       (``meas/screen.py``). The window is judged through the column's own
+       write driver, because an ideal bitline at 0 V gave a window (94.8 to
+       194.8 mV) whose middle overkilled the 200 mV cell on the whole core
+       at tt (design notes section 12.2). Screen level 60 mV, inside the
+       19.8 to 98.8 mV that the five corners share.
+     - Rows screen_no_overkill and screen_catch (bench screen_cell) and
+       screen_core_healthy, screen_core_no_overkill, screen_core_catch and
+       screen_core_level (bench screen_core, whole core with the extracted
+       column and both boundary cells), all five corners at 1.08 V. Fault
+       wl_source_vdd. ``make screen`` runs the March in screen mode.
+   * - RV-13
+     - The write-wordline driver's PMOS body is on VDD. With VWL some
+       hundreds of millivolts above VDD the unselected drivers conduct and
+       their source junctions forward-bias; VWL powered before VDD drives
+       every write wordline; a separate VWL source takes the drivers'
+       current out of the supply rows.
+     - medium
+     - The n-well stays on VDD and the datasheet limits VWL to VDD and
+       below, powered no earlier than VDD. active_current and
+       standby_current add I(VWL) to I(VDD) and I(VDDA), and the benches
+       print the three apart.
+     - Bench wl_supply: row wl_over_vdd (highest unselected write wordline
+       with VWL at VDD + 0.1 V, at most 2.4 mV against 50 mV) and row
+       wl_screen_rise (selected row at 90 % of VWL = VDD - 60 mV within
+       333 ps at ss_cold). README section 2 gives the three currents.
+   * - RV-14
+     - A retention voltage measured with the bitlines on the cell's own
+       supply misses that in the macro the periphery holds WBL, WBLB and
+       RBL at VDD while VDDA falls, which raises the off pass gates' and
+       read stack's drain voltage by the difference.
+     - medium
+     - The cell bench lowers VDDA alone, with WBL, WBLB and RBL at 1.08 V
+       and both wordlines at 0, and prints the lowest VDDA at which the
+       signed hold margin stays above zero.
+     - Row retention (worst of 50 samples at every corner, 182.6 mV at
+       fs_hot, against 225 mV, 0.9 of the 250 mV screen level) and row
+       retention_core (the whole core at fs_hot, 1 us at VDDA = 250 mV,
+       every bit read back).
    * - RV-15
      - A looser step control taken because a bench prints only counts and
        flags could shorten the 50 ns CLK-high window of long_high, or be
@@ -337,7 +382,10 @@ and the retention voltage, which are not built yet.
      - medium
      - ``benches/generate.py`` names the class of every bench. The looser
        setting changes tolerances only, and long_high keeps its 50 ns. The
-       screen benches are not built yet; they are to join the timing class.
+       screen and retention benches (screen_core, retention and the March
+       of ``make screen``) run at the timing class, the access bench's
+       tolerances.
      - ``tests/test_decks.py`` fails if the committed or a generated
-       long-high deck holds CLK high for less than 50 ns. The screen benches
-       are not covered yet, because they do not exist.
+       long-high deck holds CLK high for less than 50 ns. The class table
+       in ``benches/generate.py`` and the decks of screen_core and
+       ``make screen``, which take the timing class's options.

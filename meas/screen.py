@@ -249,12 +249,12 @@ def wordline_edge(folder, header, netlist, vdd, width_um):
 
 def driver_edge(folder, header, netlist, vdd, width_um):
     """Largest underdrive dV, mV, at which the column's write driver still writes
-    the cell, and WBL's level at the flip, mV; below zero where the driver
-    needs the wordline above vdd.
+    the cell, below zero where the driver needs the wordline above vdd, and
+    WBL's level at the last point before the flip, mV.
     """
     folder = Path(folder)
     spice.run(driver_deck(header, netlist, vdd, width_um), folder)
     sweep = load_sweep(folder / "driver.dat", ["v(wwl)", "v(wbl)", Q, QB])
     flip = -write_trip(-sweep["v(wwl)"], sweep[Q], sweep[QB], vdd=vdd)
-    bitline = float(np.interp(flip, sweep["v(wwl)"], sweep["v(wbl)"]))
-    return float(1e3 * (vdd - flip)), 1e3 * bitline
+    before = sweep["v(wwl)"] < flip
+    return float(1e3 * (vdd - flip)), float(1e3 * sweep["v(wbl)"][before][-1])

@@ -158,3 +158,14 @@ def test_retention_deck_lowers_vdda_alone():
     assert re.search(r"^vdda\s+vdda\s+0 pwl\(.* 0\.25 ", text, re.M)
     assert re.search(r"^vdd\s+vdd\s+0 \{vdd\}$", text, re.M)
     assert re.search(r"^vvwl\s+vwl\s+0 \{vdd\}$", text, re.M)
+
+
+def test_screen_decks_take_the_timing_class():
+    from benches.generate import FUNCTIONAL, TIMING
+    from meas import screen_march
+    decks = [screen_core.core_deck("h", "n", "s", 1.0, 0.5, 60),
+             screen_march.deck("h", "n", "s", 60, 1.0),
+             (ROOT / "benches" / "retention.sp").read_text()]
+    for text in decks:
+        assert f".options {TIMING['options']}\n" in text
+        assert FUNCTIONAL["options"] not in text
