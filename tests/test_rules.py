@@ -183,8 +183,8 @@ def test_missing_top_cell(tmp_path):
 # ---------------------------------------------------------------------------
 
 def test_column_meets_both_rules():
-    # stands in for rows rule_lu_b and rule_wide_space of signoff/column.toml,
-    # which signoff does not judge (signoff/pending gives the reason)
+    # the limits of rows rule_lu_b and rule_wide_space, which signoff judges
+    # in the macro's configuration
     gds = ROOT / "build" / "gds" / "column.gds"
     assert gds.is_file(), "build/gds/column.gds is missing; run make gds"
     result = run(gds)
