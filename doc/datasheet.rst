@@ -512,7 +512,183 @@ Outside 1.08 to 1.32 V and -40 to 105 C the macro is not specified. The shmoo
 shows the margin that the read path keeps there: on the transistors the ss
 corner reads within 5.0 ns down to 0.9 V at -40 C.
 
-@@SCREENS@@
+10 Screens
+==========
+
+Two supplies let a tester move part of the macro alone and fail parts that
+would pass the March at nominal levels: VWL sets the high level of the write
+wordlines (the underdrive screen), and VDDA feeds the array alone (the
+retention screen). Both are tied to VDD in use. Every figure in this section
+is taken at VDD = 1.08 V, where the write margin is defined.
+
+10.1 VWL range and power-up
+---------------------------
+
+The write-wordline driver's PMOS takes its source from VWL and keeps its
+n-well on VDD, and the NAND before it runs from VDD. VWL must stay at or
+below VDD and must not rise before VDD. With VDD down and VWL up, every
+driver input sits low and every write wordline follows VWL, and a VWL above
+VDD forward-biases the drivers' source junctions. The figures below come
+from the bench wl_supply (``signoff sim signoff/novatestsram.toml wl_supply
+--corner tt,ss_cold,ff_hot,sf_cold,fs_hot --at vdd=1.08``), a driver with the
+16 cells and 30 fF of one row, on the schematics.
+
+======================================================== ====== ======= ====== ======= ======
+Figure                                                   tt     ss_cold ff_hot sf_cold fs_hot
+======================================================== ====== ======= ====== ======= ======
+WCLK to selected WWL at 90 % of VWL = VDD - 60 mV (ps)   261    333     206    247     283
+highest unselected WWL, VWL = VDD + 0.1 V (mV)           1.8    1.6     2.3    1.8     1.9
+current into VWL, VDD + 0.1 V, one driver idle (nA)      3.5    0.8     217    1.4     16.6
+======================================================== ====== ======= ====== ======= ======
+
+Rows wl_screen_rise (at most 1000 ps) and wl_over_vdd (at most 50 mV) hold
+these at every corner. The write window of the macro is the 10 ns CLK-high
+phase, so the underdriven wordline reaches its level well inside it.
+
+10.2 Underdrive screen level
+----------------------------
+
+In the underdrive screen the tester runs the March with VWL = VDD - 60 mV.
+The level was found from two boundary cells made at each corner: the bit cell
+with a test PMOS (length 0.40 um) in parallel with its Q-side pull-up, whose
+width a search sets so that the cell's write margin at 1.08 V is 200 mV
+(the specification's limit) or 100 mV (the weak-cell threshold). The screen
+must still write the first (no overkill) and must fail the second (catch). A
+cell counts as written when it flips with its write bitline pulled low by the
+column's own write driver, because the driver's two series NMOS let the
+bitline rise by tens of millivolts under a boundary cell's current. With an
+ideal bitline at 0 V the window would lie about 100 mV higher, and its middle
+overkills the 200 mV cell on the whole core (design notes section 12.2).
+
+The table below gives the window edges of bench screen_cell (``signoff sim
+signoff/novatestsram.toml screen_cell --corner
+tt,ss_cold,ff_hot,sf_cold,fs_hot --at vdd=1.08``, bit cell and write driver
+from their schematics, no mismatch). A negative catch edge means that the
+100 mV cell is not written even at VWL = VDD.
+
+========= ============= ============= ============= ================== ==================
+Corner    200 mV cell   100 mV cell   Catch edge    No-overkill edge   Ideal bitline
+          width (um)    width (um)    (mV)          (mV)               window (mV)
+========= ============= ============= ============= ================== ==================
+tt        0.689         1.346         -7.2          128.8              92.3 to 195.8
+ss_cold   0.336         0.884         19.8          151.3              91.8 to 194.8
+ff_hot    0.971         1.611         -43.2         98.8               94.8 to 199.3
+sf_cold   0.315         0.819         12.3          145.8              92.8 to 196.3
+fs_hot    1.103         1.843         -39.7         105.3              93.3 to 196.3
+========= ============= ============= ============= ================== ==================
+
+The five corners share a window of 19.8 to 98.8 mV, and the screen level of
+60 mV leaves 40 mV to the catch edge (ss_cold) and 39 mV to the no-overkill
+edge (ff_hot). Rows screen_no_overkill and screen_catch hold the two verdicts
+at every corner. At tt, ff_hot and fs_hot the normal March already fails the
+100 mV cell, so the screen adds its catch at the cold corners.
+
+10.3 Write margin against the wordline level
+--------------------------------------------
+
+The write margin falls by about 1 mV for each millivolt that the write
+wordline is lowered. The table below gives the worst sample and the mean of
+50 fixed-seed mismatch samples at each corner (bench cell at 1.08 V, write
+bitline an ideal source as in the specification's definition, the sweep
+carried 108 mV below ground so that a margin below zero stays defined).
+
+========= ============== ============== ============== ============== ==============
+Corner    dV = 0 (mV)    50 mV          100 mV         150 mV         200 mV
+========= ============== ============== ============== ============== ==============
+tt        333.3 / 378.5  286.4 / 330.9  236.8 / 282.9  189.3 / 235.3  141.8 / 187.6
+ss_cold   253.4 / 299.2  204.3 / 250.1  154.7 / 201.0  107.1 / 152.2  57.5 / 103.5
+ff_hot    415.4 / 458.8  368.6 / 412.3  321.1 / 366.0  275.7 / 319.5  228.2 / 273.0
+sf_cold   258.8 / 303.7  208.7 / 255.0  161.2 / 206.3  111.5 / 157.6  64.0 / 109.4
+fs_hot    413.2 / 457.4  366.4 / 410.7  318.9 / 363.8  273.5 / 317.2  226.0 / 270.5
+========= ============== ============== ============== ============== ==============
+
+The standard deviation is 19.6 to 21.2 mV at every corner and level. No
+sample comes near either boundary cell: at the screen level the worst sample
+at ss_cold keeps about 194 mV of margin to an ideal bitline (interpolated
+between 50 and 100 mV).
+
+10.4 Underdrive screen on the whole core
+----------------------------------------
+
+Bench screen_core runs the screen on the whole core with the extracted column
+at 1.08 V. It finds both boundary cells at the corner by the same search, and
+places them by hierarchical node names (test inputs in ``tests/cases/``): the
+100 mV cell as bit 7 of word 5 and the 200 mV cell as bit 3 of word 12. Words
+5, 9 (healthy) and 12 start at 0xAAAA and are written 0x5555 with
+VWL = VDD - 60 mV, so every bit flips and both boundary cells are written
+from 1 to 0 against their test devices. The three words are read with VWL
+back at VDD. Word 5 is then written and read once more at VWL = VDD, which
+shows what the normal mode alone does with the 100 mV cell. The table gives
+the figures of ``signoff sim signoff/novatestsram.toml screen_core --corner
+tt,ss_cold,ff_hot,sf_cold,fs_hot --at vdd=1.08``.
+
+========================================== ====== ======= ====== ======= ======
+Figure                                     tt     ss_cold ff_hot sf_cold fs_hot
+========================================== ====== ======= ====== ======= ======
+healthy word, bits right of 16             16     16      16     16      16
+100 mV cell caught by the screen           1      1       1      1       1
+200 mV cell written by the screen          1      1       1      1       1
+other bits of both words right, of 30      30     30      30     30      30
+100 mV cell written at VWL = VDD           0      1       0      1       0
+write wordline in the screen's write (mV)  1024   1024    1025   1023    1026
+CPU of the run (s)                         107    112     96     106     93
+========================================== ====== ======= ====== ======= ======
+
+Rows screen_core_healthy, screen_core_no_overkill, screen_core_catch and
+screen_core_level hold these at every corner. Every verdict agrees with the
+DC edges of section 10.2.
+
+@@MARCH@@
+
+10.6 Retention voltage
+----------------------
+
+In the retention screen the tester lowers VDDA alone to 250 mV for the hold
+time while the periphery stays at VDD, then restores VDDA and reads every
+word. The periphery then holds WBL, WBLB and RBL at VDD with both wordlines
+low, which raises the drain voltage of the off pass gates and of the read
+stack by the difference, so the retention voltage is measured that way. It is
+the lowest VDDA at which the butterfly hold margin stays above zero (bench
+cell at 1.08 V, bitlines at 1.08 V, VDDA stepped by 10 mV from 250 mV down,
+50 fixed-seed mismatch samples). The table gives the worst sample and the
+mean.
+
+========= ======================== ================================
+Corner    Retention voltage (mV)   Hold margin at VDDA = 250 mV (mV)
+========= ======================== ================================
+tt        113.2 / 89.1             71.4 / 76.9
+ss_cold   93.4 / 70.2              83.9 / 90.5
+ff_hot    126.9 / 101.1            63.7 / 69.3
+sf_cold   117.6 / 80.9             65.6 / 82.5
+fs_hot    182.6 / 163.0            34.8 / 40.9
+========= ======================== ================================
+
+Row retention holds the worst sample at or below 225 mV, 0.9 of the screen
+level, at every corner. On the whole core at fs_hot (bench retention,
+``signoff sim signoff/novatestsram.toml retention --corner fs_hot``) VDDA
+falls to 250 mV in 10 ns after a first read, stays there 1 us with the clock
+stopped, and returns in 10 ns. All 16 words, which started as a
+checkerboard, read back right 50 ns later (256 of 256 bits, row
+retention_core).
+
+@@MODEL@@
+
+10.8 What the screens do not catch
+----------------------------------
+
+The screens stress the write and the hold. A read stack that is weak, through
+a defect or far out in its mismatch tail, is caught by neither, and by the
+March only once it misreads. The read of the 8T cell leaves a wide margin
+against it. At ss_cold the model (bench model, parameters from block runs of
+the bit cell, the sense latch and the extracted column) gives 43.4 uA of read
+current and 0.46 ns of the 1.65 ns access for the read bitline. The read
+current may fall to 5.3 uA (12 % of nominal) before the access reaches the
+specification's 5.0 ns, and to 2.3 uA (5 %) before a read misses the 10 ns
+CLK-high phase at 50 MHz. The model's access runs 10.2 % fast against the
+transistors at this corner (row model_access), which these fractions do not
+correct. Bridges between nets that hold the same level are not screened
+either, as the March's solid backgrounds leave them unexercised.
+
 11 Column layout
 ================
 

@@ -58,19 +58,22 @@ def weak_device(name, q, qb, supply, width_um):
 # Every deck holds one cell. With several cells on one swept source, the flip
 # of one cell moved the trips of the others.
 def cell_deck(title, header, netlist, width_um, wordline, bitline="{vdd}"):
-    """One bit cell with Q starting high, its test device (none for width None) and its lines."""
+    """One bit cell with Q starting high, its test device (none for width None) and its lines.
+
+    With bitline None the write bitlines come from the column's write driver,
+    which pulls WBL low and holds WBLB at vdd (D at 0, WCLK and PU_N high).
+    """
     lines = decks.opening(title, header, netlist)
     lines += [".param start = 1", "",
               "xcell wwl 0 wbl wblb vdd vdd 0 bitcell"]
     if width_um is not None:
         lines.append(weak_device("weak", "xcell.q", "xcell.qb", "vdd", width_um))
-    lines += ["",
-              "vdd   vdd  0 {vdd}",
-              f"vwwl  wwl  0 {wordline}",
-              f"vwbl  wbl  0 {bitline}",
-              "vwblb wblb 0 {vdd}",
-              "",
-              ".nodeset v(xcell.q)={vdd*start} v(xcell.qb)={vdd*(1-start)}"]
+    lines += ["", "vdd   vdd  0 {vdd}", f"vwwl  wwl  0 {wordline}"]
+    if bitline is None:
+        lines.append("xwrite wbl wblb 0 vdd vdd vdd 0 write_driver")
+    else:
+        lines += [f"vwbl  wbl  0 {bitline}", "vwblb wblb 0 {vdd}"]
+    lines += ["", ".nodeset v(xcell.q)={vdd*start} v(xcell.qb)={vdd*(1-start)}"]
     return lines
 
 
@@ -118,17 +121,7 @@ def driver_deck(header, netlist, vdd, width_um):
     vdd so that a cell the driver cannot write at the supply still gives its
     edge, below zero.
     """
-    lines = decks.opening("screen write-driver bench", header, netlist)
-    lines += [".param start = 1", "",
-              "xcell  wwl 0 wbl wblb vdd vdd 0 bitcell"]
-    if width_um is not None:
-        lines.append(weak_device("weak", "xcell.q", "xcell.qb", "vdd", width_um))
-    lines += ["",
-              "* D at 0, WCLK and PU_N high: WBL pulled low, WBLB held at vdd",
-              "xwrite wbl wblb 0 vdd vdd vdd 0 write_driver", "",
-              "vdd   vdd  0 {vdd}",
-              "vwwl  wwl  0 0", "",
-              ".nodeset v(xcell.q)={vdd} v(xcell.qb)=0"]
+    lines = cell_deck("screen write-driver bench", header, netlist, width_um, "0", bitline=None)
     commands = ["set wr_singlescale", "set wr_vecnames",
                 f"dc vwwl 0 {vdd + DRIVER_OVERDRIVE_V:.6f} {STEP_V:.6f}",
                 f"wrdata driver.dat v(wwl) v(wbl) {Q} {QB}"]

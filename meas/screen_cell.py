@@ -13,27 +13,15 @@ from meas import cost
 from meas.margins import MarginError
 from meas.screen import (PASS_MV, SCREEN_DV_MV, WEAK_MV, ScreenError, boundary_width,
                          driver_edge, wordline_edge, write_check)
-from model.spice import SimulationError
+from model.spice import SimulationError, signoff_environment
 
 # each window edge is confirmed by write checks this far to either side
 EDGE_CHECK_MV = 2.0
 
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise ScreenError(f"not set: {', '.join(missing)}")
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    for path in (header, netlist):
-        if not path.is_file():
-            raise ScreenError(f"missing: {path}")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError as error:
-        raise ScreenError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from error
-    return Path(os.environ["SIGNOFF_DIR"]).resolve() / "screen", header, netlist, vdd
+    folder, header, netlist, vdd = signoff_environment()
+    return folder / "screen", header, netlist, vdd
 
 
 def confirmed_edge(folder, header, netlist, vdd, width_um):

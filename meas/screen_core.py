@@ -103,21 +103,10 @@ def verdict(waves, schedule, vdd):
 # ---------------------------------------------------------------------------
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise CoreScreenError(f"not set: {', '.join(missing)}")
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    for path in (header, netlist, WEAK_CASE, PASS_CASE):
+    for path in (WEAK_CASE, PASS_CASE):
         if not path.is_file():
             raise CoreScreenError(f"missing: {path}")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError as error:
-        raise CoreScreenError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") \
-            from error
-    return Path(os.environ["SIGNOFF_DIR"]).resolve(), header, netlist, vdd
+    return spice.signoff_environment()
 
 
 def main():

@@ -179,20 +179,8 @@ def figures(values, simulated=None):
 
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise ModelError(f"not set: {', '.join(missing)}")
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    for path in (header, netlist):
-        if not path.is_file():
-            raise ModelError(f"missing: {path}")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError as error:
-        raise ModelError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from error
-    return Path(os.environ["SIGNOFF_DIR"]).resolve() / "model", header, netlist, vdd
+    folder, header, netlist, vdd = spice.signoff_environment()
+    return folder / "model", header, netlist, vdd
 
 
 def main(argv=None):

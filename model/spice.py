@@ -32,6 +32,25 @@ def kit_file(relative):
     return path
 
 
+def signoff_environment():
+    """(run folder, header, netlist, supply in V) that signoff gives a command bench."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not set: {', '.join(missing)}")
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SimulationError(f"missing: {path}")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError as error:
+        raise SimulationError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") \
+            from error
+    return Path(os.environ["SIGNOFF_DIR"]).resolve(), header, netlist, vdd
+
+
 def run(deck, folder):
     """Run one deck in its own folder beside a copy of the kit's start-up file.
 

@@ -328,6 +328,17 @@ CI, 225 block runs and six access runs, about 60 CPU minutes):
     make && signoff sim signoff/novatestsram.toml model --corner tt
     make shmoo
 
+The screens (datasheet section 10): the cell-level window, the whole-core
+screen and the retention run at one corner, then, outside CI, the March in
+screen mode on the transistor core at tt and 1.08 V (twice, healthy and with
+the 100 mV boundary cell, about 40 CPU minutes) and the model's screen
+window over supply and temperature:
+
+    make && signoff sim signoff/novatestsram.toml screen_cell screen_core --corner tt --at vdd=1.08
+    make && signoff sim signoff/novatestsram.toml retention --corner fs_hot
+    make screen
+    make screen-window
+
 The column layout and the datasheet's plots (outside CI):
 
     make gds && make plots
