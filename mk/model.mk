@@ -11,7 +11,7 @@ shmoo: netlists gds
 
 .PHONY: screen-window
 
-# model screen window over supply and temperature, outside CI: about 11 CPU
+# model screen window over supply and temperature, outside CI: about 13 CPU
 # minutes, two signoff runs at a time
 screen-window: netlists
 	$(PYTHON) -m model.screen_window

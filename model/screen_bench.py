@@ -29,6 +29,18 @@ QB = "v(xzero.qb)"
 Q_ONE = "v(xone.q)"
 QB_ONE = "v(xone.qb)"
 
+# Write driver sweep. The cell's Q is held at Q_FRACTION of vdd because the
+# pass gate's current into the driver, and so WBL, depends on it. In the
+# cell-level screen bench at 1.08 V, Q stood at 0.68 to 0.75 vdd (100 mV
+# cell) and 0.64 to 0.71 vdd (200 mV cell) at tt, ss_cold and ff_hot just
+# before it flipped through the driver. The wordline runs from 150 mV above
+# vdd, below the grid's lowest catch (-144 mV at ff, 1.4 V and 125 C), to
+# 300 mV below it.
+Q_FRACTION = 0.7
+DRIVER_UNDERDRIVES = (-0.15, 0.30)
+DRIVER_STEP = 5e-3
+DRIVER_FILE = "driver.dat"
+
 
 # ---------------------------------------------------------------------------
 # Deck
@@ -64,6 +76,22 @@ def trip_deck(header, netlist, vdd, underdrives):
     return "\n".join(lines)
 
 
+def driver_deck(header, netlist, vdd):
+    """WBL through the column's write driver, the cell's Q held, wordline swept down."""
+    lines = opening("model write-driver bench", header, netlist)
+    lines += ["vdd    vdd    0 {vdd}", "vwwl   wwl    0 {vdd}",
+              f"vq     xcell.q 0 {Q_FRACTION * vdd:.6f}", "",
+              "xcell  wwl 0 wbl wblb vdd vdd 0 bitcell", "",
+              "* D at 0, WCLK and PU_N high: WBL pulled low, WBLB held at vdd",
+              "xwrite wbl wblb 0 vdd vdd vdd 0 write_driver", ""]
+    lowest, highest = DRIVER_UNDERDRIVES
+    commands = ["set wr_singlescale", "set wr_vecnames",
+                f"dc vwwl {vdd - lowest:.6f} {vdd - highest:.6f} {-DRIVER_STEP:g}",
+                f"wrdata {DRIVER_FILE} v(wwl) v(wbl)"]
+    lines += control(commands)
+    return "\n".join(lines)
+
+
 # ---------------------------------------------------------------------------
 # Trips
 # ---------------------------------------------------------------------------
@@ -89,6 +117,19 @@ def trips(folder, underdrives):
     return found
 
 
+def driven_bitline(path, vdd):
+    """(underdrives, WBL levels) of the write-driver sweep, V."""
+    sweep = load_sweep(path, ["v(wwl)", "v(wbl)"])
+    underdrives = vdd - sweep["v(wwl)"]
+    lowest, highest = DRIVER_UNDERDRIVES
+    tolerance = DRIVER_STEP / 2
+    if not (abs(underdrives[0] - lowest) < tolerance
+            and abs(underdrives[-1] - highest) < tolerance):
+        raise ScreenError(f"{path}: wordline runs from dV {underdrives[0]:.4f} to "
+                          f"{underdrives[-1]:.4f} V, not {lowest:g} to {highest:g} V")
+    return underdrives, sweep["v(wbl)"]
+
+
 def written_margins(underdrives, found):
     """Underdrives and margins, the lower trip, of the points where both writes flip.
 
@@ -106,16 +147,21 @@ def written_margins(underdrives, found):
 # Figures
 # ---------------------------------------------------------------------------
 
-def figures(underdrives, found):
+def figures(underdrives, found, driven):
     """Printed figures of one point, in their printed units.
 
-    The fit is printed where at least screen.LEAST_POINTS underdrives write,
-    and the window where the nominal margin exceeds the specified one."""
+    driven is the write-driver sweep's (underdrives, WBL levels). The fits
+    are printed where at least screen.LEAST_POINTS underdrives write, and
+    both windows where the nominal margin exceeds the specified one."""
     zero, one = found[0]
     if zero is None or one is None:
         raise ScreenError("the nominal cell is not written at dV = 0")
     printed = {"write0_trip_mv": zero * 1e3, "write1_trip_mv": one * 1e3,
                "write_margin_mv": min(zero, one) * 1e3}
+    bitline, bitline_residuals = screen.fit_bitline(*driven)
+    printed.update(screen.bitline_to_figures(bitline))
+    printed["bitline_fit_worst_mv"] = float(np.max(np.abs(bitline_residuals))) * 1e3
+
     kept, margins = written_margins(underdrives, found)
     printed.update(fit_points=len(kept), fit_top_mv=kept[-1] * 1e3)
     if len(kept) < screen.LEAST_POINTS:
@@ -130,6 +176,13 @@ def figures(underdrives, found):
         catch, overkill = edges
         printed.update(dv_catch_mv=catch * 1e3, dv_overkill_mv=overkill * 1e3,
                        window_mv=(overkill - catch) * 1e3)
+        catch, overkill = screen.driver_window(curve, bitline)
+        lowest, highest = DRIVER_UNDERDRIVES
+        if not lowest <= catch <= overkill <= highest:
+            raise ScreenError(f"driver edges {catch * 1e3:.1f} and {overkill * 1e3:.1f} mV "
+                              f"outside the driver sweep, {lowest:g} to {highest:g} V")
+        printed.update(dv_catch_driver_mv=catch * 1e3, dv_overkill_driver_mv=overkill * 1e3,
+                       window_driver_mv=(overkill - catch) * 1e3)
     return printed
 
 
@@ -153,12 +206,15 @@ def environment():
 def main():
     try:
         folder, header, netlist, vdd = environment()
-        log = spice.run(trip_deck(header, netlist, vdd, UNDERDRIVES), folder)
-        printed = figures(UNDERDRIVES, trips(folder, UNDERDRIVES))
-        cost = run_figures(log)
-        if cost is None or cost[1] is None:
-            raise SimulationError("run log has no iteration count")
-        printed.update(iterations=cost[1], analysis_s=cost[0])
+        logs = [spice.run(trip_deck(header, netlist, vdd, UNDERDRIVES), folder),
+                spice.run(driver_deck(header, netlist, vdd), folder / "driver")]
+        printed = figures(UNDERDRIVES, trips(folder, UNDERDRIVES),
+                          driven_bitline(folder / "driver" / DRIVER_FILE, vdd))
+        costs = [run_figures(log) for log in logs]
+        if any(cost is None or cost[1] is None for cost in costs):
+            raise SimulationError("a run log has no iteration count")
+        printed.update(iterations=sum(cost[1] for cost in costs),
+                       analysis_s=sum(cost[0] for cost in costs))
     except (SimulationError, MarginError, ScreenError, CostError, OSError) as error:
         print(f"model.screen_bench: {error}", file=sys.stderr)
         return 1

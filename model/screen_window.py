@@ -3,12 +3,13 @@
 # ---------------------------------------------------------------------------
 """Run as `python3 -m model.screen_window` from the project root (make screen-window).
 
-The write-trip block bench runs through `signoff sim` at every point of the
-shmoo's grid and at the five corners at 1.08 V, and the cell-level screen
-bench of the macro's configuration at two of those corners.
+The write-trip and write-driver block bench runs through `signoff sim` at
+every point of the shmoo's grid and at the five corners at 1.08 V, and the
+cell-level screen bench of the macro's configuration at two of those corners.
 """
 
 import argparse
+import io
 import json
 import math
 import re
@@ -17,6 +18,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from meas.screen import SCREEN_DV_MV
 from model import screen, shmoo
 from model.shmoo import point_key
 
@@ -29,8 +31,8 @@ BENCH = "screen_blocks"
 CHECK_BENCH = "screen_cell"
 
 # The shmoo's grid with the screen supply added. Its 250 block runs and the
-# five corners took about 10 CPU minutes and the two cell-level runs 41 s,
-# 6 minutes in all at 2 at a time.
+# five corners took about 12 CPU minutes and the two cell-level runs 42 s,
+# 7.5 minutes in all at 2 at a time.
 PROCESSES = shmoo.PROCESSES
 SCREEN_SUPPLY = 1.08
 SUPPLIES = sorted(shmoo.SUPPLIES + [SCREEN_SUPPLY])
@@ -51,7 +53,8 @@ class WindowError(Exception):
 # ---------------------------------------------------------------------------
 
 def configuration(folder):
-    """The macro's configuration with its benches replaced by the write-trip block bench."""
+    """The macro's configuration with its benches replaced by the write-trip and
+    write-driver block bench."""
     text = SOURCE.read_text()
     tables = re.split(r"(?m)^(?=\[)", text)
     kept = [table for table in tables
@@ -59,7 +62,7 @@ def configuration(folder):
     benches = f"""
 [[bench]]
 name    = "{BENCH}"
-cell    = "bitcell"
+cell    = ["bitcell", "write_driver"]
 command = "python3 -m model.screen_bench"
 """
     folder.mkdir(parents=True, exist_ok=True)
@@ -201,37 +204,56 @@ def check_runs(folder, jobs, reuse, corners):
 # Window
 # ---------------------------------------------------------------------------
 
-def judge(figures):
+KINDS = ("driver", "ideal")
+
+# printed names of the cell-level screen bench
+TRANSISTOR_FIGURES = {"driver": ("dv_catch_mv", "dv_overkill_mv"),
+                      "ideal":  ("dv_catch_ideal_mv", "dv_overkill_ideal_mv")}
+
+
+def judge(figures, kind):
     """(catch, no overkill) underdrives of one point, V, or None without a window.
 
-    A point without the fit has no window only if its nominal margin is not
-    above the specified one, as the fit's points then run out below it."""
+    kind is "driver" for the window through the column's write driver and
+    "ideal" for the cell's own, with WBL held at 0 V. A point without the
+    fit has no window only if its nominal margin is not above the specified
+    one, as the fit's points then run out below it."""
+    if kind not in KINDS:
+        raise WindowError(f"no window of kind {kind!r}")
     if "k1" not in figures:
         if "write_margin_mv" not in figures:
             raise WindowError(f"point printed neither the fit nor write_margin_mv: {figures}")
         if figures["write_margin_mv"] * 1e-3 > screen.SPECIFIED:
             raise WindowError(f"no fit at a write margin of {figures['write_margin_mv']} mV")
         return None
-    return screen.window(screen.from_figures(figures))
+    curve = screen.from_figures(figures)
+    if kind == "ideal":
+        return screen.window(curve)
+    return screen.driver_window(curve, screen.bitline_from_figures(figures))
 
 
 def transistor_judge(figures):
-    """(catch, no overkill) underdrives, V, of one cell-level screen run."""
+    """Both windows of one cell-level screen run, (catch, no overkill) in V by kind.
+
+    The driver's edges may lie below zero, the cell's own may not."""
     if isinstance(figures, str):
         raise WindowError(f"{CHECK_BENCH} run failed: {figures}")
-    names = ("dv_catch_ideal_mv", "dv_overkill_ideal_mv")
+    names = [name for kind in KINDS for name in TRANSISTOR_FIGURES[kind]]
     missing = [name for name in names if name not in figures]
     if missing:
         raise WindowError(f"{CHECK_BENCH} run printed no {', '.join(missing)}")
-    values = tuple(figures[name] * 1e-3 for name in names)
-    if not all(math.isfinite(value) and value >= 0 for value in values):
-        raise WindowError(f"{CHECK_BENCH} figures out of range: {figures}")
-    return values
+    windows = {kind: tuple(figures[name] * 1e-3 for name in TRANSISTOR_FIGURES[kind])
+               for kind in KINDS}
+    if not all(math.isfinite(value) for edges in windows.values() for value in edges):
+        raise WindowError(f"{CHECK_BENCH} figures not finite: {figures}")
+    if min(windows["ideal"]) < 0:
+        raise WindowError(f"{CHECK_BENCH} ideal-bitline edge below zero: {figures}")
+    return windows
 
 
-def common_window(grid, process, supply):
+def common_window(grid, process, supply, kind="driver"):
     """(highest catch, lowest no overkill) over the temperatures, V, or None."""
-    edges = [judge(grid[point_key(process, supply, temperature)])
+    edges = [judge(grid[point_key(process, supply, temperature)], kind)
              for temperature in TEMPERATURES]
     if any(edge is None for edge in edges):
         return None
@@ -239,64 +261,86 @@ def common_window(grid, process, supply):
 
 
 def draw(grid, checked, path):
+    """Driver window in the top row of panels, the cell's own in the bottom row.
+
+    checked holds, by corner, the model's and the transistors' windows by kind."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from PIL import Image
 
     colours = dict(zip(TEMPERATURES, ["#2c7bb6", "#00a6ca", "#7fbf3f", "#f39c12", "#d7191c"]))
-    figure, axes = plt.subplots(1, len(PROCESSES), figsize=(11, 4.4), sharey=True)
-    for axis, (process, corner) in zip(axes, PROCESSES):
-        for temperature in TEMPERATURES:
-            supplies, catches, overkills = [], [], []
-            for supply in SUPPLIES:
-                edges = judge(grid[point_key(process, supply, temperature)])
-                if edges is not None:
-                    supplies.append(supply)
-                    catches.append(edges[0] * 1e3)
-                    overkills.append(edges[1] * 1e3)
-            colour = colours[temperature]
-            axis.plot(supplies, catches, "-o", color=colour, markersize=2.5, linewidth=1,
-                      label=f"{temperature:g} C")
-            axis.plot(supplies, overkills, "--o", color=colour, markersize=2.5, linewidth=1)
+    rows = {"driver": 1.0, "ideal": 0.55}
+    figure, axes = plt.subplots(len(rows), len(PROCESSES), figsize=(11, 7.2), sharex=True,
+                                sharey="row", gridspec_kw={"height_ratios": [3, 2]})
+    for row, (kind, strength) in zip(axes, rows.items()):
+        for axis, (process, corner) in zip(row, PROCESSES):
+            for temperature in TEMPERATURES:
+                supplies, catches, overkills = [], [], []
+                for supply in SUPPLIES:
+                    edges = judge(grid[point_key(process, supply, temperature)], kind)
+                    if edges is not None:
+                        supplies.append(supply)
+                        catches.append(edges[0] * 1e3)
+                        overkills.append(edges[1] * 1e3)
+                colour = colours[temperature]
+                axis.plot(supplies, catches, "-o", color=colour, alpha=strength,
+                          markersize=2.5, linewidth=1, label=f"{temperature:g} C")
+                axis.plot(supplies, overkills, "--o", color=colour, alpha=strength,
+                          markersize=2.5, linewidth=1)
 
-        # window common to every temperature
-        shared = [(supply, common_window(grid, process, supply)) for supply in SUPPLIES]
-        shared = [(supply, edges) for supply, edges in shared if edges is not None]
-        if shared:
-            axis.fill_between([supply for supply, _ in shared],
-                              [edges[0] * 1e3 for _, edges in shared],
-                              [edges[1] * 1e3 for _, edges in shared],
-                              where=[edges[1] > edges[0] for _, edges in shared],
-                              color="#9fd89f", alpha=0.35, linewidth=0)
-        axis.axvline(SCREEN_SUPPLY, color="black", linestyle=":", linewidth=1)
-        if corner in checked:
-            model, simulated = checked[corner]
-            if model is not None:
-                axis.plot([SCREEN_SUPPLY] * 2, [edge * 1e3 for edge in model], "o",
-                          color="black", fillstyle="none", markersize=6)
-            axis.plot([SCREEN_SUPPLY] * 2, [edge * 1e3 for edge in simulated], "kx",
-                      markersize=6, markeredgewidth=1.5)
-        axis.set_xlim(SUPPLIES[0] - 0.03, SUPPLIES[-1] + 0.03)
+            # window common to every temperature
+            shared = [(supply, common_window(grid, process, supply, kind))
+                      for supply in SUPPLIES]
+            shared = [(supply, edges) for supply, edges in shared if edges is not None]
+            if shared:
+                axis.fill_between([supply for supply, _ in shared],
+                                  [edges[0] * 1e3 for _, edges in shared],
+                                  [edges[1] * 1e3 for _, edges in shared],
+                                  where=[edges[1] > edges[0] for _, edges in shared],
+                                  color="#9fd89f", alpha=0.35 * strength, linewidth=0)
+            axis.axvline(SCREEN_SUPPLY, color="black", linestyle=":", linewidth=1)
+            axis.axhline(0, color="grey", linewidth=0.6)
+            if kind == "driver":
+                axis.axhline(SCREEN_DV_MV, color="#7b3294", linestyle="-.", linewidth=1)
+            if corner in checked:
+                model, simulated = checked[corner]
+                if model[kind] is not None:
+                    axis.plot([SCREEN_SUPPLY] * 2, [edge * 1e3 for edge in model[kind]], "o",
+                              color="black", fillstyle="none", markersize=6)
+                axis.plot([SCREEN_SUPPLY] * 2, [edge * 1e3 for edge in simulated[kind]], "kx",
+                          markersize=6, markeredgewidth=1.5)
+            axis.set_xlim(SUPPLIES[0] - 0.03, SUPPLIES[-1] + 0.03)
+            axis.tick_params(labelsize=7)
+            axis.grid(True, linewidth=0.3)
+        row[0].set_ylabel(f"{'Through the write driver' if kind == 'driver' else 'WBL at 0 V'}"
+                          "\nwrite-wordline underdrive dV (mV)", fontsize=7)
+    for axis, (process, _) in zip(axes[0], PROCESSES):
         axis.set_title(process, fontsize=9)
+    for axis in axes[-1]:
         axis.set_xlabel("VDD (V)", fontsize=7)
-        axis.tick_params(labelsize=7)
-        axis.grid(True, linewidth=0.3)
-    axes[0].set_ylabel("write-wordline underdrive dV (mV)", fontsize=7)
-    axes[0].legend(fontsize=6, loc="upper left")
+    axes[0][0].legend(fontsize=6, loc="lower left")
     crosses = ""
     if checked:
-        crosses = (" At " + " and ".join(checked) + ", 1.08 V and the corner's own "
-                   "temperature: the model (circles) and the cell-level screen bench (crosses).")
-    figure.suptitle("Model screen window. Solid: catch, the dV from which a cell of 100 mV "
-                    "write margin is no longer written. Dashed: no overkill, the largest dV\n"
-                    "at which a cell of 200 mV is still written. Green: the window common to "
-                    "every temperature. Dotted: 1.08 V. No edge is drawn where the nominal\n"
-                    f"cell's margin is at most 200 mV.{crosses}",
-                    fontsize=8)
+        crosses = (" At " + " and ".join(checked) + ", 1.08 V and the corner's own temperature: "
+                   "the model (circles) and the cell-level screen bench (crosses).")
+    figure.suptitle("Model screen window. Top: the macro's, with WBL pulled low by the column's "
+                    "write driver. Bottom, lighter: the cell's own, with WBL at 0 V.\n"
+                    "Solid: catch, the dV from which a cell of 100 mV write margin is no longer "
+                    "written. Dashed: no overkill, the largest dV at which a cell of 200 mV\n"
+                    "is still written. Green: the window common to every temperature. "
+                    f"Dotted: 1.08 V. Dash-dotted: the screen level, {SCREEN_DV_MV} mV. "
+                    "No edge is drawn where the\nnominal cell's margin is at most 200 mV."
+                    f"{crosses}", fontsize=8)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=90)
+
+    # a palette of 128 colours keeps the two rows of panels a small file
+    buffer = io.BytesIO()
+    figure.savefig(buffer, dpi=90)
     plt.close(figure)
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=128).save(path, optimize=True)
     if path.stat().st_size > LARGEST_PLOT:
         raise WindowError(f"{path} is {path.stat().st_size} bytes")
 
@@ -310,46 +354,88 @@ def shown(edges, index):
 
 
 def grid_table(grid):
-    lines = ["| Process | Temp (C) | VDD (V) | Nominal margin (mV) | Catch (mV) "
-             "| No overkill (mV) |", "|---|---|---|---|---|---|"]
+    lines = ["| Process | Temp (C) | VDD (V) | Nominal margin (mV) | VB0 (mV) | Catch (mV) "
+             "| No overkill (mV) | Catch, 0 V (mV) | No overkill, 0 V (mV) |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for process, _ in PROCESSES:
         for temperature in TEMPERATURES:
             for supply in SUPPLIES:
                 figures = grid[point_key(process, supply, temperature)]
-                edges = judge(figures)
+                driver, ideal = judge(figures, "driver"), judge(figures, "ideal")
                 lines.append(f"| {process} | {temperature:g} | {supply:.2f} | "
-                             f"{figures['write_margin_mv']:.1f} | {shown(edges, 0)} | "
-                             f"{shown(edges, 1)} |")
+                             f"{figures['write_margin_mv']:.1f} | "
+                             f"{figures.get('vb0_mv', math.nan):.1f} | {shown(driver, 0)} | "
+                             f"{shown(driver, 1)} | {shown(ideal, 0)} | {shown(ideal, 1)} |")
+    return "\n".join(lines) + "\n"
+
+
+def bitline_table(found, checks, corners):
+    """The model's WBL against the transistors' just before each boundary cell flips."""
+    lines = ["| Corner | Temp (C) | Cell | dV, transistors (mV) | WBL, model (mV) "
+             "| WBL, transistors (mV) | Difference |", "|---|---|---|---|---|---|---|"]
+    for corner in CHECKS:
+        bitline = screen.bitline_from_figures(found[corner])
+        for cell in ("catch", "overkill"):
+            names = (f"dv_{cell}_mv", f"wbl_{cell}_mv")
+            if isinstance(checks[corner], str) or not all(name in checks[corner]
+                                                          for name in names):
+                raise WindowError(f"{CHECK_BENCH} at {corner} printed no {' or '.join(names)}")
+            underdrive, simulated = (checks[corner][name] for name in names)
+            model = screen.bitline_level(bitline, underdrive * 1e-3) * 1e3
+            lines.append(f"| {corner} | {corners[corner][2]:g} | {cell} | {underdrive:.1f} | "
+                         f"{model:.1f} | {simulated:.1f} | {model - simulated:+.1f} |")
+    return "\n".join(lines) + "\n"
+
+
+def common_table(grid):
+    lines = [f"| Process | VDD (V) | Catch (mV) | No overkill (mV) | Window (mV) "
+             f"| Holds {SCREEN_DV_MV} mV |", "|---|---|---|---|---|---|"]
+    for process, _ in PROCESSES:
+        for supply in SUPPLIES:
+            edges = common_window(grid, process, supply)
+            if edges is None:
+                width, holds = "none", "no"
+            else:
+                width = f"{(edges[1] - edges[0]) * 1e3:.1f}"
+                holds = "yes" if edges[0] < SCREEN_DV_MV * 1e-3 < edges[1] else "no"
+            lines.append(f"| {process} | {supply:.2f} | {shown(edges, 0)} | {shown(edges, 1)} "
+                         f"| {width} | {holds} |")
     return "\n".join(lines) + "\n"
 
 
 def corner_rows(found, corners):
-    lines = ["| Corner | Temp (C) | Nominal margin (mV) | k1 | k2 (1/V) | Catch (mV) "
-             "| No overkill (mV) | Window (mV) |", "|---|---|---|---|---|---|---|---|"]
+    lines = ["| Corner | Temp (C) | Nominal margin (mV) | k1 | k2 (1/V) | VB0 (mV) | g1 "
+             "| g2 (1/V) | Catch (mV) | No overkill (mV) | Window (mV) | Catch, 0 V (mV) "
+             "| No overkill, 0 V (mV) |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for _, corner in PROCESSES:
         figures = found[corner]
-        edges = judge(figures)
-        window = f"{(edges[1] - edges[0]) * 1e3:.1f}" if edges is not None else "none"
+        driver, ideal = judge(figures, "driver"), judge(figures, "ideal")
+        window = f"{(driver[1] - driver[0]) * 1e3:.1f}" if driver is not None else "none"
         lines.append(f"| {corner} | {corners[corner][2]:g} | {figures['write_margin_mv']:.1f} | "
                      f"{figures.get('k1', math.nan):.4f} | "
-                     f"{figures.get('k2_per_v', math.nan):.4f} | {shown(edges, 0)} | "
-                     f"{shown(edges, 1)} | {window} |")
+                     f"{figures.get('k2_per_v', math.nan):.4f} | "
+                     f"{figures.get('vb0_mv', math.nan):.1f} | "
+                     f"{figures.get('g1', math.nan):.4f} | "
+                     f"{figures.get('g2_per_v', math.nan):.4f} | {shown(driver, 0)} | "
+                     f"{shown(driver, 1)} | {window} | {shown(ideal, 0)} | {shown(ideal, 1)} |")
     return "\n".join(lines) + "\n"
 
 
 def check_table(found, checks, corners):
-    lines = ["| Corner | Temp (C) | Catch, model (mV) | Catch, transistors (mV) | Difference "
-             "| No overkill, model (mV) | No overkill, transistors (mV) | Difference |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| Corner | Temp (C) | WBL | Catch, model (mV) | Catch, transistors (mV) "
+             "| Difference | No overkill, model (mV) | No overkill, transistors (mV) "
+             "| Difference |", "|---|---|---|---|---|---|---|---|---|"]
     for corner in CHECKS:
-        model = judge(found[corner])
-        if model is None:
-            raise WindowError(f"the model has no window at {corner}")
         simulated = transistor_judge(checks[corner])
-        lines.append(f"| {corner} | {corners[corner][2]:g} | {model[0] * 1e3:.1f} | "
-                     f"{simulated[0] * 1e3:.1f} | {(model[0] - simulated[0]) * 1e3:+.1f} | "
-                     f"{model[1] * 1e3:.1f} | {simulated[1] * 1e3:.1f} | "
-                     f"{(model[1] - simulated[1]) * 1e3:+.1f} |")
+        for kind, label in (("driver", "driver"), ("ideal", "0 V")):
+            model = judge(found[corner], kind)
+            if model is None:
+                raise WindowError(f"the model has no window at {corner}")
+            transistors = simulated[kind]
+            lines.append(f"| {corner} | {corners[corner][2]:g} | {label} | "
+                         f"{model[0] * 1e3:.1f} | {transistors[0] * 1e3:.1f} | "
+                         f"{(model[0] - transistors[0]) * 1e3:+.1f} | {model[1] * 1e3:.1f} | "
+                         f"{transistors[1] * 1e3:.1f} | {(model[1] - transistors[1]) * 1e3:+.1f} |")
     return "\n".join(lines) + "\n"
 
 
@@ -380,11 +466,15 @@ def main(argv=None):
         found = corner_runs(folder, options.jobs, options.reuse, corners)
         checks = {} if options.no_checks else check_runs(folder, options.jobs, options.reuse,
                                                          corners)
-        draw(grid, {corner: (judge(found[corner]), transistor_judge(figures))
-                    for corner, figures in checks.items()}, PLOT)
+        checked = {corner: ({kind: judge(found[corner], kind) for kind in KINDS},
+                            transistor_judge(figures))
+                   for corner, figures in checks.items()}
+        draw(grid, checked, PLOT)
         table = corner_rows(found, corners)
         if checks:
             table += "\n" + check_table(found, checks, corners)
+            table += "\n" + bitline_table(found, checks, corners)
+        table += "\n" + common_table(grid)
         minutes, iterations = cost(grid)
         extra_minutes, extra_iterations = cost(found)
     except (WindowError, screen.ScreenError, OSError, KeyError, ValueError,
