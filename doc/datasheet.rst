@@ -638,7 +638,28 @@ Rows screen_core_healthy, screen_core_no_overkill, screen_core_catch and
 screen_core_level hold these at every corner. Every verdict agrees with the
 DC edges of section 10.2.
 
-@@MARCH@@
+10.5 March in screen mode
+-------------------------
+
+``make screen`` runs the March C- controller on the transistor core at tt and
+1.08 V with VWL held at VDD - 60 mV through the whole run, at the timing
+class's step control, once on the healthy core and once with the 100 mV
+boundary cell as bit 7 of word 5 (the search of section 10.2 at tt gives it a
+test device of 1.346 um). The results are given below.
+
+=============== ======== ================ =========================================== =========
+Core            Result   DONE             FAIL                                        CPU
+=============== ======== ================ =========================================== =========
+healthy         pass     3220.27 ns, 160  stayed low                                  1573 s
+                         operations
+100 mV cell     FAIL     3220.27 ns, 160  rose at 2040.27 ns, at the read of word 5   1583 s
+                         operations       in the fourth element (down r0, w1)
+=============== ======== ================ =========================================== =========
+
+The March starts from a checkerboard, so word 5 holds 0 in bit 7. The first
+element writes 0 and the second writes 1, which the test device helps. The
+third element's write of 0 is the one the boundary cell cannot take, and the
+fourth element's read of 0 finds the 1 that it kept.
 
 10.6 Retention voltage
 ----------------------
@@ -671,7 +692,49 @@ stopped, and returns in 10 ns. All 16 words, which started as a
 checkerboard, read back right 50 ns later (256 of 256 bits, row
 retention_core).
 
-@@MODEL@@
+10.7 Screen window over supply and temperature
+---------------------------------------------
+
+The model (``model/screen.py``) fits the nominal cell's write margin against
+the underdrive, WM(dV) = WM0 - k1 dV - k2 dV^2, and the write bitline's level
+under the pass gate's current with the column's write driver pulling it low,
+VB(dV) = VB0 - g1 dV - g2 dV^2, from block runs of the bit cell and the write
+driver at each point (Q held at 0.7 VDD for the second, where the boundary
+cells stand just before they flip). A boundary cell of margin M is taken to
+follow the nominal curve shifted by M - WM0, and it is written while that
+margin exceeds VB. ``make screen-window`` runs the block bench over the
+shmoo's grid and 1.08 V at the five processes (250 runs, 13 CPU minutes) and
+draws the plot below: the macro's window through the driver on top, and the
+cell's own window with WBL at 0 V, lighter, below.
+
+.. image:: screen_window.png
+
+The model is checked on transistors at two points by bench screen_cell
+(ss_cold and ff_hot at 1.08 V), and at the other corners against the same
+bench's figures of section 10.2. It errs high at every corner, because the
+boundary cells lose margin a little faster than the nominal cell. Its WBL at
+the transistors' edges lies within 2.4 mV of theirs.
+
+========= ================== ================== ==================== ====================
+Corner    Catch, model (mV)  Catch, transistors No overkill, model   No overkill,
+                                                                     transistors
+========= ================== ================== ==================== ====================
+tt        1.8                -7.2               141.8                128.8
+ss_cold   28.9               19.8               162.3                151.3
+ff_hot    -36.8              -43.2              112.6                98.8
+sf_cold   19.3               12.3               155.6                145.8
+fs_hot    -22.5              -39.7              123.8                105.3
+========= ================== ================== ==================== ====================
+
+At 1.08 V the model's window common to every process and temperature of the
+grid runs from 28.9 mV (ss) to 109.3 mV (ff), and holds the 60 mV level. A
+window exists from 0.85 V (tt), 0.9 V (ss, sf) and 0.75 V (ff, fs) up to
+1.4 V. The 60 mV level leaves it at ff and fs at 1.4 V, where the 200 mV cell
+stops being written at 40.6 and 58.2 mV, and at fs at 0.75 V, where the
+catch edge rises to 61.9 mV, so the screen is specified at 1.08 V only. Below
+dV = 0 the margin curve is extrapolated; at 1.08 V it stays within 3 mV of
+simulated trips down to -100 mV, and at 1.4 V and 125 C it runs up to 18 mV
+high at -150 mV.
 
 10.8 What the screens do not catch
 ----------------------------------

@@ -617,3 +617,18 @@ at 1.08 V. Near the retention voltage at fs_hot the high node sits at only 76
 to 92 % of VDDA from the pull-down's leakage, so the 10 % start window of the
 hold sweeps is applied at the highest level (250 mV) alone, and at every
 level the forced node is checked to run from 0 to VDDA.
+
+12.5 March in screen mode
+-------------------------
+
+``make screen`` (``python3 -m meas.screen_march``) copies the macro's
+configuration with one command bench and runs it by ``signoff sim
+build/screen/screen.toml screen_march --corner tt --at vdd=1.08``. The bench
+finds the 100 mV boundary cell at tt (1.346 um, 99.81 mV), then runs the
+March deck twice side by side with VWL at VDD - 60 mV from the start, at the
+timing class's step control: on the healthy core, which passed (DONE at
+3220.27 ns after 160 operations, FAIL low, 1573 s of CPU), and with the
+boundary cell as bit 7 of word 5, which failed (FAIL rose at 2040.27 ns, at
+the read of word 5 in the fourth element, down r0 w1, 1583 s). A first run at
+the earlier level of 145 mV was stopped when the level moved to 60 mV, and no
+result of it is kept.

@@ -13,7 +13,6 @@ healthy core and with the boundary cell in word 5, bit 7.
 import argparse
 import contextlib
 import io
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -27,12 +26,10 @@ from meas.core_post import march as march_figures
 from meas.margins import MarginError
 from meas.waves import WaveError, edges, load_wrdata
 from model import spice
+from model.shmoo import CELLS, bench_configuration
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "screen"
-SOURCE = ROOT / "signoff" / "novatestsram.toml"
-CELLS = ('["bitcell", "rbl_precharge", "sense_latch", "write_driver", "row_decoder",\n'
-         '           "wl_driver", "input_latch", "test_mux", "clock_gen", "column"]')
 CORNER = "tt"
 SUPPLY = 1.08
 MINUTES = 150
@@ -123,20 +120,13 @@ def bench():
 # ---------------------------------------------------------------------------
 
 def configuration(folder):
-    text = SOURCE.read_text()
-    tables = re.split(r"(?m)^(?=\[)", text)
-    kept = [table for table in tables if not table.startswith(("[[bench]]", "[[fault]]", "[[spec]]"))]
-    benches = f"""
+    return bench_configuration(folder / "screen.toml", f"""
 [[bench]]
 name    = "screen_march"
 cell    = {CELLS}
 command = "python3 -m meas.screen_march --bench"
 minutes = {MINUTES}
-"""
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "screen.toml"
-    path.write_text("".join(kept).rstrip() + "\n" + benches)
-    return path
+""")
 
 
 def main(argv=None):

@@ -7,8 +7,6 @@ signoff's SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD set.
 full-core deck."""
 
 import argparse
-import json
-import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -219,12 +217,7 @@ def main(argv=None):
         print(f"# {note}")
     for name, value in printed.items():
         print(f"{name} = {value:.4g}")
-
-    # the shmoo reads each run's figures with the point they were taken at
-    point = {name.lower(): os.environ.get(name, "") for name in
-             ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP")}
-    (folder / "figures.json").write_text(json.dumps({"point": point, "figures": printed},
-                                                    indent=1) + "\n")
+    spice.write_point(folder, printed)
     return 0
 
 

@@ -4,8 +4,6 @@
 """Run as `python3 -m model.screen_bench` from the project root, with
 signoff's SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD set."""
 
-import json
-import os
 import resource
 import sys
 from pathlib import Path
@@ -187,20 +185,8 @@ def figures(underdrives, found, driven):
 
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise ScreenError(f"not set: {', '.join(missing)}")
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    for path in (header, netlist):
-        if not path.is_file():
-            raise ScreenError(f"missing: {path}")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError as error:
-        raise ScreenError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from error
-    return Path(os.environ["SIGNOFF_DIR"]).resolve() / "screen", header, netlist, vdd
+    folder, header, netlist, vdd = spice.signoff_environment()
+    return folder / "screen", header, netlist, vdd
 
 
 def main():
@@ -223,12 +209,7 @@ def main():
     printed["cpu_s"] = usage.ru_utime + usage.ru_stime
     for name, value in printed.items():
         print(f"{name} = {value:.5g}")
-
-    # the window plot reads each run's figures with the point they were taken at
-    point = {name.lower(): os.environ.get(name, "") for name in
-             ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP")}
-    (folder / "figures.json").write_text(json.dumps({"point": point, "figures": printed},
-                                                    indent=1) + "\n")
+    spice.write_point(folder, printed)
     return 0
 
 

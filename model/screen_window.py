@@ -53,22 +53,14 @@ class WindowError(Exception):
 # ---------------------------------------------------------------------------
 
 def configuration(folder):
-    """The macro's configuration with its benches replaced by the write-trip and
-    write-driver block bench."""
-    text = SOURCE.read_text()
-    tables = re.split(r"(?m)^(?=\[)", text)
-    kept = [table for table in tables
-            if not table.startswith(("[[bench]]", "[[fault]]"))]
-    benches = f"""
+    """The macro's configuration with the write-trip and write-driver block bench in
+    place of its benches."""
+    return shmoo.bench_configuration(folder / "screen_window.toml", f"""
 [[bench]]
 name    = "{BENCH}"
 cell    = ["bitcell", "write_driver"]
 command = "python3 -m model.screen_bench"
-"""
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "screen_window.toml"
-    path.write_text("".join(kept).rstrip() + "\n" + benches)
-    return path
+""")
 
 
 def corner_table(path=LIMITS):
@@ -147,7 +139,6 @@ def corner_runs(folder, jobs, reuse, corners):
 
 # signoff prints temp= and vdd= only for the values that --at sets
 RESULT_LINE = re.compile(r"^(\S+) (\S+)(?: temp=(\S+))?(?: vdd=(\S+))?: (.*)$")
-FIGURE_ITEM = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$")
 
 
 def parse_results(output, bench, corners):
@@ -167,18 +158,7 @@ def parse_results(output, bench, corners):
         _, own_supply, own_temperature = corners[corner]
         key = (corner, round(float(supply if supply else own_supply), 3),
                round(float(temperature if temperature else own_temperature), 1))
-        items = [FIGURE_ITEM.match(item) for item in text.split(", ")]
-        if not all(items):
-            points[key] = text
-            continue
-        figures = {}
-        for item in items:
-            name, value = item.groups()
-            try:
-                figures[name] = float(value)
-            except ValueError as error:
-                raise WindowError(f"{name} is not a number: {value!r}") from error
-        points[key] = figures
+        points[key] = shmoo.result_figures(text, WindowError)
     return points
 
 

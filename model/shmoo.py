@@ -55,22 +55,24 @@ class ShmooError(Exception):
 # Runs
 # ---------------------------------------------------------------------------
 
+def bench_configuration(path, benches):
+    """The macro's configuration written to path, its benches and faults replaced by
+    benches (TOML text)."""
+    tables = re.split(r"(?m)^(?=\[)", SOURCE.read_text())
+    kept = [table for table in tables if not table.startswith(("[[bench]]", "[[fault]]"))]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join(kept).rstrip() + "\n" + benches)
+    return path
+
+
 def configuration(folder):
-    """The macro's configuration with its benches replaced by the model's block bench."""
-    text = SOURCE.read_text()
-    tables = re.split(r"(?m)^(?=\[)", text)
-    kept = [table for table in tables
-            if not table.startswith(("[[bench]]", "[[fault]]"))]
-    benches = f"""
+    """The macro's configuration with the model's block bench in place of its benches."""
+    return bench_configuration(folder / "shmoo.toml", f"""
 [[bench]]
 name    = "model_blocks"
 cell    = {CELLS}
 command = "python3 -m model.bench --blocks"
-"""
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "shmoo.toml"
-    path.write_text("".join(kept).rstrip() + "\n" + benches)
-    return path
+""")
 
 
 def sweep(config, bench, corners, supplies, temperatures, folder, jobs):
@@ -134,19 +136,23 @@ def parse_results(output, bench, processes):
         if corner not in processes:
             raise ShmooError(f"result of an unknown corner: {line.strip()}")
         key = point_key(processes[corner], supply, temperature)
-        items = [FIGURE_ITEM.match(item) for item in text.split(", ")]
-        if not all(items):
-            points[key] = text
-            continue
-        figures = {}
-        for item in items:
-            name, value = item.groups()
-            try:
-                figures[name] = float(value)
-            except ValueError as error:
-                raise ShmooError(f"{name} is not a number: {value!r}") from error
-        points[key] = figures
+        points[key] = result_figures(text, ShmooError)
     return points
+
+
+def result_figures(text, error):
+    """Figures of one result line's text, or the text itself for a failed run."""
+    items = [FIGURE_ITEM.match(item) for item in text.split(", ")]
+    if not all(items):
+        return text
+    figures = {}
+    for item in items:
+        name, value = item.groups()
+        try:
+            figures[name] = float(value)
+        except ValueError as exception:
+            raise error(f"{name} is not a number: {value!r}") from exception
+    return figures
 
 
 def check_points():

@@ -2,6 +2,7 @@
 # spice.py  -  ngspice runs of the model's decks
 # ---------------------------------------------------------------------------
 
+import json
 import os
 import re
 import shutil
@@ -102,3 +103,12 @@ def cpu_seconds(log):
     if not match:
         raise SimulationError("run log has no rusage time")
     return float(match.group(1))
+
+
+def write_point(folder, printed):
+    """figures.json beside a block run: the point signoff ran it at and its figures,
+    which the shmoo and the screen window read back."""
+    point = {name.lower(): os.environ.get(name, "") for name in
+             ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP")}
+    (Path(folder) / "figures.json").write_text(
+        json.dumps({"point": point, "figures": printed}, indent=1) + "\n")

@@ -331,7 +331,7 @@ CI, 225 block runs and six access runs, about 60 CPU minutes):
 The screens (datasheet section 10): the cell-level window, the whole-core
 screen and the retention run at one corner, then, outside CI, the March in
 screen mode on the transistor core at tt and 1.08 V (twice, healthy and with
-the 100 mV boundary cell, about 40 CPU minutes) and the model's screen
+the 100 mV boundary cell, about 53 CPU minutes, side by side) and the model's screen
 window over supply and temperature:
 
     make && signoff sim signoff/novatestsram.toml screen_cell screen_core --corner tt --at vdd=1.08
