@@ -556,9 +556,11 @@ width a search sets so that the cell's write margin at 1.08 V is 200 mV
 must still write the first (no overkill) and must fail the second (catch). A
 cell counts as written when it flips with its write bitline pulled low by the
 column's own write driver, because the driver's two series NMOS let the
-bitline rise by tens of millivolts under a boundary cell's current. With an
-ideal bitline at 0 V the window would lie about 100 mV higher, and its middle
-overkills the 200 mV cell on the whole core (design notes section 12.2).
+bitline rise under a boundary cell's current (at tt to 101.5 mV under the
+100 mV cell and to 66.4 mV under the 200 mV cell, just before each flips).
+With an ideal bitline at 0 V the window edges would lie 44 to 138 mV higher,
+and the middle of that window overkills the 200 mV cell on the whole core
+(design notes section 12.2).
 
 The table below gives the window edges of bench screen_cell (``signoff sim
 signoff/novatestsram.toml screen_cell --corner
