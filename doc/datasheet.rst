@@ -207,11 +207,12 @@ runs the test pins settle at least 9.7 ns before and change no sooner than
 6 Supply current
 ================
 
-The supply current is averaged over the readback pattern (a checkerboard and
-its inverse written and read at 50 MHz), and the standby current over 200 ns
-with the clock stopped, the wordlines low and the precharge on. The figures
-below come from the whole run of ``signoff run signoff/novatestsram.toml`` in
-``.ci/run``, with the extracted column. The specification sets 150 uA and
+The supply current is the sum of the currents into VDD, VDDA and VWL,
+averaged over the readback pattern (a checkerboard and its inverse written
+and read at 50 MHz), and the standby current over 200 ns with the clock
+stopped, the wordlines low and the precharge on. The figures below come from
+the whole run of ``signoff run signoff/novatestsram.toml`` in ``.ci/run``,
+with the extracted column. The specification sets 150 uA and
 200 nA at tt. The readback bench runs at a reltol of 2e-3, which moves its
 average current by at most 0.7 % against ngspice's default (section 11 of the
 design notes), and the standby bench keeps the default.
@@ -220,10 +221,19 @@ design notes), and the standby bench keeps the default.
 Figure                  tt           ss_cold      ff_hot       sf_cold      fs_hot
 ======================= ============ ============ ============ ============ ============
 active current (uA)     61.8         54.4         77.3         55.3         56.7
+active, VDD (uA)        59.9         52.7         74.0         53.3         54.7
+active, VDDA (uA)       0.91         0.86         1.84         1.02         1.03
+active, VWL (uA)        1.03         0.92         1.50         0.94         0.96
 standby current (nA)    34.2                      2978
-standby, array (nA)     13.8                      912
-standby, periphery (nA) 20.4                      2066
+standby, VDD (nA)       18.6                      1734
+standby, VDDA (nA)      13.8                      912
+standby, VWL (nA)       1.8                       332
 ======================= ============ ============ ============ ============ ============
+
+Before VWL had a pin of its own the write-wordline drivers were fed from VDD.
+The split leaves the totals unchanged: the whole run of revision 70d6635 gave
+the same active current at every corner and the same standby currents, with
+VDD then carrying what VWL carries now.
 
 The standby current per bit at ff_hot is 11.63 nA, which misses the stretch
 goal of 1 nA a bit. Meeting it needs longer cell devices and stacked or long
@@ -518,8 +528,9 @@ corner reads within 5.0 ns down to 0.9 V at -40 C.
 Two supplies let a tester move part of the macro alone and fail parts that
 would pass the March at nominal levels: VWL sets the high level of the write
 wordlines (the underdrive screen), and VDDA feeds the array alone (the
-retention screen). Both are tied to VDD in use. Every figure in this section
-is taken at VDD = 1.08 V, where the write margin is defined.
+retention screen). Both are tied to VDD in use. The figures of this section
+are taken at VDD = 1.08 V, where the write margin is defined, except those
+of VWL above VDD, which are taken at each corner's own supply.
 
 10.1 VWL range and power-up
 ---------------------------
@@ -529,16 +540,16 @@ n-well on VDD, and the NAND before it runs from VDD. VWL must stay at or
 below VDD and must not rise before VDD. With VDD down and VWL up, every
 driver input sits low and every write wordline follows VWL, and a VWL above
 VDD forward-biases the drivers' source junctions. The figures below come
-from the bench wl_supply (``signoff sim signoff/novatestsram.toml wl_supply
---corner tt,ss_cold,ff_hot,sf_cold,fs_hot --at vdd=1.08``), a driver with the
-16 cells and 30 fF of one row, on the schematics.
+from the bench wl_supply, a driver with the 16 cells and 30 fF of one row,
+on the schematics, in the whole run of ``signoff run
+signoff/novatestsram.toml`` in ``.ci/run``.
 
 ======================================================== ====== ======= ====== ======= ======
 Figure                                                   tt     ss_cold ff_hot sf_cold fs_hot
 ======================================================== ====== ======= ====== ======= ======
 WCLK to selected WWL at 90 % of VWL = VDD - 60 mV (ps)   261    333     206    247     283
-highest unselected WWL, VWL = VDD + 0.1 V (mV)           1.8    1.6     2.3    1.8     1.9
-current into VWL, VDD + 0.1 V, one driver idle (nA)      3.5    0.8     217    1.4     16.6
+highest unselected WWL, VWL = VDD + 0.1 V (mV)           1.98   1.59    1.75   1.78    1.92
+current into VWL, VDD + 0.1 V, one driver idle (nA)      3.9    0.8     257    1.4     16.6
 ======================================================== ====== ======= ====== ======= ======
 
 Rows wl_screen_rise (at most 1000 ps) and wl_over_vdd (at most 50 mV) hold

@@ -632,3 +632,17 @@ boundary cell as bit 7 of word 5, which failed (FAIL rose at 2040.27 ns, at
 the read of word 5 in the fourth element, down r0 w1, 1583 s). A first run at
 the earlier level of 145 mV was stopped when the level moved to 60 mV, and no
 result of it is kept.
+
+12.6 A planted fault that voided the cell bench
+-----------------------------------------------
+
+The first clean-clone run with the write margin against the wordline level
+in the cell bench failed its faults check: under pull_up_wide (bit-cell
+pull-ups 0.30 um wide at minimum length), sample 47 at sf_cold could not be
+written at dV = 200 mV with the write bitline down to -0.1 VDD, the post
+script stopped on it, and the run gave no write margin at all, so the row
+could not fail. A level that a cell cannot take is now printed as a comment
+and its figure, which no row reads, is left out, while a cell that the
+supply-level write cannot flip still stops the run. Under the fault all 250
+runs then gave their figures and write_margin fell to 98.9 mV (sf_cold,
+sample 47), against 200 mV.

@@ -5,7 +5,7 @@
 import os
 import sys
 
-from meas.margins import (MarginError, butterfly_snm, check_forcing, check_start, load_sweep,
+from meas.margins import (MarginError, NoFlipError, butterfly_snm, check_forcing, check_start, load_sweep,
                           retention_voltage, signed_snm, write_trip)
 
 Q = "v(xcell.q)"
@@ -82,9 +82,17 @@ def main():
 
         # Wordline drop sweeps start below vdd, so vdd comes from the full sweep
         vdd = write0["v(wbl)"][0]
+        # A cell that the lowered wordline cannot write down to the sweep's
+        # floor (a planted fault does this) leaves that level's figure out,
+        # which no row reads, so the rows' own figures still stand.
         drops = []
         for drop in WORDLINE_DROPS_MV:
-            *_, drop0, drop1 = write_trips(folder, f"_dv{drop}", f" at dV {drop} mV", vdd)
+            try:
+                *_, drop0, drop1 = write_trips(folder, f"_dv{drop}", f" at dV {drop} mV", vdd)
+            except NoFlipError:
+                print(f"# write_margin_dv{drop}_mv: not written with the write bitline "
+                      f"down to -0.1 VDD")
+                continue
             drops.append((drop, min(drop0, drop1)))
 
         retention_level, screen_margin = retention(folder)

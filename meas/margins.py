@@ -17,6 +17,10 @@ class MarginError(ValueError):
     pass
 
 
+class NoFlipError(MarginError):
+    """A write sweep whose cell holds to the sweep's end."""
+
+
 # ---------------------------------------------------------------------------
 # Sweep files
 # ---------------------------------------------------------------------------
@@ -233,7 +237,7 @@ def write_trip(bitline, low_side, high_side, vdd=None):
     gap = low_side - high_side
     flipped = np.nonzero(gap <= 0)[0]
     if flipped.size == 0:
-        raise MarginError("write sweep: cell never flips")
+        raise NoFlipError("write sweep: cell never flips")
     index = flipped[0]
 
     # The last point must hold the written state

@@ -413,14 +413,27 @@ def test_post_fails_on_missing_sweep(tmp_path):
     assert "write_margin_mv" not in result.stdout
 
 
-def test_post_fails_when_a_drop_write_never_flips(tmp_path):
+def test_post_leaves_out_a_drop_write_that_never_flips(tmp_path):
     fill_run_folder(tmp_path)
     bitline = np.linspace(0.648, -0.108, 351)
     save(tmp_path / "cell_write1_dv200.dat", ["v-sweep", "v(wblb)", Q, QB],
          bitline / 1.08, bitline, np.full_like(bitline, 0.06), np.full_like(bitline, 1.08))
     result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result)
+    assert "write_margin_dv200_mv" not in figures
+    assert "write_margin_dv150_mv" in figures and "write_margin_mv" in figures
+    assert "# write_margin_dv200_mv: not written" in result.stdout
+
+
+def test_post_fails_when_the_supply_write_never_flips(tmp_path):
+    fill_run_folder(tmp_path)
+    bitline = np.linspace(1.08, 0.0, 1081)
+    save(tmp_path / "cell_write1.dat", ["v-sweep", "v(wblb)", Q, QB],
+         bitline / 1.08, bitline, np.full_like(bitline, 0.06), np.full_like(bitline, 1.08))
+    result = run_post(tmp_path)
     assert result.returncode != 0
-    assert "write_margin_dv200_mv" not in result.stdout
+    assert "write_margin_mv" not in result.stdout
 
 
 def test_post_fails_on_missing_retention_level(tmp_path):

@@ -132,12 +132,14 @@ with the access bench on the transistor core at ss and ff.
 ## 2 Results
 
 The figures below come from the whole run of `signoff run
-signoff/novatestsram.toml` in `.ci/run` on a clean clone of revision 70d6635,
-held to 6 cores (SIGNOFF PASS, 27 of 27 rows met, and all three planted
-faults caught). The commits after it change documents only. The functional
+signoff/novatestsram.toml` in `.ci/run` on a clean clone of revision ab48e0a,
+held to 6 cores (SIGNOFF PASS, 37 of 37 rows met, and all four planted
+faults caught). The commits after it change documents only. Every row that
+stood before the write wordlines got their own supply VWL gave the same
+figure in this run as in the whole run of revision 70d6635 (the table
+"Before and after" below). The functional
 benches (readback, walking, long_high, start and the March) run at the looser
-step control of section 5, and their figures moved as stated there.
-Every full-core bench
+step control of section 5. Every full-core bench
 simulates the extracted column in all 16 places and the rest of the core from
 its schematic netlists (leaf cells netlisted from xschem, the kit's junction
 areas, and estimated wire loads as the kit's cparasitic in the array and the
@@ -214,9 +216,55 @@ Further figures of the same run are listed below.
 | clk_to_q_ns (access) | 1.058 | 1.840 | 0.739 | 1.432 | 1.382 |
 | undriven_wbl_min_pct (access) | 86.1 | 87.7 | 83.9 | 87.2 | 84.8 |
 | idd_avg_ua (readback) | 61.8 | 54.4 | 77.3 | 55.3 | 56.7 |
-| idd_na, array and periphery (standby) | 34.2 (13.8, 20.4) | | 2978 (912, 2066) | | |
+| of which VDD, VDDA, VWL | 59.9, 0.91, 1.03 | 52.7, 0.86, 0.92 | 74.0, 1.84, 1.50 | 53.3, 1.02, 0.94 | 54.7, 1.03, 0.96 |
+| idd_na (standby) | 34.2 | | 2978 | | |
+| of which VDD, VDDA, VWL | 18.6, 13.8, 1.8 | | 1734, 912, 332 | | |
 | rbl_min_mv, 50 ns read of 1 (long_high) | | | 1318 | | 1079 |
-| readback CPU seconds, time points | 475, 5591 | 528, 5499 | 464, 5594 | 465, 5348 | 491, 5556 |
+| readback CPU seconds, time points | 517, 5591 | 542, 5497 | 494, 5594 | 495, 5348 | 505, 5556 |
+
+The write-wordline drivers take their high level from VWL since this
+revision, and the supply rows add its current to those of VDD and VDDA. The
+table below sets the figures of the previous landing's whole run (revision
+70d6635, VWL then part of VDD) beside this one's. Every row's figure is
+equal; the readback took 5497 time points at ss_cold against 5499.
+
+| Row | Before (70d6635) | After (ab48e0a) |
+|-----|------------------|-----------------|
+| readback_typ, readback | 512 | 512 |
+| access_slow, access_worst | 1.840 ns | 1.840 ns |
+| hold_snm, write_margin | 313.8 mV, 253.4 mV | 313.8 mV, 253.4 mV |
+| active_current | 61.8 uA (VDD 60.9, VDDA 0.91) | 61.8 uA (VDD 59.9, VDDA 0.91, VWL 1.03) |
+| standby_current | 34.2 nA (VDD 20.4, VDDA 13.8) | 34.2 nA (VDD 18.6, VDDA 13.8, VWL 1.8) |
+| leakage_per_bit (stretch) | 11.63 nA | 11.63 nA |
+| march | pass at every corner | pass at every corner |
+| model_access | 11.9 % | 11.9 % |
+| walking_ones, write_hold | 256, 64 | 256, 64 |
+| write_hold_data, write_hold_select | 1271 ps, 1335 ps | 1271 ps, 1335 ps |
+| long_high_read | 32 | 32 |
+| pullup_order, precharge_order | 704.6 ps, 129.5 ps | 704.6 ps, 129.5 ps |
+| undriven_wbl, rbl_coupling | 83.9 %, 1080 mV | 83.9 %, 1080 mV |
+| supply_blocks, start_state | 6.5 %, 528 | 6.5 %, 528 |
+| march_bench, march_reset, march_route | 0, 0, 0 | 0, 0, 0 |
+| march_setup, march_hold | 3.864 ns, 0.131 ns | 3.864 ns, 0.131 ns |
+| rule_lu_b, rule_wide_space | 5.149 um, 0 | 5.149 um, 0 |
+
+The screens add the rows below (datasheet section 10). The cell-level rows
+run on the bit cell's and the write driver's schematics, the whole-core rows
+with the extracted column, and all but wl_over_vdd and retention_core at
+1.08 V.
+
+| Row | Limit | Measured (worst) | Corners run | Bench |
+|-----|-------|------------------|-------------|-------|
+| wl_screen_rise, WCLK to WWL at 90 % of VWL = VDD - 60 mV | at most 1000 ps | 333 ps, ss_cold | all five | wl_supply |
+| wl_over_vdd, unselected WWL with VWL = VDD + 0.1 V | at most 50 mV | 1.98 mV, tt | all five | wl_supply |
+| screen_no_overkill, 200 mV cell written at VWL = VDD - 60 mV | written | written at every corner | all five | screen_cell |
+| screen_catch, 100 mV cell not written at VWL = VDD - 60 mV | not written | not written at any corner | all five | screen_cell |
+| screen_core_healthy, bits right | 16 | 16 | all five | screen_core |
+| screen_core_no_overkill | written | written at every corner | all five | screen_core |
+| screen_core_catch | caught | caught at every corner | all five | screen_core |
+| screen_core_level, WWL in the screen's write | at most 1040 mV | 1026 mV, fs_hot | all five | screen_core |
+| retention, 50 samples | at most 225 mV | 182.6 mV, fs_hot | all five | cell |
+| retention_core, bits right after 1 us at VDDA = 250 mV | 256 | 256 | fs_hot | retention |
 
 The drawn column is signed off by `signoff/column.toml` (kind analog). Its
 figures below come from the whole run of it in the same `.ci/run`, on the
@@ -251,7 +299,7 @@ judged in the macro's run, listed below. With the rule bench gone,
 | rule_lu_b, largest N+ to tie distance | at most 20 um | 5.149 um | rules | column layout |
 | rule_wide_space, wide-metal spacing errors | 0 | 0 | rules | column layout |
 
-Four faults are planted by patches under `tests/faults/`, each in a copy of
+Five faults are planted by patches under `tests/faults/`, each in a copy of
 the project with the build that remakes what it touches, and the faults
 checks of the whole runs show every one caught: `pull_up_wide` (bit-cell
 pull-ups drawn 0.30 um wide at minimum length, rebuilt by `make netlists`)
@@ -261,7 +309,10 @@ fails write_margin; `read_stack_wide` (the read-stack pull-down entered as
 `march_skip_read` (the closing read element of the controller compares
 nothing, rebuilt by `make logic`) fails march_bench; and `metal1_space` (the
 bit cell's Q and QB lines placed 0.14 um apart, rebuilt by `make gds`) fails
-drc with 16 M1.b errors.
+drc with 16 M1.b errors; and `wl_source_vdd` (the write-wordline driver's
+source wired to VDD in place of VWL, rebuilt by `make netlists`) fails
+screen_core_catch at ss_cold and sf_cold, where the normal level writes the
+100 mV cell.
 
 The shortest bench of each block was also run once at the six crossings of
 supply, temperature and passives that the specification's ranges allow, by
