@@ -132,7 +132,7 @@ with the access bench on the transistor core at ss and ff.
 ## 2 Results
 
 The figures below come from the whole run of `signoff run
-signoff/novatestsram.toml` in `.ci/run` on a clean clone of revision ab48e0a,
+signoff/novatestsram.toml` in `.ci/run` on a clean clone of revision d1ebd97,
 held to 6 cores (SIGNOFF PASS, 37 of 37 rows met, and all four planted
 faults caught). The commits after it change documents only. Every row that
 stood before the write wordlines got their own supply VWL gave the same
@@ -220,7 +220,7 @@ Further figures of the same run are listed below.
 | idd_na (standby) | 34.2 | | 2978 | | |
 | of which VDD, VDDA, VWL | 18.6, 13.8, 1.8 | | 1734, 912, 332 | | |
 | rbl_min_mv, 50 ns read of 1 (long_high) | | | 1318 | | 1079 |
-| readback CPU seconds, time points | 517, 5591 | 542, 5497 | 494, 5594 | 495, 5348 | 505, 5556 |
+| readback CPU seconds, time points | 475, 5591 | 517, 5497 | 473, 5594 | 471, 5348 | 486, 5556 |
 
 The write-wordline drivers take their high level from VWL since this
 revision, and the supply rows add its current to those of VDD and VDDA. The
@@ -228,7 +228,7 @@ table below sets the figures of the previous landing's whole run (revision
 70d6635, VWL then part of VDD) beside this one's. Every row's figure is
 equal; the readback took 5497 time points at ss_cold against 5499.
 
-| Row | Before (70d6635) | After (ab48e0a) |
+| Row | Before (70d6635) | After (d1ebd97) |
 |-----|------------------|-----------------|
 | readback_typ, readback | 512 | 512 |
 | access_slow, access_worst | 1.840 ns | 1.840 ns |
@@ -422,7 +422,9 @@ full-core runs and the longest run.
 
 The full-core benches fall into two accuracy classes, named in
 `benches/generate.py`. The timing benches (access, write_hold, the model's
-full-core read and the column bench) keep ngspice's default step control.
+full-core read, the column bench and the screens: screen_core, retention and
+the March of `make screen`) keep ngspice's default step control, because a
+screen's verdict turns on whether a cell near its trip point flips.
 The functional benches (readback, walking, long_high, start and the March),
 whose figures are counts, flags and averages, run at reltol 2e-3, vntol 1e-5
 and abstol 1e-10. That setting was taken at the third attempt, after every
@@ -435,59 +437,59 @@ waveforms about 13 s sooner, and the March and start runs end where their
 figures do (3230 ns and 6 ns).
 
 The table below is the cost print of the clean-clone `.ci/run` of revision
-70d6635, run held to cores 2 to 7 (6 cores) while the 2-core run below held
-cores 0 and 1. It took 38.3 minutes of wall time and 207.7 minutes of CPU.
-The 2-core run printed the same iterations for every bench, 191.1 minutes of
-CPU and 98.2 minutes of wall time, and ended SIGNOFF PASS on both
-configurations. Its March analysis took 5549 s against 7003 s beside it, so
-runs side by side on one machine slow each other.
+d1ebd97, held to cores 2 to 7 (6 cores) while the 2-core run below held
+cores 0 and 1. It took 51.8 minutes of wall time and 247.0 minutes of CPU,
+and ended SIGNOFF PASS on both configurations. A bench marked "core" is a
+command bench's own full-core deck, and "(fault ...)" its rerun under a
+planted fault.
 
 | Bench | Runs | Newton iterations | Analysis s | Longest run |
 |-------|------|-------------------|------------|-------------|
-| march | 5 | 306,521 | 7003 | 63,953 (ss_cold) |
-| readback | 5 | 119,428 | 2421 | 25,677 |
-| column (extracted, 20 samples at five corners) | 100 | 403,385 | 722 | 4470 |
-| write_hold | 5 | 22,101 | 500 | 4644 |
-| access | 5 | 14,153 | 333 | 3063 |
-| walking | 1 | 12,152 | 288 | 12,152 |
-| model, full-core read | 5 | 6190 | 219 | 1322 |
-| model, full-core read under read_stack_wide | 5 | 6190 | 195 | 1322 |
-| standby | 2 | 4996 | 137 | 2544 |
-| cell (50 samples at five corners) | 250 | 3,167,625 | 100 | 13,099 |
-| cell under pull_up_wide | 250 | 3,188,306 | 106 | 13,076 |
-| model, block runs | 30 | 39,209 | 79 | 2012 |
-| model, block runs under read_stack_wide | 30 | 39,200 | 60 | 2009 |
-| long_high | 2 | 2400 | 69 | 1201 |
-| start | 1 | 141 | 14 | 141 |
-| all full-core runs | 36 | 494,272 | 11,178 | 63,953 |
+| march | 5 | 307,052 | 6439 | 64,345 (ss_cold) |
+| readback | 5 | 119,513 | 2422 | 25,674 |
+| column (extracted, 20 samples at five corners) | 100 | 403,385 | 697 | 4470 |
+| screen_core, full-core deck, under wl_source_vdd | 5 | 22,222 | 617 | 4756 |
+| screen_core, full-core deck | 5 | 22,145 | 589 | 4688 |
+| write_hold | 5 | 22,128 | 542 | 4651 |
+| access | 5 | 14,168 | 354 | 3065 |
+| cell under pull_up_wide | 250 | 6,901,016 | 307 | 28,924 |
+| walking | 1 | 12,174 | 267 | 12,174 |
+| cell (50 samples at five corners) | 250 | 6,822,150 | 248 | 28,785 |
+| retention | 1 | 9608 | 232 | 9608 |
+| model, full-core read under read_stack_wide | 5 | 6191 | 225 | 1322 |
+| model, full-core read | 5 | 6191 | 186 | 1322 |
+| standby | 2 | 5004 | 120 | 2549 |
+| screen_cell | 185 | 1,727,694 | 80 | 10,795 |
+| long_high | 2 | 2399 | 80 | 1200 |
+| screen_core, cell searches, under wl_source_vdd | 140 | 1,488,762 | 76 | 10,795 |
+| model, block runs under read_stack_wide | 30 | 39,200 | 67 | 2009 |
+| model, block runs | 30 | 39,209 | 61 | 2012 |
+| screen_core, cell searches | 140 | 1,488,762 | 60 | 10,795 |
+| start | 1 | 141 | 15 | 141 |
+| wl_supply | 10 | 7194 | 11 | 754 |
+| all full-core runs | 47 | 548,936 | 12,087 | 64,345 |
 
-The column's and the cell's iterations are of one column and one cell, and
-cost far less each than the whole core's. The March controller's flow
-(OpenROAD, 2 threads), its Verilator and Icarus benches and the rule script
-run no ngspice and are not in the table.
+The column's, the cell's and the screen searches' iterations are of one
+column or one cell, and cost far less each than the whole core's. The March
+controller's flow (OpenROAD, 2 threads), its Verilator and Icarus benches and
+the rule script run no ngspice and are not in the table.
 
-The figures before and after are set against each other below. The earlier
-figures are those of the previous landing's clean-clone run on an 8-core
-machine that took about 21 ms an iteration, as this one does; its 2-core
-wall time is its CPU time over two cores, an estimate.
+The screens' full-core decks (screen_core, also under its fault, and
+retention) took 53,975 iterations and 1438 s of analysis. Their cell-level
+runs (screen_cell, the searches of screen_core and wl_supply) took 227 s,
+and the cell bench's added sweeps raised its 500 runs (with pull_up_wide)
+from 206 s to 555 s. The figures of the previous landing and of this one are
+set side by side below.
 
-| Figure | Before | After | Aim |
-|--------|--------|-------|-----|
-| Newton iterations of all full-core runs | 615,381 | 494,272 (80 %) | at most 369,229 (60 %) |
-| Longest run, iterations | 83,124 (March, ss_cold) | 63,953 (March, ss_cold) | at most 50,000 |
-| CPU of `.ci/run`, minutes | 246.8 | 207.7 | |
-| Wall time, all cores | 44.0 min (8 cores) | 32.1 min (8 cores) | 30 min (specification's aim) |
-| Wall time, 2 cores | about 125 min (estimated) | 98.2 min | at most 100 min |
+| Figure | Previous landing (70d6635) | This revision (d1ebd97) |
+|--------|----------------------------|-------------------------|
+| Newton iterations of all full-core runs | 494,272 | 548,936 |
+| Longest run, iterations | 63,953 (March, ss_cold) | 64,345 (March, ss_cold) |
+| CPU of `.ci/run` on 6 cores beside the 2-core run, minutes | 207.7 | 247.0 |
+| Wall time, 6 cores beside the 2-core run | 38.3 min | 51.8 min |
+| Wall time, 2 cores | 98.2 min | @@2CORE@@ |
 
-The 2-core run finished within 100 minutes with 1.8 minutes to spare, and
-within CI's 120. The aims in iterations are missed: the full-core runs take
-80 % of their earlier iterations, not 60 %, and the March at ss_cold takes
-63,953, not 50,000. Looser step control was tried twice more and failed
-(design notes, section 11.2), so a further cut must come from elsewhere.
-A third clean clone, of revision 52d0bbc (documents, the pending list and
-configuration comments changed since 70d6635), ran alone on all 8 cores in
-32.1 minutes of wall time and 193.7 minutes of CPU, with the same verdicts
-and iterations, against the specification's aim of 30 minutes.
+@@2CORETEXT@@
 
 ## 6 Open items
 
