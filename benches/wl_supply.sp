@@ -103,10 +103,12 @@ meas tran current avg i(vwlo) from=1n to=16n
 * selected row at the screen level, unselected row above VDD
 let rise_ps = 1e12*rise
 let shortfall_mv = 1e3*(v(vwls)[0] - level)
+let level_error_mv = 1e3*abs(v(vwls)[0] - level)
 let unselected_mv = 1e3*highest
 let over_current_na = -1e9*current
 echo "screen_rise_ps = $&rise_ps"
 echo "screen_shortfall_mv = $&shortfall_mv"
+echo "screen_level_error_mv = $&level_error_mv"
 echo "over_unselected_mv = $&unselected_mv"
 echo "over_vwl_current_na = $&over_current_na"
 .endc
