@@ -553,7 +553,9 @@ current into VWL, VDD + 0.1 V, one driver idle (nA)      3.9    0.8     257    1
 ======================================================== ====== ======= ====== ======= ======
 
 Rows wl_screen_rise (at most 1000 ps) and wl_over_vdd (at most 50 mV) hold
-these at every corner. The write window of the macro is the 10 ns CLK-high
+these at every corner, and row wl_screen_level holds the selected write
+wordline within 10 mV of VWL at the end of the write window (0.003 mV or
+less at every corner). The write window of the macro is the 10 ns CLK-high
 phase, so the underdriven wordline reaches its level well inside it.
 
 10.2 Underdrive screen level

@@ -594,14 +594,22 @@ boundary cells included (datasheet section 10.4).
 12.3 Planted fault caught at the cold corners only
 --------------------------------------------------
 
-The planted fault wires the write-wordline driver's source to VDD. Its first
-run, at tt, still met the catch row, because the 100 mV cell is not written
-at tt with the write wordline at VDD either (section 12.2). The fault is
-caught at ss_cold and sf_cold, where the normal mode writes that cell (a copy
-of the project with the patch: weak_caught 0 and the write wordline at
-1085 mV at ss_cold). The row screen_core_level, which holds the write
-wordline of the screen's write at or below VWL plus 20 mV, fails under the
-fault (1086 mV at tt and 1085 mV at ss_cold against 1040 mV).
+The planted fault wires the write-wordline driver's source to VDD. It was
+first aimed at row screen_core_catch. Its first run, at tt, still met that
+row, because the 100 mV cell is not written at tt with the write wordline at
+VDD either (section 12.2). It is caught there only at ss_cold and sf_cold,
+where the normal mode writes that cell (a copy of the project with the
+patch: weak_caught 0 and the write wordline at 1085 mV at ss_cold). The
+clean-clone run with it so aimed passed its faults check, but the fault
+reran the whole-core screen at five corners, 693 s of analysis, and the
+clean-clone run held to two cores was heading for about 118 minutes against
+CI's 120. The fault is now aimed at row wl_screen_level of bench wl_supply,
+which holds the selected write wordline within 10 mV of VWL at the end of the
+write window: under the fault it ends 60.0 mV above VWL at tt and at ss_cold,
+in a second of simulation. Row screen_core_level, which holds the write
+wordline of the whole core's screen write at or below VWL plus 20 mV, fails
+under the fault as well (1086 mV at tt and 1085 mV at ss_cold against
+1040 mV).
 
 12.4 Hold margin measure at low VDDA
 ------------------------------------

@@ -344,8 +344,8 @@ gives each case and what became of it.
      - Rows screen_no_overkill and screen_catch (bench screen_cell) and
        screen_core_healthy, screen_core_no_overkill, screen_core_catch and
        screen_core_level (bench screen_core, whole core with the extracted
-       column and both boundary cells), all five corners at 1.08 V. Fault
-       wl_source_vdd. ``make screen`` runs the March in screen mode.
+       column and both boundary cells), all five corners at 1.08 V.
+       ``make screen`` runs the March in screen mode.
    * - RV-13
      - The write-wordline driver's PMOS body is on VDD. With VWL some
        hundreds of millivolts above VDD the unselected drivers conduct and
@@ -358,9 +358,11 @@ gives each case and what became of it.
        standby_current add I(VWL) to I(VDD) and I(VDDA), and the benches
        print the three apart.
      - Bench wl_supply: row wl_over_vdd (highest unselected write wordline
-       with VWL at VDD + 0.1 V, at most 2.4 mV against 50 mV) and row
+       with VWL at VDD + 0.1 V, at most 1.98 mV against 50 mV), row
        wl_screen_rise (selected row at 90 % of VWL = VDD - 60 mV within
-       333 ps at ss_cold). README section 2 gives the three currents.
+       333 ps at ss_cold) and row wl_screen_level, at which fault
+       wl_source_vdd (the driver's source on VDD) is aimed. README section
+       2 gives the three currents.
    * - RV-14
      - A retention voltage measured with the bitlines on the cell's own
        supply misses that in the macro the periphery holds WBL, WBLB and

@@ -256,6 +256,7 @@ with the extracted column, and all but wl_over_vdd and retention_core at
 | Row | Limit | Measured (worst) | Corners run | Bench |
 |-----|-------|------------------|-------------|-------|
 | wl_screen_rise, WCLK to WWL at 90 % of VWL = VDD - 60 mV | at most 1000 ps | 333 ps, ss_cold | all five | wl_supply |
+| wl_screen_level, selected WWL's distance from VWL at the window's end | at most 10 mV | 0.003 mV | all five | wl_supply |
 | wl_over_vdd, unselected WWL with VWL = VDD + 0.1 V | at most 50 mV | 1.98 mV, tt | all five | wl_supply |
 | screen_no_overkill, 200 mV cell written at VWL = VDD - 60 mV | written | written at every corner | all five | screen_cell |
 | screen_catch, 100 mV cell not written at VWL = VDD - 60 mV | not written | not written at any corner | all five | screen_cell |
@@ -311,8 +312,7 @@ nothing, rebuilt by `make logic`) fails march_bench; and `metal1_space` (the
 bit cell's Q and QB lines placed 0.14 um apart, rebuilt by `make gds`) fails
 drc with 16 M1.b errors; and `wl_source_vdd` (the write-wordline driver's
 source wired to VDD in place of VWL, rebuilt by `make netlists`) fails
-screen_core_catch at ss_cold and sf_cold, where the normal level writes the
-100 mV cell.
+wl_screen_level, the selected write wordline ending 60 mV above VWL.
 
 The shortest bench of each block was also run once at the six crossings of
 supply, temperature and passives that the specification's ranges allow, by
