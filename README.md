@@ -132,8 +132,8 @@ with the access bench on the transistor core at ss and ff.
 ## 2 Results
 
 The figures below come from the whole run of `signoff run
-signoff/novatestsram.toml` in `.ci/run` on a clean clone of revision d1ebd97,
-held to 6 cores (SIGNOFF PASS, 37 of 37 rows met, and all four planted
+signoff/novatestsram.toml` in `.ci/run` on a clean clone of revision 5573205,
+held to 6 cores (SIGNOFF PASS, 38 of 38 rows met, and all four planted
 faults caught). The commits after it change documents only. Every row that
 stood before the write wordlines got their own supply VWL gave the same
 figure in this run as in the whole run of revision 70d6635 (the table
@@ -228,7 +228,7 @@ table below sets the figures of the previous landing's whole run (revision
 70d6635, VWL then part of VDD) beside this one's. Every row's figure is
 equal; the readback took 5497 time points at ss_cold against 5499.
 
-| Row | Before (70d6635) | After (d1ebd97) |
+| Row | Before (70d6635) | After (5573205) |
 |-----|------------------|-----------------|
 | readback_typ, readback | 512 | 512 |
 | access_slow, access_worst | 1.840 ns | 1.840 ns |
@@ -437,59 +437,65 @@ waveforms about 13 s sooner, and the March and start runs end where their
 figures do (3230 ns and 6 ns).
 
 The table below is the cost print of the clean-clone `.ci/run` of revision
-d1ebd97, held to cores 2 to 7 (6 cores) while the 2-core run below held
-cores 0 and 1. It took 51.8 minutes of wall time and 247.0 minutes of CPU,
-and ended SIGNOFF PASS on both configurations. A bench marked "core" is a
-command bench's own full-core deck, and "(fault ...)" its rerun under a
-planted fault.
+5573205, held to cores 2 to 7 (6 cores) while a 2-core run of the same
+revision held cores 0 and 1. It took 50.2 minutes of wall time and 250.5
+minutes of CPU, and ended SIGNOFF PASS on both configurations. A bench marked
+"core" is a command bench's own full-core deck, and "(fault ...)" its rerun
+under a planted fault.
 
 | Bench | Runs | Newton iterations | Analysis s | Longest run |
 |-------|------|-------------------|------------|-------------|
-| march | 5 | 307,052 | 6439 | 64,345 (ss_cold) |
-| readback | 5 | 119,513 | 2422 | 25,674 |
-| column (extracted, 20 samples at five corners) | 100 | 403,385 | 697 | 4470 |
-| screen_core, full-core deck, under wl_source_vdd | 5 | 22,222 | 617 | 4756 |
-| screen_core, full-core deck | 5 | 22,145 | 589 | 4688 |
-| write_hold | 5 | 22,128 | 542 | 4651 |
-| access | 5 | 14,168 | 354 | 3065 |
-| cell under pull_up_wide | 250 | 6,901,016 | 307 | 28,924 |
-| walking | 1 | 12,174 | 267 | 12,174 |
-| cell (50 samples at five corners) | 250 | 6,822,150 | 248 | 28,785 |
-| retention | 1 | 9608 | 232 | 9608 |
-| model, full-core read under read_stack_wide | 5 | 6191 | 225 | 1322 |
-| model, full-core read | 5 | 6191 | 186 | 1322 |
-| standby | 2 | 5004 | 120 | 2549 |
-| screen_cell | 185 | 1,727,694 | 80 | 10,795 |
+| march | 5 | 307,052 | 7093 | 64,345 (ss_cold) |
+| readback | 5 | 119,513 | 2464 | 25,674 |
+| column (extracted, 20 samples at five corners) | 100 | 403,385 | 745 | 4470 |
+| screen_core, full-core deck | 5 | 22,145 | 583 | 4688 |
+| write_hold | 5 | 22,128 | 564 | 4651 |
+| access | 5 | 14,168 | 349 | 3065 |
+| cell under pull_up_wide | 250 | 6,901,016 | 343 | 28,924 |
+| walking | 1 | 12,174 | 302 | 12,174 |
+| cell (50 samples at five corners) | 250 | 6,822,150 | 267 | 28,785 |
+| retention | 1 | 9608 | 224 | 9608 |
+| model, full-core read under read_stack_wide | 5 | 6191 | 217 | 1322 |
+| model, full-core read | 5 | 6191 | 205 | 1322 |
+| standby | 2 | 5004 | 140 | 2549 |
+| screen_cell | 185 | 1,727,694 | 102 | 10,795 |
 | long_high | 2 | 2399 | 80 | 1200 |
-| screen_core, cell searches, under wl_source_vdd | 140 | 1,488,762 | 76 | 10,795 |
-| model, block runs under read_stack_wide | 30 | 39,200 | 67 | 2009 |
-| model, block runs | 30 | 39,209 | 61 | 2012 |
-| screen_core, cell searches | 140 | 1,488,762 | 60 | 10,795 |
-| start | 1 | 141 | 15 | 141 |
-| wl_supply | 10 | 7194 | 11 | 754 |
-| all full-core runs | 47 | 548,936 | 12,087 | 64,345 |
+| model, block runs | 30 | 39,209 | 67 | 2012 |
+| screen_core, cell searches | 140 | 1,488,762 | 65 | 10,795 |
+| model, block runs under read_stack_wide | 30 | 39,200 | 61 | 2009 |
+| start | 1 | 141 | 18 | 141 |
+| wl_supply | 10 | 7194 | 10 | 754 |
+| wl_supply under wl_source_vdd | 5 | 3573 | 5 | 743 |
+| all full-core runs | 42 | 526,714 | 12,238 | 64,345 |
 
 The column's, the cell's and the screen searches' iterations are of one
 column or one cell, and cost far less each than the whole core's. The March
 controller's flow (OpenROAD, 2 threads), its Verilator and Icarus benches and
 the rule script run no ngspice and are not in the table.
 
-The screens' full-core decks (screen_core, also under its fault, and
-retention) took 53,975 iterations and 1438 s of analysis. Their cell-level
-runs (screen_cell, the searches of screen_core and wl_supply) took 227 s,
-and the cell bench's added sweeps raised its 500 runs (with pull_up_wide)
-from 206 s to 555 s. The figures of the previous landing and of this one are
-set side by side below.
+The screens' full-core decks (screen_core and retention) took 31,753
+iterations and 807 s of analysis. Their cell-level runs (screen_cell, the
+searches of screen_core and wl_supply with its fault) took 182 s, and the
+cell bench's added sweeps raised its 500 runs (with pull_up_wide) from 206 s
+to 610 s. Aimed first at the whole-core screen, the wl_source_vdd fault
+reran screen_core at five corners (693 s more, revision d1ebd97); it now
+reruns wl_supply in 5 s (design notes, section 12.3). The figures of the
+previous landing and of this one are set side by side below.
 
-| Figure | Previous landing (70d6635) | This revision (d1ebd97) |
+| Figure | Previous landing (70d6635) | This revision (5573205) |
 |--------|----------------------------|-------------------------|
-| Newton iterations of all full-core runs | 494,272 | 548,936 |
+| Newton iterations of all full-core runs | 494,272 | 526,714 |
 | Longest run, iterations | 63,953 (March, ss_cold) | 64,345 (March, ss_cold) |
-| CPU of `.ci/run` on 6 cores beside the 2-core run, minutes | 207.7 | 247.0 |
-| Wall time, 6 cores beside the 2-core run | 38.3 min | 51.8 min |
-| Wall time, 2 cores | 98.2 min | @@2CORE@@ |
+| CPU of `.ci/run` on 6 cores beside a 2-core run, minutes | 207.7 | 250.5 |
+| Wall time, 6 cores beside a 2-core run | 38.3 min | 50.2 min |
+| Wall time, 2 cores | 98.2 min | not measured to the end |
 
-@@2CORETEXT@@
+The 2-core run of this revision, started beside the 6-core run, had not
+finished when this work ended, so its wall time is not known (@@PARTIAL@@).
+Scaled by the CPU of the two 6-core runs (250.5 against 207.7 minutes), the
+previous landing's 98.2 minutes become about 118 minutes, inside CI's 120
+with little to spare. A run of this revision alone on two cores is needed to
+settle it. The previous landing's CI ran on 8 cores (33 minutes).
 
 ## 6 Open items
 
