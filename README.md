@@ -501,4 +501,6 @@ settle it. The previous landing's CI ran on 8 cores (33 minutes).
 
 `signoff/pending` lists every row that is not met. Nothing of the
 specification is left on it but the stretch row of leakage per bit (11.63 nA
-a bit at ff_hot against 1 nA, no attempt made yet).
+a bit at ff_hot against 1 nA, no attempt made yet). It also holds the 2-core
+wall time of `.ci/run`, which is not measured to the end on this revision
+(section 5).
