@@ -601,9 +601,10 @@ VDD either (section 12.2). It is caught there only at ss_cold and sf_cold,
 where the normal mode writes that cell (a copy of the project with the
 patch: weak_caught 0 and the write wordline at 1085 mV at ss_cold). The
 clean-clone run with it so aimed passed its faults check, but the fault
-reran the whole-core screen at five corners, 693 s of analysis, and the
-clean-clone run held to two cores was heading for about 118 minutes against
-CI's 120. The fault is now aimed at row wl_screen_level of bench wl_supply,
+reran the whole-core screen at five corners, 693 s of analysis, while the
+CPU of the clean-clone runs put the 2-core time near CI's 120 minutes (a
+2-core run of that revision beside the 6-core runs still had three of its
+five March runs to go at 78 minutes). The fault is now aimed at row wl_screen_level of bench wl_supply,
 which holds the selected write wordline within 10 mV of VWL at the end of the
 write window: under the fault it ends 60.0 mV above VWL at tt and at ss_cold,
 in a second of simulation. Row screen_core_level, which holds the write
