@@ -491,11 +491,16 @@ previous landing and of this one are set side by side below.
 | Wall time, 2 cores | 98.2 min | not measured to the end |
 
 The 2-core run of this revision, started beside the 6-core run, had not
-finished when this work ended, so its wall time is not known (@@PARTIAL@@).
-Scaled by the CPU of the two 6-core runs (250.5 against 207.7 minutes), the
-previous landing's 98.2 minutes become about 118 minutes, inside CI's 120
-with little to spare. A run of this revision alone on two cores is needed to
-settle it. The previous landing's CI ran on 8 cores (33 minutes).
+finished when this work ended, so its wall time is not known (at 68 minutes it
+had passed the column's configuration, the builds and the tests, and had
+finished readback, access, the cell bench and two of the five March runs, tt
+in 1222 s and ss_cold in 1359 s of analysis, against 1110 s a March run in the
+previous landing's 2-core run; its first 42 minutes ran beside the 6-core run,
+and the work left at the rates seen puts its end near 117 minutes). Scaled by
+the CPU of the two 6-core runs (250.5 against 207.7 minutes), the previous
+landing's 98.2 minutes become about 118 minutes, inside CI's 120 with little
+to spare. A run of this revision alone on two cores is needed to settle it.
+The previous landing's CI ran on 8 cores (33 minutes).
 
 ## 6 Open items
 
