@@ -16,6 +16,7 @@ from pathlib import Path
 
 from benches.generate import deck
 from meas import screen, sequences
+from meas.core_post import figure
 from meas.margins import MarginError
 from meas.waves import WaveError, compare_reads, load_wrdata
 from model import spice
@@ -28,10 +29,6 @@ BITS = sequences.BITS
 
 class CoreScreenError(Exception):
     """A run or a wave file that leaves no verdict."""
-
-
-def figure(name, value, digits=4):
-    print(f"{name} = {value:.{digits}g}")
 
 
 # ---------------------------------------------------------------------------
@@ -127,8 +124,9 @@ def main():
                                   screen.SCREEN_DV_MV), folder / "core")
         names = [short for short, _ in sequences.saved("screen")]
         waves = load_wrdata(folder / "core" / "screen_waves.txt", names)
-        results = verdict(waves, sequences.screen(), vdd)
-        wordline = write_wordline(waves, sequences.screen())
+        schedule = sequences.screen()
+        results = verdict(waves, schedule, vdd)
+        wordline = write_wordline(waves, schedule)
     except (screen.ScreenError, MarginError, spice.SimulationError, WaveError,
             CoreScreenError, OSError) as error:
         print(f"screen_core: {error}", file=sys.stderr)
