@@ -531,6 +531,17 @@ it now stops at 6 ns. The 50 ns CLK-high window of long_high and the 200 ns
 averaging window of standby are kept, and ``tests/test_decks.py`` fails if the
 long-high deck's CLK is high for less than 50 ns.
 
+11.4 Trapezoidal integration on the March
+-----------------------------------------
+
+The first 600 ns of the March at tt took 10114 iterations and 2299 time
+points with ``method=trap`` against 11292 and 2791 with Gear (221 s against
+245 s of analysis), both at the functional class's tolerances. The whole
+March with trap then stopped at ss_cold with "timestep too small" at
+303.33 ns, and sf_cold made no time point, so the runs were stopped and the
+functional class keeps Gear (``build/exp`` copies of the March deck, ``signoff
+sim`` at tt, ss_cold and sf_cold).
+
 12 Screens
 ==========
 
