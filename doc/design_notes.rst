@@ -538,9 +538,9 @@ The first 600 ns of the March at tt took 10114 iterations and 2299 time
 points with ``method=trap`` against 11292 and 2791 with Gear (221 s against
 245 s of analysis), both at the functional class's tolerances. The whole
 March with trap then stopped at ss_cold with "timestep too small" at
-303.33 ns, and sf_cold made no time point, so the runs were stopped and the
-functional class keeps Gear (``build/exp`` copies of the March deck, ``signoff
-sim`` at tt, ss_cold and sf_cold).
+303.33 ns. The runs at sf_cold and tt were stopped before they ended, and
+the functional class keeps Gear (copies of the March deck run by ``signoff
+sim``).
 
 12 Screens
 ==========
