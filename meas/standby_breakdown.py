@@ -248,6 +248,14 @@ def split_deck(folder):
            + "\n".join(sources) + "\n")
     text = text.replace(old, new)
 
+    # KLU took about three times the Newton iterations of the standby bench
+    # once the 0 V sources were in (60 ns at ff_hot), the default sparse
+    # solver the same as the standby bench, so the copy leaves KLU out.
+    options = ".options method=gear klu noopiter"
+    if options not in text:
+        raise BreakdownError("the standby deck's options have changed")
+    text = text.replace(options, ".options method=gear noopiter")
+
     sums = []
     for name, _, _ in BITLINE_SOURCES:
         terms = [f"i(v.xdut.xarray.xcolumn{bit}.{name})" for bit in range(BITS)]
@@ -272,9 +280,10 @@ def write_deck(folder):
     deck_path = (folder / "standby_split.sp").relative_to(ROOT)
     return bench_configuration(folder / "breakdown.toml", f"""
 [[bench]]
-name = "standby_split"
-deck = "{deck_path}"
-post = "python3 -m meas.standby_breakdown figures"
+name    = "standby_split"
+deck    = "{deck_path}"
+post    = "python3 -m meas.standby_breakdown figures"
+minutes = 60
 """)
 
 
