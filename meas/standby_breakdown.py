@@ -373,14 +373,18 @@ def read_figures(folder):
     return values
 
 
-def table(run):
+def table(runs):
     """Markdown tables by supply pin and by block, one column a corner."""
-    corners = sorted(path.name for path in (run / "spec" / "standby_split").iterdir()
-                     if (path / "post.log").is_file())
-    if not corners:
-        raise BreakdownError(f"{run}: no corner with a post.log")
-    corners.sort(key=lambda name: (name != "ff_hot", name))
-    values = {corner: read_figures(run / "spec" / "standby_split" / corner) for corner in corners}
+    folders = {}
+    for run in runs:
+        bench = run / "spec" / "standby_split"
+        if bench.is_dir():
+            folders.update({path.name: path for path in bench.iterdir()
+                            if (path / "post.log").is_file()})
+    if not folders:
+        raise BreakdownError(f"{' '.join(map(str, runs))}: no corner with a post.log")
+    corners = sorted(folders, key=lambda name: (name != "ff_hot", name))
+    values = {corner: read_figures(folders[corner]) for corner in corners}
     head = "| " + " | ".join(["Supply pin"] + [f"{corner} (nA)" for corner in corners]) + " |"
     rule = "|" + "|".join(["---"] + ["---:"] * len(corners)) + "|"
     lines = [head, rule]
@@ -411,11 +415,12 @@ def table(run):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Standby current by supply pin and block.")
     parser.add_argument("action", choices=["deck", "figures", "table"])
-    parser.add_argument("folder", nargs="?", type=Path, default=OUT)
+    parser.add_argument("folders", nargs="*", type=Path, default=[OUT],
+                        help="deck: the folder to write; table: the run folders")
     options = parser.parse_args(argv)
     try:
         if options.action == "deck":
-            config = write_deck(options.folder.resolve())
+            config = write_deck(options.folders[0].resolve())
             print(config.relative_to(ROOT))
         elif options.action == "figures":
             folder, vdd = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_VDD")
@@ -423,7 +428,7 @@ def main(argv=None):
                 raise BreakdownError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
             figures(Path(folder), float(vdd))
         else:
-            print(table(options.folder))
+            print(table(options.folders))
     except (BreakdownError, WaveError, OSError) as error:
         print(f"standby_breakdown: {error}", file=sys.stderr)
         return 1

@@ -7,7 +7,7 @@ BREAKDOWN = build/breakdown
 .PHONY: standby-breakdown
 
 # standby bench with a 0 V source on every block, at ff_hot and tt, outside
-# CI: two runs of about 4 CPU minutes each, side by side
+# CI: two runs of about 2 CPU minutes each, side by side
 standby-breakdown: netlists gds
 	signoff extract signoff/novatestsram.toml column
 	$(PYTHON) -m meas.standby_breakdown deck $(BREAKDOWN)
