@@ -367,7 +367,10 @@ def read_figures(folder):
     for line in post.read_text().splitlines():
         match = re.match(r"^([a-z_0-9]+) = (\S+)\s*$", line)
         if match:
-            values[match.group(1)] = float(match.group(2))
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise BreakdownError(f"{post}: {line!r} is no figure") from error
     if "idd_na" not in values or "cells_vdda_na" not in values:
         raise BreakdownError(f"{folder}: post.log holds no breakdown")
     return values
