@@ -98,9 +98,7 @@ write("input_latch", "transparent-low latch, storage nodes S and SB",
           N("KN1", "SB", "K2", "VSS", "0.15u", "0.13u", "minimum keeper, only holds S"),
        ]),
        ("output inverter", [
-          P("OP", "SB", "Q", "VDD", "0.90u", "0.25u",
-            "drives the decoder or clock_gen inputs; off in standby with Q low, long for leakage, "
-            "wide for the drive"),
+          P("OP", "SB", "Q", "VDD", "0.60u", "0.13u", "drives the decoder or clock_gen inputs"),
           N("ON", "SB", "Q", "VSS", "0.30u", "0.13u", "drives the decoder or clock_gen inputs"),
        ])])
 
