@@ -7,6 +7,7 @@ import math
 import numpy as np
 
 RAIL_FRACTION = 0.10
+MIDPOINT_FRACTION = 0.50
 FORCING_FRACTION = 0.01
 LOBE_FRACTION = 2e-3
 GRID_POINTS = 4001
@@ -82,6 +83,23 @@ def check_start(high, low, vdd, label):
         raise MarginError(
             f"{label}: starts at {high[0]:.3f} V / {low[0]:.3f} V, "
             f"not within {RAIL_FRACTION:.0%} of the rails of {vdd:.3f} V")
+
+
+def check_write_start(high, low, vdd, label):
+    """Raise unless a write sweep starts in the state that it is to overturn.
+
+    The node to be written low must start within RAIL_FRACTION of vdd, and
+    the other below half of vdd. With the write wordline and both write
+    bitlines at vdd the low node sits wherever the pull-down to pass-gate
+    ratio puts it, so no rail window is set for it. A start on the saddle
+    has neither node near a rail, and one on the wrong side has the high
+    node low.
+    """
+    if not (high[0] >= (1 - RAIL_FRACTION) * vdd and low[0] < MIDPOINT_FRACTION * vdd):
+        raise MarginError(
+            f"{label}: starts at {high[0]:.3f} V / {low[0]:.3f} V, not with the first node "
+            f"within {RAIL_FRACTION:.0%} of {vdd:.3f} V and the second below "
+            f"{MIDPOINT_FRACTION:.0%} of it")
 
 
 def check_forcing(forced, level, label):
@@ -232,7 +250,7 @@ def write_trip(bitline, low_side, high_side, vdd=None):
     if vdd is None:
         vdd = bitline[0]
 
-    check_start(low_side, high_side, vdd, "write sweep")
+    check_write_start(low_side, high_side, vdd, "write sweep")
 
     gap = low_side - high_side
     flipped = np.nonzero(gap <= 0)[0]

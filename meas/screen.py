@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas.margins import MarginError, check_start, load_sweep, write_trip
+from meas.margins import MarginError, check_write_start, load_sweep, write_trip
 from model import decks, spice
 
 # Screen level, mid-window through the column's write driver at 1.08 V: the
@@ -138,7 +138,7 @@ def trip_or_none(bitline, low_side, high_side):
                                     for values in (bitline, low_side, high_side))
     if not (bitline.shape == low_side.shape == high_side.shape) or bitline.size == 0:
         raise MarginError("write sweep: columns differ in length")
-    check_start(low_side, high_side, bitline[0], "write sweep")
+    check_write_start(low_side, high_side, bitline[0], "write sweep")
     if not np.any(low_side - high_side <= 0):
         return None
     return write_trip(bitline, low_side, high_side)

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from meas.cost import CostError, run_figures
-from meas.margins import MarginError, check_start, load_sweep, write_trip
+from meas.margins import MarginError, check_write_start, load_sweep, write_trip
 from model import screen, spice
 from model.decks import continued, control, opening
 from model.screen import ScreenError
@@ -99,7 +99,7 @@ def trip_or_none(bitline, low_side, high_side):
 
     A sweep that flips but ends outside the written state still fails."""
     if not (low_side - high_side <= 0).any():
-        check_start(low_side, high_side, bitline[0], "write sweep")
+        check_write_start(low_side, high_side, bitline[0], "write sweep")
         return None
     return write_trip(bitline, low_side, high_side)
 

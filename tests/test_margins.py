@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from meas.margins import (MarginError, butterfly_lobes, butterfly_snm, check_forcing, load_sweep,
+from meas.margins import (MarginError, NoFlipError, butterfly_lobes, butterfly_snm, check_forcing, load_sweep,
                           retention_voltage, signed_snm, write_trip)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -279,6 +279,45 @@ def test_write_never_flips_rejected():
     bitline = np.linspace(1.08, 0.0, 1001)
     with pytest.raises(MarginError):
         write_trip(bitline, np.full_like(bitline, 1.08), np.full_like(bitline, 0.06))
+
+
+def test_write_trip_with_lifted_low_node():
+    # A narrow pull-down leaves the low node well off ground at the start
+    for low_start in (0.115, 0.173, 0.35, 0.53):
+        bitline, low_side, high_side = write_sweep(trip=0.30, low_start=low_start)
+        assert write_trip(bitline, low_side, high_side) == pytest.approx(0.30, abs=2e-3)
+
+
+def test_write_from_lopsided_saddle_rejected():
+    # A mismatched cell's saddle has its two nodes apart, neither on a rail
+    for first, second in ((0.62, 0.47), (0.47, 0.62), (0.90, 0.20)):
+        bitline, low_side, high_side = write_sweep()
+        low_side = np.where(bitline >= 0.30, first, 0.0)
+        high_side = np.where(bitline >= 0.30, second, 1.08)
+        with pytest.raises(MarginError):
+            write_trip(bitline, low_side, high_side)
+
+
+def test_write_with_low_node_past_midpoint_rejected():
+    for low_start in (0.55, 0.80):
+        bitline, low_side, high_side = write_sweep(trip=0.30, low_start=low_start)
+        with pytest.raises(MarginError):
+            write_trip(bitline, low_side, high_side)
+
+
+def test_write_from_wrong_side_with_lifted_node_rejected():
+    # The cell already holds the value to be written, its low node lifted
+    bitline = np.linspace(1.08, 0.0, 1001)
+    low_side = np.full_like(bitline, 0.173)
+    high_side = np.full_like(bitline, 1.08)
+    with pytest.raises(MarginError):
+        write_trip(bitline, low_side, high_side)
+
+
+def test_write_with_lifted_node_never_flips_rejected():
+    bitline = np.linspace(1.08, 0.0, 1001)
+    with pytest.raises(NoFlipError):
+        write_trip(bitline, np.full_like(bitline, 1.08), np.full_like(bitline, 0.173))
 
 
 def test_write_trip_below_ground():
