@@ -10,11 +10,14 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = {"signoff/novatestsram.toml": "macro.toml", "leakage/cell.toml": "leakage.toml"}
 
 
-def resized(schematic, widths):
+# size is W in um, or W/L
+def resized(schematic, sizes):
     text = schematic
-    for device, width in widths.items():
-        pattern = re.compile(rf"(name={device}\nl=[^\n]+\nw=)[^\n]+")
-        text, count = pattern.subn(rf"\g<1>{width}u", text)
+    for device, size in sizes.items():
+        width, _, length = size.partition("/")
+        pattern = re.compile(rf"(name={device}\nl=)([^\n]+)(\nw=)[^\n]+")
+        replacement = rf"\g<1>{length}u\g<3>{width}u" if length else rf"\g<1>\g<2>\g<3>{width}u"
+        text, count = pattern.subn(replacement, text)
         if count != 1:
             raise SystemExit(f"attempt: device {device} not found once in bitcell.sch")
     return text
@@ -22,15 +25,16 @@ def resized(schematic, widths):
 
 def main(arguments):
     if len(arguments) < 2:
-        raise SystemExit("usage: attempt.py FOLDER DEVICE=WIDTH_UM ...")
+        raise SystemExit("usage: attempt.py FOLDER DEVICE=W[/L] ...")
     folder = Path(arguments[0])
-    widths = dict(argument.split("=") for argument in arguments[1:])
-    for width in widths.values():
-        float(width)
+    sizes = dict(argument.split("=") for argument in arguments[1:])
+    for size in sizes.values():
+        for value in size.split("/"):
+            float(value)
 
     (folder / "cells").mkdir(parents=True, exist_ok=True)
     source = (ROOT / "cells/bitcell.sch").read_text()
-    (folder / "cells/bitcell.sch").write_text(resized(source, widths))
+    (folder / "cells/bitcell.sch").write_text(resized(source, sizes))
 
     # Configurations that take the copy's netlists
     for config, name in CONFIGS.items():
