@@ -23,6 +23,11 @@ def butterfly(folder, condition):
     check_start(qb_sweep[Q], qb_sweep[QB], vdd, f"{condition} QB sweep")
     show(f"{condition} Q sweep", q_sweep)
     show(f"{condition} QB sweep", qb_sweep)
+    if condition == "read":
+        # With WWL on, the pass gate lifts the low node, and the tails beyond
+        # the stable points can pass the lobe count's threshold at the hot
+        # corners, so each lobe is measured on its own side of the diagonal.
+        return signed_snm(q_sweep[Q], q_sweep[QB], qb_sweep[QB], qb_sweep[Q])
     return butterfly_snm(q_sweep[Q], q_sweep[QB], qb_sweep[QB], qb_sweep[Q])
 
 

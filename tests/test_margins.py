@@ -444,6 +444,31 @@ def test_post_retention_follows_the_cell(tmp_path):
     assert float(figures["hold_snm_vdda250_mv"]) == pytest.approx(80, abs=1)
 
 
+def test_post_read_margin_past_tails(tmp_path):
+    # Read curves 10 mV inside the rails, with tails that the lobe count takes for lobes
+    fill_run_folder(tmp_path)
+    q_forced, qb_read = step_inverter(0.3, 1.08, low=0.01, high=1.07)
+    qb_forced, q_read = step_inverter(0.5, 1.08, low=0.01, high=1.07)
+    save(tmp_path / "cell_read_q.dat", ["v-sweep", Q, QB], q_forced / 1.08, q_forced, qb_read)
+    save(tmp_path / "cell_read_qb.dat", ["v-sweep", QB, Q], qb_forced / 1.08, qb_forced, q_read)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result)
+    assert float(figures["read_snm_mv"]) == pytest.approx(290, abs=3)
+    assert float(figures["hold_snm_mv"]) == pytest.approx(432, abs=3)
+
+
+def test_post_fails_on_tails_in_the_hold_butterfly(tmp_path):
+    fill_run_folder(tmp_path)
+    q_forced, qb_read = step_inverter(0.3, 1.08, low=0.01, high=1.07)
+    qb_forced, q_read = step_inverter(0.5, 1.08, low=0.01, high=1.07)
+    save(tmp_path / "cell_hold_q.dat", ["v-sweep", Q, QB], q_forced / 1.08, q_forced, qb_read)
+    save(tmp_path / "cell_hold_qb.dat", ["v-sweep", QB, Q], qb_forced / 1.08, qb_forced, q_read)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "hold_snm_mv" not in result.stdout
+
+
 def test_post_fails_on_missing_sweep(tmp_path):
     fill_run_folder(tmp_path)
     (tmp_path / "cell_write1.dat").unlink()
