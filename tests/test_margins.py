@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from meas.margins import (MarginError, butterfly_lobes, butterfly_snm, check_forcing, load_sweep,
+from meas.margins import (MarginError, NoFlipError, butterfly_lobes, butterfly_snm, check_forcing, load_sweep,
                           retention_voltage, signed_snm, write_trip)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -281,6 +281,45 @@ def test_write_never_flips_rejected():
         write_trip(bitline, np.full_like(bitline, 1.08), np.full_like(bitline, 0.06))
 
 
+def test_write_trip_with_lifted_low_node():
+    # A narrow pull-down leaves the low node well off ground at the start
+    for low_start in (0.115, 0.173, 0.35, 0.53):
+        bitline, low_side, high_side = write_sweep(trip=0.30, low_start=low_start)
+        assert write_trip(bitline, low_side, high_side) == pytest.approx(0.30, abs=2e-3)
+
+
+def test_write_from_lopsided_saddle_rejected():
+    # A mismatched cell's saddle has its two nodes apart, neither on a rail
+    for first, second in ((0.62, 0.47), (0.47, 0.62), (0.90, 0.20)):
+        bitline, low_side, high_side = write_sweep()
+        low_side = np.where(bitline >= 0.30, first, 0.0)
+        high_side = np.where(bitline >= 0.30, second, 1.08)
+        with pytest.raises(MarginError):
+            write_trip(bitline, low_side, high_side)
+
+
+def test_write_with_low_node_past_midpoint_rejected():
+    for low_start in (0.55, 0.80):
+        bitline, low_side, high_side = write_sweep(trip=0.30, low_start=low_start)
+        with pytest.raises(MarginError):
+            write_trip(bitline, low_side, high_side)
+
+
+def test_write_from_wrong_side_with_lifted_node_rejected():
+    # The cell already holds the value to be written, its low node lifted
+    bitline = np.linspace(1.08, 0.0, 1001)
+    low_side = np.full_like(bitline, 0.173)
+    high_side = np.full_like(bitline, 1.08)
+    with pytest.raises(MarginError):
+        write_trip(bitline, low_side, high_side)
+
+
+def test_write_with_lifted_node_never_flips_rejected():
+    bitline = np.linspace(1.08, 0.0, 1001)
+    with pytest.raises(NoFlipError):
+        write_trip(bitline, np.full_like(bitline, 1.08), np.full_like(bitline, 0.173))
+
+
 def test_write_trip_below_ground():
     bitline, low_side, high_side = write_sweep(trip=-0.02, top=0.648, bottom=-0.108, points=351)
     assert write_trip(bitline, low_side, high_side, 1.08) == pytest.approx(-0.02, abs=2.5e-3)
@@ -403,6 +442,31 @@ def test_post_retention_follows_the_cell(tmp_path):
     figures = figures_of(result)
     assert float(figures["retention_mv"]) == pytest.approx(90, abs=1)
     assert float(figures["hold_snm_vdda250_mv"]) == pytest.approx(80, abs=1)
+
+
+def test_post_read_margin_past_tails(tmp_path):
+    # Read curves 10 mV inside the rails, with tails that the lobe count takes for lobes
+    fill_run_folder(tmp_path)
+    q_forced, qb_read = step_inverter(0.3, 1.08, low=0.01, high=1.07)
+    qb_forced, q_read = step_inverter(0.5, 1.08, low=0.01, high=1.07)
+    save(tmp_path / "cell_read_q.dat", ["v-sweep", Q, QB], q_forced / 1.08, q_forced, qb_read)
+    save(tmp_path / "cell_read_qb.dat", ["v-sweep", QB, Q], qb_forced / 1.08, qb_forced, q_read)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result)
+    assert float(figures["read_snm_mv"]) == pytest.approx(290, abs=3)
+    assert float(figures["hold_snm_mv"]) == pytest.approx(432, abs=3)
+
+
+def test_post_fails_on_tails_in_the_hold_butterfly(tmp_path):
+    fill_run_folder(tmp_path)
+    q_forced, qb_read = step_inverter(0.3, 1.08, low=0.01, high=1.07)
+    qb_forced, q_read = step_inverter(0.5, 1.08, low=0.01, high=1.07)
+    save(tmp_path / "cell_hold_q.dat", ["v-sweep", Q, QB], q_forced / 1.08, q_forced, qb_read)
+    save(tmp_path / "cell_hold_qb.dat", ["v-sweep", QB, Q], qb_forced / 1.08, qb_forced, q_read)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "hold_snm_mv" not in result.stdout
 
 
 def test_post_fails_on_missing_sweep(tmp_path):
