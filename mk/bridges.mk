@@ -1,0 +1,38 @@
+# ---------------------------------------------------------------------------
+# bridges.mk  -  neighbour bridges planted in the March and readback
+# ---------------------------------------------------------------------------
+
+BRIDGE_CASES   = bridge_storage_nodes bridge_write_bitlines
+BRIDGE_CORNERS ?= tt,ss_cold
+BRIDGE_JOBS    ?= 2
+BRIDGE_OUT     ?= build/bridges
+
+.PHONY: bridges $(BRIDGE_CASES)
+
+# Each case patches its own copies of the March and readback decks and runs
+# both at every corner of BRIDGE_CORNERS, outside CI: about 70 CPU minutes a
+# case at tt and ss_cold. A bench that fails is the finding, not an error, so
+# every case runs and the exit status of each is printed at the end.
+bridges: $(BRIDGE_CASES)
+	@for case in $(BRIDGE_CASES); do \
+	  echo "$$case: signoff sim exit $$(cat build/bridges/$$case/status)," \
+	    "results in $(BRIDGE_OUT)/$$case"; \
+	done
+
+$(BRIDGE_CASES): netlists gds controller
+	rm -rf build/bridges/$@ && mkdir -p build/bridges/$@/benches
+	cp benches/march.sp benches/readback.sp build/bridges/$@/benches/
+	cd build/bridges/$@ && patch -p1 < $(CURDIR)/tests/cases/$@.patch
+	sed -e 's#^deck *= *"benches/\(march\|readback\)\.sp"#deck    = "build/bridges/$@/benches/\1.sp"#' \
+	  signoff/novatestsram.toml > build/bridges/$@/config.toml
+	@test $$(grep -c '^deck *= *"build/bridges/' build/bridges/$@/config.toml) -eq 2 \
+	  || { echo "config.toml of $@ does not name both patched decks"; exit 1; }
+	signoff sim build/bridges/$@/config.toml march readback --corner $(BRIDGE_CORNERS) \
+	  -j $(BRIDGE_JOBS) --out $(BRIDGE_OUT)/$@; echo $$? > build/bridges/$@/status
+
+.PHONY: facing
+
+# nets that face across a column boundary, unmirrored and mirrored: about
+# half a minute
+facing: gds
+	$(PYTHON) layout/facing.py build/gds/column.gds
