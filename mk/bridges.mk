@@ -30,6 +30,20 @@ $(BRIDGE_CASES): netlists gds controller
 	signoff sim build/bridges/$@/config.toml march readback --corner $(BRIDGE_CORNERS) \
 	  -j $(BRIDGE_JOBS) --out $(BRIDGE_OUT)/$@; echo $$? > build/bridges/$@/status
 
+.PHONY: bridges-screen
+
+# the write-bitline case in the March of make screen (tt, 1.08 V, VWL at
+# VDD - 60 mV, timing step control), outside CI: about 27 CPU minutes
+bridges-screen: netlists gds controller
+	rm -rf build/bridges/screen && mkdir -p build/bridges/screen/benches
+	cp benches/march.sp build/bridges/screen/benches/
+	cd build/bridges/screen && patch -p1 < $(CURDIR)/tests/cases/bridge_write_bitlines_screen.patch
+	sed -e 's#^deck *= *"benches/march.sp"#deck    = "build/bridges/screen/benches/march.sp"#' \
+	  signoff/novatestsram.toml > build/bridges/screen/config.toml
+	signoff sim build/bridges/screen/config.toml march --corner tt --at vdd=1.08 -j 1 \
+	  --out $(BRIDGE_OUT)/bridge_write_bitlines_screen; \
+	  echo "signoff sim exit $$?, results in $(BRIDGE_OUT)/bridge_write_bitlines_screen"
+
 .PHONY: facing
 
 # nets that face across a column boundary, unmirrored and mirrored: about
