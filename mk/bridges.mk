@@ -44,6 +44,22 @@ bridges-screen: netlists gds controller
 	  --out $(BRIDGE_OUT)/bridge_write_bitlines_screen; \
 	  echo "signoff sim exit $$?, results in $(BRIDGE_OUT)/bridge_write_bitlines_screen"
 
+.PHONY: bridges-access
+
+# the write-bitline case in the access bench at every corner, beside the
+# clean access bench at tt for its supply current, outside CI: a few CPU
+# minutes a run
+bridges-access: netlists gds controller
+	rm -rf build/bridges/access && mkdir -p build/bridges/access/benches
+	cp benches/access.sp build/bridges/access/benches/
+	cd build/bridges/access && patch -p1 < $(CURDIR)/tests/cases/bridge_write_bitlines_access.patch
+	sed -e 's#^deck *= *"benches/access.sp"#deck    = "build/bridges/access/benches/access.sp"#' \
+	  signoff/novatestsram.toml > build/bridges/access/config.toml
+	signoff sim build/bridges/access/config.toml access --corner tt,ss_cold,ff_hot,sf_cold,fs_hot \
+	  -j $(BRIDGE_JOBS) --out $(BRIDGE_OUT)/bridge_write_bitlines_access; \
+	  echo "signoff sim exit $$?, results in $(BRIDGE_OUT)/bridge_write_bitlines_access"
+	signoff sim signoff/novatestsram.toml access --corner tt -j 1 --out $(BRIDGE_OUT)/access_clean
+
 .PHONY: facing
 
 # nets that face across a column boundary, unmirrored and mirrored: about
