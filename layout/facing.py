@@ -4,10 +4,9 @@
 # ---------------------------------------------------------------------------
 """Usage: python3 layout/facing.py COLUMN_GDS [--within UM]
 
-Two copies of the column are placed side by side, unmirrored and mirrored
-both ways, and connected by their own layers. For every pair of nets, one in
-each copy, the nearest unshielded approach across the boundary is printed
-per layer, with the length over which the two nets run at that spacing.
+Prints, for two abutted copies of the column (unmirrored and mirrored both
+ways), the nearest approach of each pair of nets across the boundary per
+layer. A gap that holds a third shape of the same layer is left out.
 """
 
 import argparse
@@ -48,7 +47,6 @@ PROBES = [("bitcell",      "xcell{row}_q",  METAL1, 0.855, 2.445),
           ("sense_latch",  "xsense_x",      METAL2, 1.57,  5.50),
           ("sense_latch",  "xsense_y",      METAL2, 2.90,  5.60),
           ("sense_latch",  "xsense_rclkb",  METAL2, 0.66,  6.00)]
-
 
 ROW = re.compile(r"xcell(\d+)_")
 
@@ -168,16 +166,16 @@ def label_name(text):
 
 
 def names(extractor, conductors, circuit, points, transforms, dbu):
-    """Net of the pair to (side, name); side is 'left', 'right' or 'both'."""
+    """Cluster id of each net of the pair to (net, name, bounding box)."""
     named = {}
     layer_names = {METAL1: "Metal1", METAL2: "Metal2", METAL3: "Metal3"}
-    for side, transform in zip(("left", "right"), transforms):
+    for transform in transforms:
         for name, layer, point in points:
             at = transform * db.Point(round(point.x / dbu), round(point.y / dbu))
             net = extractor.probe_net(conductors[layer_names[layer]], at)
             if net is None:
                 raise FacingError(f"no {layer_names[layer]} of {name} at {point}")
-            named[net.cluster_id] = name.lower()
+            named[net.cluster_id] = name
 
     result = {}
     for net in circuit.each_net():
@@ -194,7 +192,7 @@ def names(extractor, conductors, circuit, points, transforms, dbu):
 # ---------------------------------------------------------------------------
 
 def facing(extractor, conductors, nets, pitch, within):
-    """(layer, left name, right name, spacing, run), spacing and run in dbu.
+    """Rows of rows_of(), spacing and run in dbu.
 
     A pair counts where the gap between the two nets crosses the boundary and
     no third shape of the layer lies in it.
