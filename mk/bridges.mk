@@ -10,9 +10,10 @@ BRIDGE_OUT     ?= build/bridges
 .PHONY: bridges $(BRIDGE_CASES)
 
 # Each case patches its own copies of the March and readback decks and runs
-# both at every corner of BRIDGE_CORNERS, outside CI: about 70 CPU minutes a
-# case at tt and ss_cold. A bench that fails is the finding, not an error, so
-# every case runs and the exit status of each is printed at the end.
+# both at every corner of BRIDGE_CORNERS, outside CI: at tt and ss_cold, 59
+# CPU minutes for the storage nodes and 71 for the write bitlines. A bench
+# that fails is the finding, not an error, so every case runs and the exit
+# status of each is printed at the end.
 bridges: $(BRIDGE_CASES)
 	@for case in $(BRIDGE_CASES); do \
 	  echo "$$case: signoff sim exit $$(cat build/bridges/$$case/status)," \
@@ -33,7 +34,7 @@ $(BRIDGE_CASES): netlists gds controller
 .PHONY: bridges-screen
 
 # the write-bitline case in the March of make screen (tt, 1.08 V, VWL at
-# VDD - 60 mV, timing step control), outside CI: about 27 CPU minutes
+# VDD - 60 mV, timing step control), outside CI: about 31 CPU minutes
 bridges-screen: netlists gds controller
 	rm -rf build/bridges/screen && mkdir -p build/bridges/screen/benches
 	cp benches/march.sp build/bridges/screen/benches/
@@ -47,8 +48,9 @@ bridges-screen: netlists gds controller
 .PHONY: bridges-access
 
 # the write-bitline case in the access bench at every corner, beside the
-# clean access bench at tt for its supply current, outside CI: a few CPU
-# minutes a run
+# clean access bench at tt for its supply current, outside CI: about 80 CPU
+# seconds a run. The copy probes the bridged node as its undriven bitline,
+# so its undriven_wbl row fails by design.
 bridges-access: netlists gds controller
 	rm -rf build/bridges/access && mkdir -p build/bridges/access/benches
 	cp benches/access.sp build/bridges/access/benches/
@@ -62,7 +64,7 @@ bridges-access: netlists gds controller
 
 .PHONY: facing
 
-# nets that face across a column boundary, unmirrored and mirrored: about
-# half a minute
+# nets that face across a column boundary, unmirrored and mirrored: under a
+# minute
 facing: gds
 	$(PYTHON) layout/facing.py build/gds/column.gds
