@@ -1,0 +1,70 @@
+# ---------------------------------------------------------------------------
+# bridges.mk  -  neighbour bridges planted in the March and readback
+# ---------------------------------------------------------------------------
+
+BRIDGE_CASES   = bridge_storage_nodes bridge_write_bitlines
+BRIDGE_CORNERS ?= tt,ss_cold
+BRIDGE_JOBS    ?= 2
+BRIDGE_OUT     ?= build/bridges
+
+.PHONY: bridges $(BRIDGE_CASES)
+
+# Each case patches its own copies of the March and readback decks and runs
+# both at every corner of BRIDGE_CORNERS, outside CI: at tt and ss_cold, 59
+# CPU minutes for the storage nodes and 71 for the write bitlines. A bench
+# that fails is the finding, not an error, so every case runs and the exit
+# status of each is printed at the end.
+bridges: $(BRIDGE_CASES)
+	@for case in $(BRIDGE_CASES); do \
+	  echo "$$case: signoff sim exit $$(cat build/bridges/$$case/status)," \
+	    "results in $(BRIDGE_OUT)/$$case"; \
+	done
+
+$(BRIDGE_CASES): netlists gds controller
+	rm -rf build/bridges/$@ && mkdir -p build/bridges/$@/benches
+	cp benches/march.sp benches/readback.sp build/bridges/$@/benches/
+	cd build/bridges/$@ && patch -p1 < $(CURDIR)/tests/cases/$@.patch
+	sed -e 's#^deck *= *"benches/\(march\|readback\)\.sp"#deck    = "build/bridges/$@/benches/\1.sp"#' \
+	  signoff/novatestsram.toml > build/bridges/$@/config.toml
+	@test $$(grep -c '^deck *= *"build/bridges/' build/bridges/$@/config.toml) -eq 2 \
+	  || { echo "config.toml of $@ does not name both patched decks"; exit 1; }
+	signoff sim build/bridges/$@/config.toml march readback --corner $(BRIDGE_CORNERS) \
+	  -j $(BRIDGE_JOBS) --out $(BRIDGE_OUT)/$@; echo $$? > build/bridges/$@/status
+
+.PHONY: bridges-screen
+
+# the write-bitline case in the March of make screen (tt, 1.08 V, VWL at
+# VDD - 60 mV, timing step control), outside CI: about 31 CPU minutes
+bridges-screen: netlists gds controller
+	rm -rf build/bridges/screen && mkdir -p build/bridges/screen/benches
+	cp benches/march.sp build/bridges/screen/benches/
+	cd build/bridges/screen && patch -p1 < $(CURDIR)/tests/cases/bridge_write_bitlines_screen.patch
+	sed -e 's#^deck *= *"benches/march.sp"#deck    = "build/bridges/screen/benches/march.sp"#' \
+	  signoff/novatestsram.toml > build/bridges/screen/config.toml
+	signoff sim build/bridges/screen/config.toml march --corner tt --at vdd=1.08 -j 1 \
+	  --out $(BRIDGE_OUT)/bridge_write_bitlines_screen; \
+	  echo "signoff sim exit $$?, results in $(BRIDGE_OUT)/bridge_write_bitlines_screen"
+
+.PHONY: bridges-access
+
+# the write-bitline case in the access bench at every corner, beside the
+# clean access bench at tt for its supply current, outside CI: about 80 CPU
+# seconds a run. The copy probes the bridged node as its undriven bitline,
+# so its undriven_wbl row fails by design.
+bridges-access: netlists gds controller
+	rm -rf build/bridges/access && mkdir -p build/bridges/access/benches
+	cp benches/access.sp build/bridges/access/benches/
+	cd build/bridges/access && patch -p1 < $(CURDIR)/tests/cases/bridge_write_bitlines_access.patch
+	sed -e 's#^deck *= *"benches/access.sp"#deck    = "build/bridges/access/benches/access.sp"#' \
+	  signoff/novatestsram.toml > build/bridges/access/config.toml
+	signoff sim build/bridges/access/config.toml access --corner tt,ss_cold,ff_hot,sf_cold,fs_hot \
+	  -j $(BRIDGE_JOBS) --out $(BRIDGE_OUT)/bridge_write_bitlines_access; \
+	  echo "signoff sim exit $$?, results in $(BRIDGE_OUT)/bridge_write_bitlines_access"
+	signoff sim signoff/novatestsram.toml access --corner tt -j 1 --out $(BRIDGE_OUT)/access_clean
+
+.PHONY: facing
+
+# nets that face across a column boundary, unmirrored and mirrored: under a
+# minute
+facing: gds
+	$(PYTHON) layout/facing.py build/gds/column.gds
