@@ -22,7 +22,9 @@ node sat at 115 to 173 mV with WWL and both write bitlines at VDD, above the
 was rejected. The nominal write margin at tt was also only 319 mV against a
 350 mV target. The pull-downs were widened to 0.80 um and the pull-ups
 lengthened to 0.40 um. The low node now starts at 48 to 79 mV (nominal) and
-the tt write margin is 388 mV.
+the tt write margin is 388 mV. The start check was later made to reject only a saddle or
+wrong-side start, and the pull-downs went back to 0.30 um for leakage (13.4
+and 13.5).
 
 2 Full core
 ===========
@@ -666,3 +668,219 @@ and its figure, which no row reads, is left out, while a cell that the
 supply-level write cannot flip still stops the run. Under the fault all 250
 runs then gave their figures and write_margin fell to 98.9 mV (sf_cold,
 sample 47), against 200 mV.
+
+13 Standby current
+==================
+
+The standby current is what the transceiver pays while the DSP holds its
+tables: clock stopped low, wordlines low, read-bitline precharge on, the
+write bitlines held at VDD by their pull-ups. Every figure below comes from
+``signoff sim`` on the whole core with the extracted column in all 16 places,
+the rest of the core from its schematics, unless a bench of one cell is named.
+
+13.1 Where the standby current goes
+-----------------------------------
+
+``make standby-breakdown`` writes a copy of the standby deck in which every
+block's supply pin, and each bitline between the periphery and the cells,
+hangs from the macro's VDD through its own 0 V source
+(``meas/standby_breakdown.py``). The column in it is the extraction itself,
+split device by device by the node each device touches, so the split adds no
+wire and leaves the wiring capacitors on their nets. A block's own current is
+its supply current less what it sends into the cells through the bitlines.
+The copy's total equals the standby bench's to the digit (2978 nA at ff_hot,
+34.19 nA at tt). With KLU the 0 V sources tripled the Newton iterations (the
+ff_hot run reached signoff's 30-minute stop), so the copy uses ngspice's
+default solver (2484 iterations at ff_hot against 2455 for the standby bench).
+The table gives the revision before the attempts below.
+
+==================================== ============ ========= =========
+Part                                  ff_hot (nA)  tt (nA)   ff_hot
+==================================== ============ ========= =========
+bit cells, from VDDA                  911.8        13.8      30.6 %
+bit cells, read-bitline leakage       330.3        1.9       11.1 %
+bit cells, write-bitline leakage      223.8        1.0       7.5 %
+precharge, own                        0.6          0.1       0.0 %
+sense latch, own                      307.9        2.8       10.3 %
+write driver, own                     99.8         6.2       3.3 %
+read wordline drivers                 344.8        2.6       11.6 %
+write wordline drivers, from VDD      13.7         1.0       0.5 %
+write wordline drivers, from VWL      331.8        1.8       11.1 %
+row decoder                           51.9         0.7       1.7 %
+clock generator                       190.8        1.6       6.4 %
+input latches                         145.5        0.5       4.9 %
+test multiplexers                     25.6         0.2       0.9 %
+total                                 2978         34.2      (11.63 nA a bit)
+==================================== ============ ========= =========
+
+By pin, VDD carried 1734 nA at ff_hot, VDDA 912 nA and VWL 332 nA. The cells
+with their bitline leakage take 1466 nA (5.73 nA a bit), half of the figure,
+so the periphery alone cannot bring the macro to 1 nA a bit. Of the
+periphery, the 32 wordline drivers' output PMOS (3.0/0.13 um, off with the
+full supply across them) take 677 nA and the clock generator 191 nA.
+
+13.2 Floor of the cell
+----------------------
+
+``make cell-leakage`` runs ``benches/cell_leakage.sp`` through its own
+configuration ``leakage/cell.toml`` (outside CI) at tt and ff_hot. Each path
+of one cell (VDDA, WBL, WBLB, RBL) has its own source, both wordlines are low
+and RBL is at VDD, with the write bitlines held at VDD or left open through
+1e15 ohm. Currents come from a transient, which a DC operating point matches
+to 2e-12 nA. The floor is a cell with every width at the kit's minimum of
+0.15 um, NMOS at 0.13 um long (a longer sg13_lv NMOS leaks more) and
+pull-ups 1.0 um long. At ff_hot, in nA:
+
+=============================== ===== ============= ===== ===== ===== =====
+Cell                             Q     Write lines   VDDA  WBL   RBL   Total
+=============================== ===== ============= ===== ===== ===== =====
+PD 0.80 um (before)              0     held          3.583 0.873 1.377 5.835
+PD 0.80 um (before)              1     held          3.488 0.873 0.335 4.699
+PD 0.30 um (chosen, 13.5)        0     held          1.561 0.873 1.377 3.813
+PD 0.30 um (chosen, 13.5)        1     held          1.467 0.873 0.335 2.677
+floor, every W 0.15 um           0     held          1.293 1.105 1.105 3.506
+floor, every W 0.15 um           1     held          1.282 1.105 0.342 2.731
+floor, every W 0.15 um           0     released      1.293 0     1.105 2.399
+floor, every W 0.15 um           1     released      1.282 0     0.342 1.624
+=============================== ===== ============= ===== ===== ===== =====
+
+The WBL column is the write bitline on the cell's low side, the other one
+draws 3 pA. The floor is 3.12 nA a bit on average with the write bitlines
+held and 2.01 nA released. Under the specification's standby the read
+bitline stays precharged, so the read stack leaks 0.34 to 1.1 nA a cell
+whatever is done to the rest, and the off pull-down alone leaks about 1 nA:
+a read-decoupled 8T cell of sg13_lv devices cannot reach 1 nA a bit at
+ff_hot before any periphery is counted. The same bench printed single
+devices: an NMOS of L 0.13 um leaks least at W 0.20 um (0.873 nA at ff_hot),
+less than at 0.15 um (1.105 nA), and no length above 0.13 um leaks less at
+any width.
+
+13.3 Attempt 1 on leakage_per_bit: longer periphery PMOS
+--------------------------------------------------------
+
+Every large periphery PMOS that is off in standby with the full supply across
+it went from L 0.13 um to 0.25 um at 1.5 times the width: the read and write
+wordline pull-ups of the 16 wordline drivers (3.0/0.13 to 4.5/0.25 um) and the
+RCLK, WCLK, replica, PU_N, PRE_N and LCLK inverters' PMOS of the clock
+generator. At 0.25 um and 1.5 times the width a device keeps 95 % of its
+drive at ss_cold and leaks 3.7 times less at ff_hot. Past 0.25 um the width
+that buys the drive back eats most of the further gain (off current per unit
+of drive at ss_cold 0.078 nA/uA at 0.13 um, 0.022 at 0.25 um, 0.019 at
+0.40 um). The NAND and NOR stages ahead were not widened.
+
+On the cell of that revision the standby current at ff_hot fell from 2978 nA
+to 2354 nA (11.63 to 9.195 nA a bit): the periphery from 1512 to 888 nA, the
+cells unchanged. The read wordline drivers fell from 345 to 94 nA, the write
+wordline drivers' VWL current from 332 to 80 nA, the clock generator from 191
+to 69 nA. At tt the standby current fell from 34.19 to 31.06 nA. The cost:
+access at ss_cold 1.840 to 1.989 ns (limit 5.0 ns), at tt 1.058 to 1.211 ns,
+because the larger gates load the stages before them; active current at tt
+61.8 to 67.1 uA (limit 150 uA); the screen's write-wordline rise 333 to
+441 ps at its worst corner (limit 1000 ps). pullup_order, precharge_order
+and undriven_wbl gained margin at every corner. The cell is untouched, so the
+hold and write margins are unchanged.
+
+13.4 Write-trip start check
+---------------------------
+
+A narrower pull-down could not be tried: the write-trip measurement rejected
+every sweep whose low node started above 10 % of VDD, and at 0.30 um the low
+node sits at 115 to 173 mV with WWL and both write bitlines at VDD (1.1). That
+window stood for DR-1, a sweep starting at the saddle or on the wrong side.
+The start check now asks that the node to be written low starts within 10 %
+of VDD and the other below half of VDD, wherever the pull-down puts it. A
+saddle start (both nodes away from the rails, 0.54/0.54 V and lopsided ones
+such as 0.62/0.47 V), a wrong-side start and a sweep that never flips are
+still rejected. The definition and the bench's conditions are unchanged.
+
+The narrower cell then met a second trap of the same kind: the read butterfly
+(WWL on, both write bitlines at VDD, no row) counted the tails beside the
+lifted low node as a third lobe, and the post voided whole runs, hold and
+write figures with them (44 of 50 samples at ff_hot). The read figure is now
+taken lobe by lobe with the signed measure that retention already uses, and
+the hold row keeps its lobe count. The cell bench at all five corners over
+the 50 samples, on the 0.80 um cell before and after each change, gave every
+figure of all 250 runs equal to 0.0 mV. ``tests/test_margins.py`` keeps its
+saddle, wrong-side and never-flip cases and adds seven.
+
+13.5 Attempt 2 on leakage_per_bit: narrower cell pull-downs
+-----------------------------------------------------------
+
+The cell's pull-downs went from 0.80 to 0.30 um, chosen over 0.40 um on all
+three counts. Worst of 50 samples over the five corners at 1.08 V
+(schematic cell, ``make cell-attempt``):
+
+========================= ============ ============ ============
+Figure                     PD 0.80 um   PD 0.40 um   PD 0.30 um
+========================= ============ ============ ============
+hold_snm (at least 150)    313.8 mV     335.7 mV     341.1 mV
+write_margin (at least 200) 253.4 mV    278.2 mV     286.9 mV
+retention (at most 225)    182.6 mV     173.7 mV     174.5 mV
+read butterfly (no row)    150.9 mV     99.7 mV      78.4 mV
+cell VDDA at ff_hot        3.54 nA      1.86 nA      1.51 nA
+========================= ============ ============ ============
+
+A narrower pull-down moves each inverter's trip point up, so the hold
+butterfly opens and the written side flips earlier: the write margin, the
+macro's smallest margin, gains 33.5 mV instead of being spent. What is spent
+is the read butterfly and the screen's window. Through the column's write
+driver the window of the 60 mV screen level is now 15.3 to 74.8 mV over the
+five corners (19.8 to 98.8 mV before), 14.8 mV from the overkill edge at
+ff_hot (38.8 mV before); screen_cell's rows hold at every corner. The
+retention voltage rises at the cold corners (sf_cold 117.6 to 169.8 mV) and
+stays inside its limit. The pull-down to pass-gate ratio is 1.5. Below
+0.30 um the gain is at most 0.19 nA a bit.
+
+The column was redrawn (``layout/column.tcl``, ``pd_w`` 0.30, pitch kept).
+Its first build had 32 M1.b errors: the Q and QB straps started 0.05 um below
+their storage contacts, which the narrower strip brought within 0.135 um of
+the write wordline's pad. Each strap now ends flush with its contact. The
+column's configuration passes (DRC clean, LVS matched, extracted in all 16
+places). On the periphery of before attempt 1, the standby current at ff_hot
+fell from 2978 to 2462 nA (array 912 to 396 nA) and access at ss_cold stayed
+at 1.840 ns.
+
+13.6 Attempt 3 on leakage_per_bit: write bitlines released
+----------------------------------------------------------
+
+``make standby-released`` reruns the standby deck at ff_hot with the four
+pull-ups of every write driver tied off in a copy of the extracted column,
+for 100 us (``meas/released.py``), so each released line settles (at 146 to
+311 mV on WBL and 781 to 1319 mV on WBLB with the bench's data, within 30 us).
+Every line's slope over the last 5 us prints as 0.0000 uV/us, so C dV/dt
+on some 25 fF of line is far below 1 % of the figure. On the revision before
+the attempts the current fell from 2978 to 2863 nA (11.18 nA a bit), all of it
+from VDD. The saving, 0.45 nA a bit, is an upper bound, because the release
+was ideal.
+
+The release was not taken. The macro has no standby pin, and with the clock
+stopped low every existing signal says "precharge phase", in which the write
+bitlines must be restored for the next write. A release keyed to a pending
+write (WE while CLK is low) would leave the first write after a long stop to
+lift a line from near 0 V within the set-up time before WWL rises, the hazard
+of RV-19, for 4 % of the standby current. The restart bench that such a
+release needs (five full-core runs) would also cost CI time that it does not
+have.
+
+13.7 Input-latch PMOS stopped the access bench
+----------------------------------------------
+
+A second periphery step put the input latches' output PMOS (0.60/0.13 um,
+off whenever a latch holds 0) at 0.90/0.25 um, which took 52 nA off at
+ff_hot. The access bench at ff_hot then stopped with "timestep too small" at
+42.66 ns, 2.5 ns after a CLK fall, trouble at node clk, while access at the
+other corners ran. A bench that cannot run fails its rows, so the change was
+reverted. Its cause was not found.
+
+13.8 Readback stopped at ss_cold with the narrower cell alone
+-------------------------------------------------------------
+
+With the 0.30 um cell on the periphery before attempt 1, readback at ss_cold
+stopped at 62.76 ns with "timestep too small", trouble at node xbuf_clk.net1
+(the bench's clock buffer). The same deck at the timing class's default
+tolerances read all 512 bits, so the stop came from the functional class's
+step control, not from the cell. With both attempts in place the project's
+deck reads all 512 bits at ss_cold (27,728 iterations), and a copy with
+``itl4=40`` gave the same run to the iteration, so no setting was changed. A
+stop of this kind is a property of the step control on this circuit, not of
+one change, and every full-core bench runs at every corner in CI.

@@ -31,16 +31,22 @@ $(BRIDGE_CASES): netlists gds controller
 	signoff sim build/bridges/$@/config.toml march readback --corner $(BRIDGE_CORNERS) \
 	  -j $(BRIDGE_JOBS) --out $(BRIDGE_OUT)/$@; echo $$? > build/bridges/$@/status
 
+# copy of one deck with a case's patch, and a configuration naming it:
+# folder under build/bridges, bench, case
+define patched_deck
+rm -rf build/bridges/$(1) && mkdir -p build/bridges/$(1)/benches
+cp benches/$(2).sp build/bridges/$(1)/benches/
+cd build/bridges/$(1) && patch -p1 < $(CURDIR)/tests/cases/$(3).patch
+sed -e 's#^deck *= *"benches/$(2).sp"#deck    = "build/bridges/$(1)/benches/$(2).sp"#' \
+  signoff/novatestsram.toml > build/bridges/$(1)/config.toml
+endef
+
 .PHONY: bridges-screen
 
 # the write-bitline case in the March of make screen (tt, 1.08 V, VWL at
 # VDD - 60 mV, timing step control), outside CI: about 31 CPU minutes
 bridges-screen: netlists gds controller
-	rm -rf build/bridges/screen && mkdir -p build/bridges/screen/benches
-	cp benches/march.sp build/bridges/screen/benches/
-	cd build/bridges/screen && patch -p1 < $(CURDIR)/tests/cases/bridge_write_bitlines_screen.patch
-	sed -e 's#^deck *= *"benches/march.sp"#deck    = "build/bridges/screen/benches/march.sp"#' \
-	  signoff/novatestsram.toml > build/bridges/screen/config.toml
+	$(call patched_deck,screen,march,bridge_write_bitlines_screen)
 	signoff sim build/bridges/screen/config.toml march --corner tt --at vdd=1.08 -j 1 \
 	  --out $(BRIDGE_OUT)/bridge_write_bitlines_screen; \
 	  echo "signoff sim exit $$?, results in $(BRIDGE_OUT)/bridge_write_bitlines_screen"
@@ -52,11 +58,7 @@ bridges-screen: netlists gds controller
 # seconds a run. The copy probes the bridged node as its undriven bitline,
 # so its undriven_wbl row fails by design.
 bridges-access: netlists gds controller
-	rm -rf build/bridges/access && mkdir -p build/bridges/access/benches
-	cp benches/access.sp build/bridges/access/benches/
-	cd build/bridges/access && patch -p1 < $(CURDIR)/tests/cases/bridge_write_bitlines_access.patch
-	sed -e 's#^deck *= *"benches/access.sp"#deck    = "build/bridges/access/benches/access.sp"#' \
-	  signoff/novatestsram.toml > build/bridges/access/config.toml
+	$(call patched_deck,access,access,bridge_write_bitlines_access)
 	signoff sim build/bridges/access/config.toml access --corner tt,ss_cold,ff_hot,sf_cold,fs_hot \
 	  -j $(BRIDGE_JOBS) --out $(BRIDGE_OUT)/bridge_write_bitlines_access; \
 	  echo "signoff sim exit $$?, results in $(BRIDGE_OUT)/bridge_write_bitlines_access"

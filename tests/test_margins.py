@@ -268,17 +268,21 @@ def test_write_trip_keeps_sign():
 
 
 def test_write_from_saddle_rejected():
-    bitline, low_side, high_side = write_sweep()
-    low_side = np.where(bitline >= 0.30, 0.54, 0.0)
-    high_side = np.where(bitline >= 0.30, 0.54, 1.08)
-    with pytest.raises(MarginError):
-        write_trip(bitline, low_side, high_side)
+    # A mismatched cell's saddle has its two nodes apart, neither on a rail
+    for first, second in ((0.54, 0.54), (0.62, 0.47), (0.47, 0.62), (0.90, 0.20)):
+        bitline, low_side, high_side = write_sweep()
+        low_side = np.where(bitline >= 0.30, first, 0.0)
+        high_side = np.where(bitline >= 0.30, second, 1.08)
+        with pytest.raises(MarginError):
+            write_trip(bitline, low_side, high_side)
 
 
 def test_write_never_flips_rejected():
+    # held to the end, the low node on ground or lifted by a narrow pull-down
     bitline = np.linspace(1.08, 0.0, 1001)
-    with pytest.raises(MarginError):
-        write_trip(bitline, np.full_like(bitline, 1.08), np.full_like(bitline, 0.06))
+    for low_node in (0.06, 0.173):
+        with pytest.raises(NoFlipError):
+            write_trip(bitline, np.full_like(bitline, 1.08), np.full_like(bitline, low_node))
 
 
 def test_write_trip_with_lifted_low_node():
@@ -286,16 +290,6 @@ def test_write_trip_with_lifted_low_node():
     for low_start in (0.115, 0.173, 0.35, 0.53):
         bitline, low_side, high_side = write_sweep(trip=0.30, low_start=low_start)
         assert write_trip(bitline, low_side, high_side) == pytest.approx(0.30, abs=2e-3)
-
-
-def test_write_from_lopsided_saddle_rejected():
-    # A mismatched cell's saddle has its two nodes apart, neither on a rail
-    for first, second in ((0.62, 0.47), (0.47, 0.62), (0.90, 0.20)):
-        bitline, low_side, high_side = write_sweep()
-        low_side = np.where(bitline >= 0.30, first, 0.0)
-        high_side = np.where(bitline >= 0.30, second, 1.08)
-        with pytest.raises(MarginError):
-            write_trip(bitline, low_side, high_side)
 
 
 def test_write_with_low_node_past_midpoint_rejected():
@@ -312,12 +306,6 @@ def test_write_from_wrong_side_with_lifted_node_rejected():
     high_side = np.full_like(bitline, 1.08)
     with pytest.raises(MarginError):
         write_trip(bitline, low_side, high_side)
-
-
-def test_write_with_lifted_node_never_flips_rejected():
-    bitline = np.linspace(1.08, 0.0, 1001)
-    with pytest.raises(NoFlipError):
-        write_trip(bitline, np.full_like(bitline, 1.08), np.full_like(bitline, 0.173))
 
 
 def test_write_trip_below_ground():
@@ -444,13 +432,17 @@ def test_post_retention_follows_the_cell(tmp_path):
     assert float(figures["hold_snm_vdda250_mv"]) == pytest.approx(80, abs=1)
 
 
-def test_post_read_margin_past_tails(tmp_path):
-    # Read curves 10 mV inside the rails, with tails that the lobe count takes for lobes
-    fill_run_folder(tmp_path)
+def save_tailed_butterfly(folder, kind):
+    """Curves 10 mV inside the rails, with tails that a lobe count takes for lobes."""
     q_forced, qb_read = step_inverter(0.3, 1.08, low=0.01, high=1.07)
     qb_forced, q_read = step_inverter(0.5, 1.08, low=0.01, high=1.07)
-    save(tmp_path / "cell_read_q.dat", ["v-sweep", Q, QB], q_forced / 1.08, q_forced, qb_read)
-    save(tmp_path / "cell_read_qb.dat", ["v-sweep", QB, Q], qb_forced / 1.08, qb_forced, q_read)
+    save(folder / f"cell_{kind}_q.dat", ["v-sweep", Q, QB], q_forced / 1.08, q_forced, qb_read)
+    save(folder / f"cell_{kind}_qb.dat", ["v-sweep", QB, Q], qb_forced / 1.08, qb_forced, q_read)
+
+
+def test_post_read_margin_past_tails(tmp_path):
+    fill_run_folder(tmp_path)
+    save_tailed_butterfly(tmp_path, "read")
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = figures_of(result)
@@ -460,10 +452,7 @@ def test_post_read_margin_past_tails(tmp_path):
 
 def test_post_fails_on_tails_in_the_hold_butterfly(tmp_path):
     fill_run_folder(tmp_path)
-    q_forced, qb_read = step_inverter(0.3, 1.08, low=0.01, high=1.07)
-    qb_forced, q_read = step_inverter(0.5, 1.08, low=0.01, high=1.07)
-    save(tmp_path / "cell_hold_q.dat", ["v-sweep", Q, QB], q_forced / 1.08, q_forced, qb_read)
-    save(tmp_path / "cell_hold_qb.dat", ["v-sweep", QB, Q], qb_forced / 1.08, qb_forced, q_read)
+    save_tailed_butterfly(tmp_path, "hold")
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "hold_snm_mv" not in result.stdout

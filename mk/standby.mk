@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# periphery.mk  -  standby current by supply pin and block
+# standby.mk  -  standby current by block, and with the write bitlines released
 # ---------------------------------------------------------------------------
 
 BREAKDOWN = build/breakdown
@@ -14,3 +14,12 @@ standby-breakdown: netlists gds
 	signoff sim $(BREAKDOWN)/breakdown.toml standby_split --corner ff_hot,tt -j 2 \
 	  --out $(BREAKDOWN)/run
 	$(PYTHON) -m meas.standby_breakdown table $(BREAKDOWN)/run | tee $(BREAKDOWN)/table.md
+
+.PHONY: standby-released
+
+# standby at ff_hot with every write-bitline pull-up off, 100 us long so that
+# the released lines settle
+standby-released: netlists gds controller
+	rm -rf build/released
+	signoff sim signoff/novatestsram.toml standby --corner ff_hot --out build/released/base
+	$(PYTHON) -m meas.released build/released/base/spec/standby/ff_hot build/released/run 100
