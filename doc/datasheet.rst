@@ -372,6 +372,32 @@ A copy of the bench with the storage node of word 9, bit 5 held at ground
 (``make march-fail``, outside CI, at tt) reported pass 0. FAIL rose at
 1360.24 ns, the fall that compares the first read of 1 from that word.
 
+8.4 Coverage of neighbour bridges
+---------------------------------
+
+The 16 columns are placed unmirrored, so across every column boundary the
+WBLB of bit k faces the WBL of bit k+1 (0.18 um apart on Metal1, 0.21 um on
+Activ, 0.25 um on Metal2 and 0.41 um on Metal3 along the whole column), and
+the QB of bit k faces the Q of bit k+1 (1.41 um on Activ, 1.55 um on Metal1).
+With solid data both pairs hold opposite levels, the storage nodes through
+every element and the write bitlines in every write, so the March exercises
+both. A 1 kohm bridge between QB of bit 7 and Q of bit 8 in word 5 makes FAIL
+rise at 560.24 ns at tt, the first read of that word. A 100 ohm bridge
+between the facing write bitlines is exercised but not detected: the
+bitline pulled low settles at 110 to 228 mV instead of 0 V, and every write
+still succeeds at all five corners, in the screen's March as well. Such a
+bridge draws about 100 uA at tt during a write of equal neighbour bits, which
+a supply measurement with the clock held high in a solid write can see.
+
+Nets that face a like-named net of the neighbour (D, the write driver's data
+complement, RBL and the sense latch's node, 0.61 to 0.71 um apart on GatPoly)
+hold opposite levels only when neighbour bits differ. Solid data never gives
+that, so the March leaves them unexercised, while the readback pattern
+exercises them. The March's coverage of the bit cell's pairs rests on the
+unmirrored placement. In a mirrored array WBL would face WBL and Q face Q,
+solid data would leave every facing pair at equal levels, and the March
+would need a column-stripe data background (design notes, section 14).
+
 9 Read-access model and shmoo
 =============================
 

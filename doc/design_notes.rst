@@ -884,3 +884,72 @@ deck reads all 512 bits at ss_cold (27,728 iterations), and a copy with
 ``itl4=40`` gave the same run to the iteration, so no setting was changed. A
 stop of this kind is a property of the step control on this circuit, not of
 one change, and every full-core bench runs at every corner in CI.
+
+14 Neighbour bridges
+====================
+
+A defect between two columns bridges what faces across their boundary, and
+a bench exercises it only when the two nets hold opposite levels.
+
+14.1 Facing nets
+----------------
+
+``make facing`` (``layout/facing.py``) places two copies of the column's GDS
+side by side, unmirrored and mirrored both ways, and prints for each pair of
+nets the nearest approach across the boundary on each layer, leaving out
+pairs with another shape between them. The array places its columns
+unmirrored. The nearest pairs are listed below.
+
+=============== ================== ========================= ==============
+Assembly        Facing nets, k/k+1 Layer and space (um)      Run (um)
+=============== ================== ========================= ==============
+unmirrored      WBLB / WBL         Metal1 0.18, Activ 0.21,  83.9 on Metal3
+                                   Metal2 0.25, Metal3 0.41
+unmirrored      QB / Q (each row)  Activ 1.41, Metal1 1.55   0.30 and 1.34
+unmirrored      D / D, xwrite_db   GatPoly 0.61              0.13
+unmirrored      RBL / RBL, sense   GatPoly 0.71              0.13
+mirrored        WBL / WBL and      as the unmirrored WBLB /  as above
+                WBLB / WBLB        WBL pair
+mirrored        Q / Q, QB / QB     Activ 1.41, Metal1 1.55   as above
+=============== ================== ========================= ==============
+
+With solid data, as the March writes (TD is broadcast to all 16 bits), QB(k)
+and Q(k+1) hold opposite levels in every element and WBLB(k) and WBL(k+1) in
+every one of its 80 writes. Readback's and the screen's data (0xAAAA and
+0x5555) never does, because neighbour bits always differ. The like-named
+pairs (the periphery's D, xwrite_db, RBL and sense nodes, and in a mirrored
+array every pair of the cell) need neighbour bits that differ, which
+readback gives and the March never does.
+
+14.2 Bridges planted
+--------------------
+
+``make bridges`` applies ``tests/cases/bridge_storage_nodes.patch`` (1 kohm,
+QB of bit 7 to Q of bit 8 in word 5) and ``bridge_write_bitlines.patch``
+(100 ohm, WBLB of column 7 to WBL of column 8) to copies of the March and
+readback decks and runs both at tt and ss_cold, on the revision before the
+leakage attempts.
+
+================ ========= ============================== ======================
+Bridge           Corner    March                          readback
+================ ========= ============================== ======================
+QB7 / Q8         tt        FAIL at 560.24 ns, first read  512 of 512
+                           of word 5 (element 2)
+QB7 / Q8         ss_cold   FAIL at 560.33 ns, then "time  512 of 512
+                           step too small" at 2503.1 ns
+WBLB7 / WBL8     tt        pass, DONE 3220.24 ns          512 of 512
+WBLB7 / WBL8     ss_cold   pass, DONE 3220.33 ns          512 of 512
+================ ========= ============================== ======================
+
+The write-bitline bridge also passed the screen's March (``make
+bridges-screen``, tt, VWL = VDD - 60 mV) and the access bench at all five
+corners (``make bridges-access``). The line pulled low settles at 110 to
+228 mV instead of 0 V, below every cell's write trip (253 mV or more for the
+worst sample at 1.08 V), so every write succeeds, and 60 mV of underdrive
+does not bring the trip down to it. Its only mark is about 100 uA of supply
+current at tt during a write of equal neighbour bits, through the
+neighbour's hold pull-up. No bench of the project catches it. A supply
+measurement with the clock held high in a solid write would see it. A
+mirrored array would need a column-stripe background; the shortest addition
+(w S; r S, w ~S; r ~S with S = 0x5555) costs 64 cycles and a second data
+output of the controller, since TD is broadcast. The March was not changed.

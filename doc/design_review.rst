@@ -391,3 +391,92 @@ gives each case and what became of it.
        long-high deck holds CLK high for less than 50 ns. The class table
        in ``benches/generate.py`` and the decks of screen_core and
        ``make screen``, which take the timing class's options.
+
+5 Review of the screen work and the leakage plan
+================================================
+
+The landed screen and the plan for the standby current were read as at a
+design review, and neighbour bridges were planted in the March bench. The
+table below gives each case and what became of it. RV-21, on gate cells with
+a size parameter, belongs to the schematics drawn from gate cells and has no
+cover yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-16
+     - The March writes solid data, so it exercises a bridge only between
+       nets that hold opposite levels. A 100 ohm bridge between WBLB of
+       column 7 and WBL of column 8 passed the March at tt and ss_cold, and
+       nothing stated which pairs the March covers.
+     - medium
+     - The facing nets were read from the drawn column (``layout/facing.py``,
+       ``make facing``): unmirrored, WBLB of bit k faces WBL of bit k+1 at
+       minimum space on four layers and QB faces Q at 1.41 um. Solid data
+       puts opposite levels on both. The datasheet's test section states the
+       coverage, that it rests on unmirrored columns, and the column-stripe
+       background a mirrored array would need (design notes section 14).
+     - Cases ``tests/cases/bridge_storage_nodes.patch`` and
+       ``bridge_write_bitlines.patch``, run by ``make bridges`` at tt and
+       ss_cold outside CI: the storage-node bridge fails the March at
+       560.24 ns and passes readback; the write-bitline bridge passes the
+       March, readback and the screen's March, every write still succeeding
+       with the pulled-down line at 110 to 228 mV. No bench catches it.
+   * - RV-17
+     - signoff/pending listed only the leakage stretch row while a part of
+       the specification was not built.
+     - low
+     - Every part not built stays in ``signoff/pending`` under a key with no
+       colon. Every part of the specification is now built.
+     - CI's printed pending list.
+   * - RV-18
+     - A released write bitline drifts for tens of microseconds, so a
+       standby window a few hundred nanoseconds after the clock stops reads
+       the line's own charge.
+     - high
+     - The release was measured with a 100 us transient in which every
+       released line settles (within 30 us), printing each line's slope in
+       the last 5 us. The release was not taken (design notes 13.6), so the
+       product's standby bench holds the lines at VDD.
+     - ``make standby-released`` (``meas/released.py``): 2863 nA against
+       2978 nA at ff_hot on the revision before the attempts, every slope
+       printed as 0.0000 uV/us.
+   * - RV-19
+     - After a long stop a released write bitline sits near 0 V, and its
+       hold pull-up must lift it before WWL rises.
+     - medium
+     - Not applicable while the lines stay held: the release was not taken,
+       because no signal of the macro marks standby and the saving was 4 %
+       of the figure (design notes 13.6). A release would need a named
+       signal and the restart bench.
+     - None needed in the product. The restart bench stays unbuilt with the
+       release.
+   * - RV-20
+     - A narrower cell pull-down could not be tried: its low node sat above
+       the write sweep's 10 % start window, so every sweep was rejected.
+     - medium
+     - The start check asks for the node to be written low within 10 % of
+       VDD and the other below half of VDD, so it rejects the saddle and the
+       wrong side wherever the low node sits. The read butterfly is taken
+       lobe by lobe. The pull-downs then went from 0.80 to 0.30 um.
+     - The cell bench at five corners over 50 samples before and after each
+       change: every figure of 250 runs equal to 0.0 mV.
+       ``tests/test_margins.py`` keeps its saddle, wrong-side and never-flip
+       cases and adds lifted low nodes.
+   * - RV-22
+     - No ceiling held the CI time across the next issues: 98.2 minutes on
+       2 cores before the screen's full-core runs were added, against CI's
+       120.
+     - medium
+     - This work adds no bench to CI: the breakdown, the cell leakage bench,
+       the release run and the bridge cases run outside it. Trapezoidal
+       integration on the March (10 % fewer iterations in its first 600 ns)
+       stopped at ss_cold and was dropped (design notes 11.4).
+     - The clean-clone ``.ci/run`` held to two cores, README section 5.
+       Open: see ``signoff/pending`` (ci_two_core_time).
