@@ -390,6 +390,24 @@ window over supply and temperature:
     make screen
     make screen-window
 
+The standby current (design notes, section 13), outside CI: its breakdown by
+supply pin and block at ff_hot and tt (two runs of about 2 CPU minutes), one
+bit cell by path beside the narrowest cell, and the standby bench with the
+write bitlines released for 100 us:
+
+    make standby-breakdown
+    make cell-leakage
+    make standby-released
+
+The neighbour bridges (design notes, section 14), outside CI: the facing nets
+of two abutted columns, and the bridge cases in the March and readback at tt
+and ss_cold (about 130 CPU minutes), in the screen's March and in the access
+bench:
+
+    make facing
+    make bridges
+    make bridges-screen bridges-access
+
 The column layout and the datasheet's plots (outside CI):
 
     make gds && make plots
@@ -505,7 +523,6 @@ The previous landing's CI ran on 8 cores (33 minutes).
 ## 6 Open items
 
 `signoff/pending` lists every row that is not met. Nothing of the
-specification is left on it but the stretch row of leakage per bit (11.63 nA
-a bit at ff_hot against 1 nA, no attempt made yet). It also holds the 2-core
-wall time of `.ci/run`, which is not measured to the end on this revision
-(section 5).
+specification is left on it but the stretch row of leakage per bit, missed
+after the three attempts of design notes section 13 (best figure, floor and
+attempts in the row), and the 2-core wall time of `.ci/run` (section 5).
