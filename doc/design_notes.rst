@@ -851,7 +851,8 @@ Every line's slope over the last 5 us prints as 0.0000 uV/us, so C dV/dt
 on some 25 fF of line is far below 1 % of the figure. On the revision before
 the attempts the current fell from 2978 to 2863 nA (11.18 nA a bit), all of it
 from VDD. The saving, 0.45 nA a bit, is an upper bound, because the release
-was ideal.
+was ideal. Access, active current and the cell margins were not run for it,
+because it changed only a copy of the standby run.
 
 The release was not taken. The macro has no standby pin, and with the clock
 stopped low every existing signal says "precharge phase", in which the write
