@@ -745,7 +745,10 @@ floor, every W 0.15 um           1     released      1.282 0     0.342 1.624
 =============================== ===== ============= ===== ===== ===== =====
 
 The WBL column is the write bitline on the cell's low side, the other one
-draws 3 pA. The floor is 3.12 nA a bit on average with the write bitlines
+draws 3 pA. At tt the cell of before drew 55.7 / 47.1 pA from VDDA (Q = 0 /
+Q = 1), 3.66 pA into the low side's write bitline and 8.15 / 2.22 pA from the
+read bitline, and the chosen cell draws 24.3 / 15.7 pA from VDDA. At tt most
+of the VDDA current is gate and junction leakage, not the off pull-down. The floor is 3.12 nA a bit on average with the write bitlines
 held and 2.01 nA released. Under the specification's standby the read
 bitline stays precharged, so the read stack leaks 0.34 to 1.1 nA a cell
 whatever is done to the rest, and the off pull-down alone leaks about 1 nA:
