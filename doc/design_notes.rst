@@ -23,8 +23,8 @@ was rejected. The nominal write margin at tt was also only 319 mV against a
 350 mV target. The pull-downs were widened to 0.80 um and the pull-ups
 lengthened to 0.40 um. The low node now starts at 48 to 79 mV (nominal) and
 the tt write margin is 388 mV. The start check was later made to reject only a saddle or
-wrong-side start, and the pull-downs went back to 0.30 um for leakage (13.4
-and 13.5).
+wrong-side start, and pull-downs of 0.30 um were tried again for leakage
+(13.4 and 13.5).
 
 2 Full core
 ===========
@@ -809,8 +809,8 @@ saddle, wrong-side and never-flip cases and adds seven.
 13.5 Attempt 2 on leakage_per_bit: narrower cell pull-downs
 -----------------------------------------------------------
 
-The cell's pull-downs went from 0.80 to 0.30 um, chosen over 0.40 um on all
-three counts. Worst of 50 samples over the five corners at 1.08 V
+The cell's pull-downs were narrowed from 0.80 to 0.30 um, chosen over
+0.40 um on all three counts. Worst of 50 samples over the five corners at 1.08 V
 (schematic cell, ``make cell-attempt``):
 
 ========================= ============ ============ ============
@@ -888,6 +888,50 @@ deck reads all 512 bits at ss_cold (27,728 iterations), and a copy with
 ``itl4=40`` gave the same run to the iteration, so no setting was changed. A
 stop of this kind is a property of the step control on this circuit, not of
 one change, and every full-core bench runs at every corner in CI.
+
+13.9 Both attempts together, not landed
+---------------------------------------
+
+With attempts 1 and 2 in place, the clean-clone ``.ci/run`` of revision
+9ce2710 on 6 cores passed the column's configuration, caught all four planted
+faults of the macro's and met 37 of its 38 rows. The March at fs_hot stopped
+with "timestep too small" at 1784.97 ns ("cause unrecorded"), so its row got
+no value and the run failed. Copies of the March deck with ``itl4=40``,
+``itl4=100``, and ``itl4=40`` with ``rshunt=1e12`` stopped at the same time
+point, so the stop is not a Newton failure that more iterations or a shunt
+mend. With the readback stop of 13.8 and the access stop of 13.7, three
+small changes of the circuit have each stopped a different full-core run on
+a kit buffer or an unrecorded cause, so the step control of the full-core
+benches on this kit is fragile, and the cause was not found in the time
+left. The circuits went back to the sizes of the last landing, whose whole
+run passes, and both attempts stay in the history (the merges of the
+periphery and cell work, and the re-applied cell change). The figures of
+that run are set against the landed design below (extracted column).
+
+================================ ==================== ====================
+Figure                           Landed design        Both attempts
+================================ ==================== ====================
+standby at ff_hot                2978 nA              1838 nA
+  array (VDDA)                   912 nA               396 nA
+  periphery (VDD)                1734 nA              1363 nA
+  write wordlines (VWL)          332 nA               80 nA
+leakage per bit at ff_hot        11.63 nA             7.18 nA
+standby at tt                    34.2 nA              23.1 nA
+  VDD, VDDA, VWL                 18.6, 13.8, 1.8 nA   16.8, 5.8, 0.5 nA
+access at ss_cold                1.840 ns             1.989 ns
+active current at tt             61.8 uA              66.2 uA
+hold_snm, worst of 250           313.8 mV             341.1 mV
+write_margin, worst of 250       253.4 mV             286.9 mV
+retention, worst of 250          182.6 mV             174.5 mV
+model_access, worst              11.9 %               11.2 %
+screen_core_level, worst         1026 mV              1032 mV
+March                            pass at five corners pass at four, fs_hot
+                                                      stopped
+================================ ==================== ====================
+
+Landing the pair needs the cause of the stop, or a step-control setting that
+every functional bench passes at all five corners with its figures unchanged
+(the rule of section 11.2).
 
 14 Neighbour bridges
 ====================

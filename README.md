@@ -63,7 +63,7 @@ The table below lists the blocks and where each is kept.
 
 Junction areas reach the netlist as the kit computes them from w when as is
 left at 0: AS = AD = w x 0.34 um and PS = PD = 2 (w + 0.34 um), which ngspice
-shows for the cell's pull-down (w 0.30 um, AS 0.102 um2). The drawn cell will
+shows for the cell's pull-down (w 0.80 um, AS 0.272 um2). The drawn cell will
 share diffusion, so the schematic's bitline junction load is an overestimate.
 
 The generated schematics come from `cells/periphery.py`, the column and array
