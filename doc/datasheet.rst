@@ -236,8 +236,27 @@ the same active current at every corner and the same standby currents, with
 VDD then carrying what VWL carries now.
 
 The standby current per bit at ff_hot is 11.63 nA, which misses the stretch
-goal of 1 nA a bit. Meeting it needs longer cell devices and stacked or long
-periphery devices, which have not been tried.
+goal of 1 nA a bit. Half of it is the cells' own: 5.73 nA a bit from VDDA
+and through their bitlines, against a floor of 3.12 nA a bit for a
+read-decoupled 8T cell of the kit's narrowest devices with its write
+bitlines held (design notes 13.1 and 13.2). Three attempts were measured on
+the whole core with the extracted column. They are listed below, array and
+periphery apart; the first two together are not in this design, because the
+March at fs_hot then stopped on a simulator time step (design notes 13.9).
+
+============================== ========= ========= ========= ========= =========
+Standby at ff_hot (nA)         Total     Array     VDD       VWL       Per bit
+============================== ========= ========= ========= ========= =========
+this design                    2978      912       1734      332       11.63
+longer periphery PMOS          2354      912       1363      80        9.20
+cell pull-downs 0.30 um        2462      396       1734      332       9.62
+both of them                   1838      396       1363      80        7.18
+write bitlines released        2863      912       1619      332       11.18
+============================== ========= ========= ========= ========= =========
+
+With both, the standby current at tt was 23.1 nA against 34.2 nA, access at
+ss_cold 1.989 ns against 1.840 ns and the active current at tt 66.2 uA
+against 61.8 uA.
 
 7 Bit cell margins
 ==================

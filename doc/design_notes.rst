@@ -736,8 +736,8 @@ Cell                             Q     Write lines   VDDA  WBL   RBL   Total
 =============================== ===== ============= ===== ===== ===== =====
 PD 0.80 um (before)              0     held          3.583 0.873 1.377 5.835
 PD 0.80 um (before)              1     held          3.488 0.873 0.335 4.699
-PD 0.30 um (chosen, 13.5)        0     held          1.561 0.873 1.377 3.813
-PD 0.30 um (chosen, 13.5)        1     held          1.467 0.873 0.335 2.677
+PD 0.30 um (attempt, 13.5)        0     held          1.561 0.873 1.377 3.813
+PD 0.30 um (attempt, 13.5)        1     held          1.467 0.873 0.335 2.677
 floor, every W 0.15 um           0     held          1.293 1.105 1.105 3.506
 floor, every W 0.15 um           1     held          1.282 1.105 0.342 2.731
 floor, every W 0.15 um           0     released      1.293 0     1.105 2.399
@@ -834,7 +834,7 @@ retention voltage rises at the cold corners (sf_cold 117.6 to 169.8 mV) and
 stays inside its limit. The pull-down to pass-gate ratio is 1.5. Below
 0.30 um the gain is at most 0.19 nA a bit.
 
-The column was redrawn (``layout/column.tcl``, ``pd_w`` 0.30, pitch kept).
+The column was redrawn for it (``layout/column.tcl``, ``pd_w`` 0.30, pitch kept).
 Its first build had 32 M1.b errors: the Q and QB straps started 0.05 um below
 their storage contacts, which the narrower strip brought within 0.135 um of
 the write wordline's pad. Each strap now ends flush with its contact. The
