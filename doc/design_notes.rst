@@ -899,7 +899,9 @@ with "timestep too small" at 1784.97 ns ("cause unrecorded"), so its row got
 no value and the run failed. Copies of the March deck with ``itl4=40``,
 ``itl4=100``, and ``itl4=40`` with ``rshunt=1e12`` stopped at the same time
 point, so the stop is not a Newton failure that more iterations or a shunt
-mend. With the readback stop of 13.8 and the access stop of 13.7, three
+mend. At the stop the buffered test pins TA0, TA1, TA2 and TWE had just
+begun to move, so a clash between a bridge's breakpoint and the analog time
+step is a likely cause; that was not shown. With the readback stop of 13.8 and the access stop of 13.7, three
 small changes of the circuit have each stopped a different full-core run on
 a kit buffer or an unrecorded cause, so the step control of the full-core
 benches on this kit is fragile, and the cause was not found in the time
