@@ -222,6 +222,23 @@ Further figures of the same run are listed below.
 | rbl_min_mv, 50 ns read of 1 (long_high) | | | 1318 | | 1079 |
 | readback CPU seconds, time points | 475, 5591 | 517, 5497 | 473, 5594 | 471, 5348 | 486, 5556 |
 
+The standby current per bit misses the stretch row. Three attempts on it
+were measured on the whole core with the extracted column at ff_hot (design
+notes section 13), and the table sets them beside this design, array and
+periphery apart. The first two together met every row but the March at
+fs_hot, where ngspice stopped on a time step too small, so neither is in this
+design. With both, the standby current at tt was 23.1 nA (VDD 16.8, VDDA
+5.8, VWL 0.5), access at ss_cold 1.989 ns and the active current at tt
+66.2 uA.
+
+| Standby at ff_hot | Total (nA) | Array, VDDA (nA) | VDD (nA) | VWL (nA) | Per bit (nA) |
+|-------------------|-----------|------------------|----------|----------|--------------|
+| this design | 2978 | 912 | 1734 | 332 | 11.63 |
+| periphery PMOS at L 0.25 um (attempt 1) | 2354 | 912 | 1363 | 80 | 9.20 |
+| cell pull-downs 0.30 um (attempt 2) | 2462 | 396 | 1734 | 332 | 9.62 |
+| attempts 1 and 2 together | 1838 | 396 | 1363 | 80 | 7.18 |
+| write bitlines released (attempt 3, ideal) | 2863 | 912 | 1619 | 332 | 11.18 |
+
 The write-wordline drivers take their high level from VWL since this
 revision, and the supply rows add its current to those of VDD and VDDA. The
 table below sets the figures of the previous landing's whole run (revision
