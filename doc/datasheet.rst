@@ -753,7 +753,7 @@ checkerboard, read back right 50 ns later (256 of 256 bits, row
 retention_core).
 
 10.7 Screen window over supply and temperature
----------------------------------------------
+----------------------------------------------
 
 The model (``model/screen.py``) fits the nominal cell's write margin against
 the underdrive, WM(dV) = WM0 - k1 dV - k2 dV^2, and the write bitline's level

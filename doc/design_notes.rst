@@ -731,18 +731,18 @@ to 2e-12 nA. The floor is a cell with every width at the kit's minimum of
 0.15 um, NMOS at 0.13 um long (a longer sg13_lv NMOS leaks more) and
 pull-ups 1.0 um long. At ff_hot, in nA:
 
-=============================== ===== ============= ===== ===== ===== =====
-Cell                             Q     Write lines   VDDA  WBL   RBL   Total
-=============================== ===== ============= ===== ===== ===== =====
-PD 0.80 um (before)              0     held          3.583 0.873 1.377 5.835
-PD 0.80 um (before)              1     held          3.488 0.873 0.335 4.699
-PD 0.30 um (attempt, 13.5)        0     held          1.561 0.873 1.377 3.813
-PD 0.30 um (attempt, 13.5)        1     held          1.467 0.873 0.335 2.677
-floor, every W 0.15 um           0     held          1.293 1.105 1.105 3.506
-floor, every W 0.15 um           1     held          1.282 1.105 0.342 2.731
-floor, every W 0.15 um           0     released      1.293 0     1.105 2.399
-floor, every W 0.15 um           1     released      1.282 0     0.342 1.624
-=============================== ===== ============= ===== ===== ===== =====
+============================ === ============ ====== ====== ====== ======
+Cell                         Q   Write lines  VDDA   WBL    RBL    Total
+============================ === ============ ====== ====== ====== ======
+PD 0.80 um (before)          0   held         3.583  0.873  1.377  5.835
+PD 0.80 um (before)          1   held         3.488  0.873  0.335  4.699
+PD 0.30 um (attempt, 13.5)   0   held         1.561  0.873  1.377  3.813
+PD 0.30 um (attempt, 13.5)   1   held         1.467  0.873  0.335  2.677
+floor, every W 0.15 um       0   held         1.293  1.105  1.105  3.506
+floor, every W 0.15 um       1   held         1.282  1.105  0.342  2.731
+floor, every W 0.15 um       0   released     1.293  0      1.105  2.399
+floor, every W 0.15 um       1   released     1.282  0      0.342  1.624
+============================ === ============ ====== ====== ====== ======
 
 The WBL column is the write bitline on the cell's low side, the other one
 draws 3 pA. At tt the cell of before drew 55.7 / 47.1 pA from VDDA (Q = 0 /
@@ -813,15 +813,15 @@ The cell's pull-downs were narrowed from 0.80 to 0.30 um, chosen over
 0.40 um on all three counts. Worst of 50 samples over the five corners at 1.08 V
 (schematic cell, ``make cell-attempt``):
 
-========================= ============ ============ ============
-Figure                     PD 0.80 um   PD 0.40 um   PD 0.30 um
-========================= ============ ============ ============
-hold_snm (at least 150)    313.8 mV     335.7 mV     341.1 mV
-write_margin (at least 200) 253.4 mV    278.2 mV     286.9 mV
-retention (at most 225)    182.6 mV     173.7 mV     174.5 mV
-read butterfly (no row)    150.9 mV     99.7 mV      78.4 mV
-cell VDDA at ff_hot        3.54 nA      1.86 nA      1.51 nA
-========================= ============ ============ ============
+============================ =========== =========== ===========
+Figure                       PD 0.80 um  PD 0.40 um  PD 0.30 um
+============================ =========== =========== ===========
+hold_snm (at least 150)      313.8 mV    335.7 mV    341.1 mV
+write_margin (at least 200)  253.4 mV    278.2 mV    286.9 mV
+retention (at most 225)      182.6 mV    173.7 mV    174.5 mV
+read butterfly (no row)      150.9 mV    99.7 mV     78.4 mV
+cell VDDA at ff_hot          3.54 nA     1.86 nA     1.51 nA
+============================ =========== =========== ===========
 
 A narrower pull-down moves each inverter's trip point up, so the hold
 butterfly opens and the written side flips earlier: the write margin, the

@@ -464,9 +464,9 @@ cover yet.
      - The start check asks for the node to be written low within 10 % of
        VDD and the other below half of VDD, so it rejects the saddle and the
        wrong side wherever the low node sits. The read butterfly is taken
-       lobe by lobe. Pull-downs of 0.30 um were then measured (design notes 13.5)
-and, with the periphery attempt, stopped the March at fs_hot, so the landed
-cell keeps 0.80 um (13.9).
+       lobe by lobe. Pull-downs of 0.30 um were then measured (design notes
+       13.5) and, with the periphery attempt, stopped the March at fs_hot, so
+       the landed cell keeps 0.80 um (13.9).
      - The cell bench at five corners over 50 samples before and after each
        change: every figure of 250 runs equal to 0.0 mV.
        ``tests/test_margins.py`` keeps its saddle, wrong-side and never-flip
