@@ -734,8 +734,8 @@ pull-ups 1.0 um long. At ff_hot, in nA:
 ============================ === ============ ====== ====== ====== ======
 Cell                         Q   Write lines  VDDA   WBL    RBL    Total
 ============================ === ============ ====== ====== ====== ======
-PD 0.80 um (before)          0   held         3.583  0.873  1.377  5.835
-PD 0.80 um (before)          1   held         3.488  0.873  0.335  4.699
+PD 0.80 um (this design)     0   held         3.583  0.873  1.377  5.835
+PD 0.80 um (this design)     1   held         3.488  0.873  0.335  4.699
 PD 0.30 um (attempt, 13.5)   0   held         1.561  0.873  1.377  3.813
 PD 0.30 um (attempt, 13.5)   1   held         1.467  0.873  0.335  2.677
 floor, every W 0.15 um       0   held         1.293  1.105  1.105  3.506
@@ -745,9 +745,9 @@ floor, every W 0.15 um       1   released     1.282  0      0.342  1.624
 ============================ === ============ ====== ====== ====== ======
 
 The WBL column is the write bitline on the cell's low side, the other one
-draws 3 pA. At tt the cell of before drew 55.7 / 47.1 pA from VDDA (Q = 0 /
+draws 3 pA. At tt this design's cell drew 55.7 / 47.1 pA from VDDA (Q = 0 /
 Q = 1), 3.66 pA into the low side's write bitline and 8.15 / 2.22 pA from the
-read bitline, and the chosen cell draws 24.3 / 15.7 pA from VDDA. At tt most
+read bitline, and the cell of attempt 2 drew 24.3 / 15.7 pA from VDDA. At tt most
 of the VDDA current is gate and junction leakage, not the off pull-down. The floor is 3.12 nA a bit on average with the write bitlines
 held and 2.01 nA released. Under the specification's standby the read
 bitline stays precharged, so the read stack leaks 0.34 to 1.1 nA a cell
