@@ -134,7 +134,11 @@ with the access bench on the transistor core at ss and ff.
 The figures below come from the whole run of `signoff run
 signoff/novatestsram.toml` in `.ci/run` on a clean clone of revision 5573205,
 held to 6 cores (SIGNOFF PASS, 38 of 38 rows met, and all four planted
-faults caught). The commits after it change documents only. Every row that
+faults caught). The clean-clone run of revision 628ba74, which carries the
+standby and bridge work of design notes sections 13 and 14 on the same
+circuits, passed the same way with the same Newton iterations in every bench
+(section 5), and every March figure equal. The commits after 628ba74 change
+documents only. Every row that
 stood before the write wordlines got their own supply VWL gave the same
 figure in this run as in the whole run of revision 70d6635 (the table
 "Before and after" below). The functional
@@ -472,70 +476,62 @@ waveforms about 13 s sooner, and the March and start runs end where their
 figures do (3230 ns and 6 ns).
 
 The table below is the cost print of the clean-clone `.ci/run` of revision
-5573205, held to cores 2 to 7 (6 cores) while a 2-core run of the same
-revision held cores 0 and 1. It took 50.2 minutes of wall time and 250.5
-minutes of CPU, and ended SIGNOFF PASS on both configurations. A bench marked
-"core" is a command bench's own full-core deck, and "(fault ...)" its rerun
-under a planted fault.
+628ba74, held to cores 2 to 7 (6 cores) while a 2-core run of another
+revision held cores 0 and 1. It took 52.6 minutes of wall time and 263.4
+minutes of CPU, and ended SIGNOFF PASS on both configurations. Every bench's
+iterations equal those of revision 5573205, whose run took 50.2 minutes and
+250.5 CPU minutes beside a 2-core run, so the difference is load, not
+simulation. A bench marked "core" is a command bench's own full-core deck,
+and "(fault ...)" its rerun under a planted fault.
 
 | Bench | Runs | Newton iterations | Analysis s | Longest run |
 |-------|------|-------------------|------------|-------------|
-| march | 5 | 307,052 | 7093 | 64,345 (ss_cold) |
-| readback | 5 | 119,513 | 2464 | 25,674 |
-| column (extracted, 20 samples at five corners) | 100 | 403,385 | 745 | 4470 |
-| screen_core, full-core deck | 5 | 22,145 | 583 | 4688 |
-| write_hold | 5 | 22,128 | 564 | 4651 |
-| access | 5 | 14,168 | 349 | 3065 |
-| cell under pull_up_wide | 250 | 6,901,016 | 343 | 28,924 |
-| walking | 1 | 12,174 | 302 | 12,174 |
-| cell (50 samples at five corners) | 250 | 6,822,150 | 267 | 28,785 |
-| retention | 1 | 9608 | 224 | 9608 |
-| model, full-core read under read_stack_wide | 5 | 6191 | 217 | 1322 |
-| model, full-core read | 5 | 6191 | 205 | 1322 |
-| standby | 2 | 5004 | 140 | 2549 |
-| screen_cell | 185 | 1,727,694 | 102 | 10,795 |
-| long_high | 2 | 2399 | 80 | 1200 |
-| model, block runs | 30 | 39,209 | 67 | 2012 |
-| screen_core, cell searches | 140 | 1,488,762 | 65 | 10,795 |
-| model, block runs under read_stack_wide | 30 | 39,200 | 61 | 2009 |
-| start | 1 | 141 | 18 | 141 |
-| wl_supply | 10 | 7194 | 10 | 754 |
-| wl_supply under wl_source_vdd | 5 | 3573 | 5 | 743 |
-| all full-core runs | 42 | 526,714 | 12,238 | 64,345 |
+| march | 5 | 307,052 | 7061 | 64,345 (ss_cold) |
+| readback | 5 | 119,513 | 2992 | 25,674 |
+| column (extracted, 20 samples at five corners) | 100 | 403,385 | 904 | 4470 |
+| write_hold | 5 | 22,128 | 582 | 4651 |
+| screen_core, full-core deck | 5 | 22,145 | 542 | 4688 |
+| access | 5 | 14,168 | 425 | 3065 |
+| cell under pull_up_wide | 250 | 6,901,016 | 309 | 28,924 |
+| cell (50 samples at five corners) | 250 | 6,822,150 | 296 | 28,785 |
+| walking | 1 | 12,174 | 270 | 12,174 |
+| retention | 1 | 9608 | 237 | 9608 |
+| model, full-core read under read_stack_wide | 5 | 6191 | 233 | 1322 |
+| model, full-core read | 5 | 6191 | 231 | 1322 |
+| standby | 2 | 5004 | 149 | 2549 |
+| screen_cell | 185 | 1,727,694 | 87 | 10,795 |
+| long_high | 2 | 2399 | 77 | 1200 |
+| model, block runs | 30 | 39,209 | 77 | 2012 |
+| model, block runs under read_stack_wide | 30 | 39,200 | 76 | 2009 |
+| screen_core, cell searches | 140 | 1,488,762 | 69 | 10,795 |
+| start | 1 | 141 | 17 | 141 |
+| wl_supply | 10 | 7194 | 12 | 754 |
+| wl_supply under wl_source_vdd | 5 | 3573 | 6 | 743 |
+| all full-core runs | 42 | 526,714 | 12,817 | 64,345 |
+
+The standby and bridge work adds no bench to CI: the breakdown, the cell
+leakage bench, the released-line run and the bridge cases run outside it
+(section 4). The trapezoidal integration tried on the March to cut its
+iterations stopped at ss_cold and was dropped (design notes section 11.4).
 
 The column's, the cell's and the screen searches' iterations are of one
 column or one cell, and cost far less each than the whole core's. The March
 controller's flow (OpenROAD, 2 threads), its Verilator and Icarus benches and
 the rule script run no ngspice and are not in the table.
 
-The screens' full-core decks (screen_core and retention) took 31,753
-iterations and 807 s of analysis. Their cell-level runs (screen_cell, the
-searches of screen_core and wl_supply with its fault) took 182 s, and the
-cell bench's added sweeps raised its 500 runs (with pull_up_wide) from 206 s
-to 610 s. Aimed first at the whole-core screen, the wl_source_vdd fault
-reran screen_core at five corners (693 s more, revision d1ebd97); it now
-reruns wl_supply in 5 s (design notes, section 12.3). The figures of the
-previous landing and of this one are set side by side below.
-
-| Figure | Previous landing (70d6635) | This revision (5573205) |
-|--------|----------------------------|-------------------------|
-| Newton iterations of all full-core runs | 494,272 | 526,714 |
-| Longest run, iterations | 63,953 (March, ss_cold) | 64,345 (March, ss_cold) |
-| CPU of `.ci/run` on 6 cores beside a 2-core run, minutes | 207.7 | 250.5 |
-| Wall time, 6 cores beside a 2-core run | 38.3 min | 50.2 min |
-| Wall time, 2 cores | 98.2 min | not measured to the end |
-
-The 2-core run of this revision, started beside the 6-core run, had not
-finished when this work ended, so its wall time is not known (at 68 minutes it
-had passed the column's configuration, the builds and the tests, and had
-finished readback, access, the cell bench and two of the five March runs, tt
-in 1222 s and ss_cold in 1359 s of analysis, against 1110 s a March run in the
-previous landing's 2-core run; its first 42 minutes ran beside the 6-core run,
-and the work left at the rates seen puts its end near 117 minutes). Scaled by
-the CPU of the two 6-core runs (250.5 against 207.7 minutes), the previous
-landing's 98.2 minutes become about 118 minutes, inside CI's 120 with little
-to spare. A run of this revision alone on two cores is needed to settle it.
-The previous landing's CI ran on 8 cores (33 minutes).
+The 2-core wall time of `.ci/run` is not shown within its 100-minute aim.
+The previous landing's clean-clone run on cores 0 and 1 (revision 70d6635)
+took 98.2 minutes, with 207.7 CPU minutes in its 6-core run. The screens
+then added 31,753 full-core iterations (screen_core and retention) and the
+cell bench's sweeps (the table above), and the 6-core runs of revision
+5573205 and of this one took 250.5 and 263.4 CPU minutes. At the previous
+landing's ratio of wall time to CPU, that is 118 to 125 minutes on 2 cores,
+over the aim and about CI's 120. Two 2-core runs were made in this work, each
+beside other simulations on the remaining cores, and neither is of this
+revision alone: a run of revision 21d07a8 (the same circuits) had reached
+walking and write_hold after 100 minutes, about three quarters of its
+benches, when it was stopped; a run of revision 9ce2710 (both leakage
+attempts in place, about 10 % more full-core iterations) TWOCORE_END
 
 ## 6 Open items
 
