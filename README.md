@@ -528,10 +528,15 @@ cell bench's sweeps (the table above), and the 6-core runs of revision
 landing's ratio of wall time to CPU, that is 118 to 125 minutes on 2 cores,
 over the aim and about CI's 120. Two 2-core runs were made in this work, each
 beside other simulations on the remaining cores, and neither is of this
-revision alone: a run of revision 21d07a8 (the same circuits) had reached
-walking and write_hold after 100 minutes, about three quarters of its
-benches, when it was stopped; a run of revision 9ce2710 (both leakage
-attempts in place, about 10 % more full-core iterations) TWOCORE_END
+revision alone: a run of revision 21d07a8 (the same circuits) had finished
+readback, access, the cell bench, the five March runs and standby after 100
+minutes, with walking, write_hold, the later benches and the faults still to
+run, when it was stopped; a run of revision 9ce2710 (both leakage
+attempts in place, about 10 % more full-core iterations) ran to its end in
+131.2 minutes, about 115 of them beside other simulations, and failed on the March at
+fs_hot, which stopped about halfway (design notes section 13.9). A 2-core
+machine that runs no other work would be faster than these runs, but by how
+much was not measured, so the 2-core time stays in `signoff/pending`.
 
 ## 6 Open items
 
