@@ -544,6 +544,16 @@ March with trap then stopped at ss_cold with "timestep too small" at
 the functional class keeps Gear (copies of the March deck run by ``signoff
 sim``).
 
+11.5 Bench order that did not set the run order
+------------------------------------------------
+
+The March and readback benches were moved to the top of the bench list of
+``signoff/novatestsram.toml`` so that the longest runs would start first and
+short ones fill the workers at the end. A 2-core clean-clone run then started
+readback first and the March only after the cell bench, in the order of the
+rows of the limits file, not of the bench list. The move was reverted; the
+run order follows the locked rows, which the project cannot reorder.
+
 12 Screens
 ==========
 
