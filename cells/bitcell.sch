@@ -7,7 +7,7 @@ E {}
 T {bitcell.sch -- read-decoupled 8T bit cell} -400 -420 0 0 0.4 0.4 {}
 T {storage latch} -400 -340 0 0 0.3 0.3 {}
 T {PU: 0.40 um long, so a pass gate overpowers it in a write at the cold corners} 160 -280 0 0 0.2 0.2 {}
-T {PD: 4 x pass gate, holds the low node under 10 % of VDD with WWL on and both WBLs high} 160 -120 0 0 0.2 0.2 {}
+T {PD: 1.5 x pass gate; a wider one leaks more at ff_hot and writes harder} 160 -120 0 0 0.2 0.2 {}
 T {PG: sets the write margin against PU} 160 60 0 0 0.2 0.2 {}
 T {read stack} -400 200 0 0 0.3 0.3 {}
 T {RD, RA: 0.4 um gives >15 uA read current at ss_cold} 160 240 0 0 0.2 0.2 {}
@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 120 -210 0 0 {name=l7 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 120 -240 0 0 {name=l8 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -80 0 0 {name=MPDL
 l=0.13u
-w=0.80u
+w=0.30u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -56,7 +56,7 @@ C {devices/lab_pin.sym} 20 -50 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 -80 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -80 0 0 {name=MPDR
 l=0.13u
-w=0.80u
+w=0.30u
 ng=1
 m=1
 model=sg13_lv_nmos

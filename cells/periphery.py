@@ -102,6 +102,12 @@ write("input_latch", "transparent-low latch, storage nodes S and SB",
           N("ON", "SB", "Q", "VSS", "0.30u", "0.13u", "drives the decoder or clock_gen inputs"),
        ])])
 
+# ---- standby leakage
+# Every PMOS that is off in standby with the full supply across it is 0.25 um
+# long, where it leaks 5.6 times less than at 0.13 um (ff_hot), and 1.5 times
+# as wide, which gives back its drive at ss_cold (95 %).
+LONG_L = "0.25u"
+
 # ---- wl_driver
 # The write wordline's high level comes from VWL, which a tester lowers in
 # the underdrive screen. The NAND and the driver's n-well stay on VDD, so VWL
@@ -112,18 +118,21 @@ def wl_path(tag, clk, node, mid, wl, np_, nn, why, high="VDD"):
         P(tag + "PS", "SEL", node, "VDD", "0.40u", "0.13u", "NAND pull-up, small load"),
         N(tag + "NC", clk, node, mid, "0.80u", "0.13u", "clock near the output, it arrives last"),
         N(tag + "NS", "SEL", mid, "VSS", "0.80u", "0.13u", "2 x a single device, series stack"),
-        P(tag + "IP", node, wl, high, np_, "0.13u", why[0]),
+        P(tag + "IP", node, wl, high, np_, LONG_L, why[0]),
         N(tag + "IN", node, wl, "VSS", nn, "0.13u", why[1]),
     ]
 
 write("wl_driver", "read and write wordline AND drivers",
       [("ipin", "SEL"), ("ipin", "RCLK"), ("ipin", "WCLK"), ("opin", "RWL"), ("opin", "WWL"), (IO, "VWL"),
        (IO, "VDD"), (IO, "VSS")],
-      [("read wordline", wl_path("R", "RCLK", "RN", "RX", "RWL", "3.0u", "1.2u",
-                                 ("drives RWL, 16 access gates and 20 fF", "RWL falls well before the next SEL"))),
-       ("write wordline", wl_path("W", "WCLK", "WN", "WX", "WWL", "3.0u", "1.2u",
+      [("read wordline", wl_path("R", "RCLK", "RN", "RX", "RWL", "4.5u", "1.2u",
+                                 ("drives RWL, 16 access gates and 20 fF; off in standby, "
+                                  "long for leakage, wide for the read's drive",
+                                  "RWL falls well before the next SEL"))),
+       ("write wordline", wl_path("W", "WCLK", "WN", "WX", "WWL", "4.5u", "1.2u",
                                   ("drives WWL, 32 pass gates and 30 fF; source on VWL, well on VDD, "
-                                   "so WN at VDD keeps it off for any VWL up to VDD",
+                                   "so WN at VDD keeps it off for any VWL up to VDD; off in standby, "
+                                   "long for leakage, wide for the write's drive",
                                    "WWL falls well before PU_N and D_L"), high="VWL"))])
 
 # ---- row_decoder
@@ -168,8 +177,8 @@ def nand(tag, a, b, out, mid, wn, wp, why):
             N(tag + "NA", a, out, mid, wn, "0.13u", why),
             N(tag + "NB", b, mid, "VSS", wn, "0.13u", why)]
 
-def inv(tag, a, out, wn, wp, why):
-    return [P(tag + "P", a, out, "VDD", wp, "0.13u", why[0]),
+def inv(tag, a, out, wn, wp, why, lp="0.13u"):
+    return [P(tag + "P", a, out, "VDD", wp, lp, why[0]),
             N(tag + "N", a, out, "VSS", wn, "0.13u", why[1])]
 
 def slow_nor(tag, a, b, out, mid, why, wn="0.30u"):
@@ -182,23 +191,23 @@ write("clock_gen", "array clocks, precharge and latch clock",
       [("ipin", "CLK"), ("ipin", "WE_L"), ("opin", "PRE_N"), ("opin", "RCLK"), ("opin", "WCLK"),
        ("opin", "PU_N"), ("opin", "LCLK"), (IO, "VDD"), (IO, "VSS")],
       [("read clock", inv("BI", "WE_L", "WEB", "0.15u", "0.30u", ("minimum, three gate loads", "minimum, three gate loads"))
-                      + nand("RA", "CLK", "WEB", "RCLKB", "RX", "2.0u", "1.5u", "drives the 9 um RCLK inverter")
-                      + inv("RI", "RCLKB", "RCLK", "3.0u", "6.0u", ("RCLK, 16 wl_drivers, 16 sense latches, 30 fF", "RCLK, 16 wl_drivers, 16 sense latches, 30 fF"))),
-       ("write clock", nand("WA", "CLK", "WE_L", "WCLKB", "WX", "2.0u", "1.5u", "drives the 9 um WCLK inverter")
-                       + inv("WI", "WCLKB", "WCLK", "3.0u", "6.0u", ("WCLK, 16 wl_drivers, 16 write drivers, 30 fF", "WCLK, 16 wl_drivers, 16 write drivers, 30 fF"))),
+                      + nand("RA", "CLK", "WEB", "RCLKB", "RX", "2.0u", "1.5u", "drives the 12 um RCLK inverter")
+                      + inv("RI", "RCLKB", "RCLK", "3.0u", "9.0u", ("RCLK, 16 wl_drivers, 16 sense latches, 30 fF; off in standby, long for leakage, wide for the read's drive", "RCLK, 16 wl_drivers, 16 sense latches, 30 fF"), LONG_L)),
+       ("write clock", nand("WA", "CLK", "WE_L", "WCLKB", "WX", "2.0u", "1.5u", "drives the 12 um WCLK inverter")
+                       + inv("WI", "WCLKB", "WCLK", "3.0u", "9.0u", ("WCLK, 16 wl_drivers, 16 write drivers, 30 fF; off in standby, long for leakage, wide for the write's drive", "WCLK, 16 wl_drivers, 16 write drivers, 30 fF"), LONG_L)),
        ("replica write wordline", [
             P("PPC", "WCLK", "REPB", "VDD", "0.40u", "0.13u", "as wl_driver"),
             P("PPS", "VDD", "REPB", "VDD", "0.40u", "0.13u", "as wl_driver, SEL tied high"),
             N("PNC", "WCLK", "REPB", "PX", "0.80u", "0.13u", "as wl_driver"),
             N("PNS", "VDD", "PX", "VSS", "0.80u", "0.13u", "as wl_driver, SEL tied high"),
-            P("PIP", "REPB", "REPW", "VDD", "3.0u", "0.13u", "as wl_driver"),
+            P("PIP", "REPB", "REPW", "VDD", "4.5u", LONG_L, "as wl_driver"),
             N("PIN", "REPB", "REPW", "VSS", "1.2u", "0.13u", "as wl_driver")]),
        ("replica wordline load", [
             N("CREP", "REPW", "VSS", "VSS", "4.5u", "1.0u",
               "gate capacitor, 45 fF over a full swing: one WWL, 32 pass gates and wire, so the replica falls last")]),
        ("write bitline pull-up gate", slow_nor("U", "WCLK", "REPW", "PUB", "UX", "0.20u long, slow rise delays the PU_N fall", "0.60u")
-                                     + inv("UI", "PUB", "PU_N", "1.0u", "4.0u", ("PU_N rises right behind WCLK, 32 pull-up gates", "PU_N, 32 pull-up gates and 30 fF"))),
+                                     + inv("UI", "PUB", "PU_N", "1.0u", "6.0u", ("PU_N rises right behind WCLK, 32 pull-up gates; off in standby, long for leakage, wide for the drive", "PU_N, 32 pull-up gates and 30 fF"), LONG_L)),
        ("precharge gate", slow_nor("E", "CLK", "RCLK", "PREB", "EX", "0.20u long, slow rise delays the PRE_N fall", "0.60u")
-                          + inv("EI", "PREB", "PRE_N", "1.0u", "3.0u", ("PRE_N rises ahead of RWL, 16 precharge gates", "PRE_N, 16 precharge gates and 30 fF"))),
+                          + inv("EI", "PREB", "PRE_N", "1.0u", "4.5u", ("PRE_N rises ahead of RWL, 16 precharge gates; off in standby, long for leakage, wide for the drive", "PRE_N, 16 precharge gates and 30 fF"), LONG_L)),
        ("latch clock", slow_nor("L", "CLK", "PU_N", "LCLKB", "LX", "0.20u long, slow rise delays the LCLK fall")
-                       + inv("LI", "LCLKB", "LCLK", "1.0u", "2.0u", ("LCLK, 21 latches and 30 fF", "LCLK, 21 latches and 30 fF")))])
+                       + inv("LI", "LCLKB", "LCLK", "1.0u", "3.0u", ("LCLK, 21 latches and 30 fF; off in standby, long for leakage, wide for the drive", "LCLK, 21 latches and 30 fF"), LONG_L))])

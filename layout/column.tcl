@@ -18,7 +18,7 @@ set cell_w       3.51       ;# column and bitcell pitch
 set cell_h       4.56       ;# bitcell pitch along the column
 
 # bitcell devices
-set pd_w         0.80
+set pd_w         0.30
 set pd_l         0.13
 set pg_w         0.20
 set pg_l         0.13
@@ -248,7 +248,11 @@ proc bitcell {} {
     # cross-coupling: Q reaches the right gate low in the gap, QB the left gate above it
     side_square +1 pc $gate_d $q_y 0.16
     side_square -1 pc $gate_d $qb_y 0.16
-    side_rect 0 m1 [expr {$q_d - 0.08}] [expr {$q_cy - 0.13}] [expr {$q_d + 0.08}] [expr {$p_cy + 0.13}]
+    # the straps end flush with the storage contacts and take their end
+    # enclosure at the sides, so that with a narrow pull-down they clear the
+    # write wordline's pads by the Metal1 space
+    side_rect 0 m1 [expr {$q_d - 0.08}] [expr {$q_cy - 0.08}] [expr {$q_d + 0.08}] [expr {$p_cy + 0.13}]
+    side_rect 0 m1 [expr {$q_d - 0.13}] [expr {$q_cy - 0.08}] [expr {$q_d + 0.13}] [expr {$q_cy + 0.08}]
     rect m1 [expr {$c - $q_d - 0.08}] [expr {$q_y - 0.08}] [expr {$c + $gate_d + 0.13}] [expr {$q_y + 0.08}]
     rect m1 [expr {$c - $gate_d - 0.13}] [expr {$qb_y - 0.08}] [expr {$c + $q_d + 0.08}] [expr {$qb_y + 0.08}]
 
