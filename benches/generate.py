@@ -292,10 +292,11 @@ def march_deck(sequence, flat=True, includes=PLAIN_INCLUDES, vwl=None, extra=(),
     inputs = [f"q{bit}" for bit in reversed(range(BITS))] + ["start", "test_en", "clk"]
     lines += [rule, "* March controller", rule, "",
               "* d_cosim takes each vector's most significant bit first. The bridges",
-              "* switch at half supply with 1 ps of delay, and the controller's",
+              "* switch at half supply with 10 ps of delay, and the controller's",
               "* outputs leave with 100 ps edges, so every edge sits on a CLK edge.",
-              ".model march_ctrl d_cosim simulation=\"$ROOT/build/march/march_cosim.so\" delay=1p",
-              ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+              "* With 1 ps delays the March at fs_hot stopped on a time step too small.",
+              ".model march_ctrl d_cosim simulation=\"$ROOT/build/march/march_cosim.so\" delay=10p",
+              ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
               ".model to_level dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}",
               "+ t_rise=100p t_fall=100p", ""]
     lines += continued("asense", ["["] + inputs + ["]", "["] + [f"{net}_d" for net in inputs]
