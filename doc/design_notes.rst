@@ -554,6 +554,25 @@ readback first and the March only after the cell bench, in the order of the
 rows of the limits file, not of the bench list. The move was reverted; the
 run order follows the locked rows, which the project cannot reorder.
 
+11.6 Newton tolerances and sources without breakpoints
+-------------------------------------------------------
+
+Two more settings were tried for the 2-core time, each on a copy of the
+readback deck at tt (the design before the leakage attempts, extracted column,
+23,694 iterations and 5591 time points as run by ``signoff sim``). A vntol of
+1e-4 in place of 1e-5 gave 23,451 iterations (1.0 % fewer), and abstol 1e-9
+added to it 23,192 (2.1 % fewer), with the time points unchanged, so the
+Newton tolerances are not what sets the cost. Of the 5591 time points 760
+were rejected by the truncation-error test and none by a Newton failure (no
+step in the saved waves is an eighth of the one before), and most accepted
+points fall within 3.5 ns of a CLK edge, where every pin source's corners are
+breakpoints. The pin sources were then written as behavioural sources on
+``pwl(time, ...)``, which set no breakpoint: 3324 time points but 27,861
+iterations, and 256 of the 512 bits read wrong, because the steps then ran
+across the sources' corners. ``maxord=3`` and ``maxord=4`` with Gear gave
+exactly the baseline's iterations and time points. None of these settings was
+taken; the five-corner comparison of 11.2 was not run for them.
+
 12 Screens
 ==========
 
