@@ -155,15 +155,15 @@ the whole run of ``signoff run signoff/novatestsram.toml`` in ``.ci/run``, on th
 Corner           Clock to Q,    Clock to Q,     Longest Q pulse    CPU of the run
                  largest (ns)   least (ns)      of a read (ns)     (s)
 ================ ============== =============== ================== ==================
-tt               1.058          0.332           0.655              123.2
-ss_cold          1.840          0.560           1.206              126.5
-ff_hot           0.739          0.240           0.444              132.9
-sf_cold          1.432          0.426           0.997              156.8
-fs_hot           1.382          0.455           0.848              139.4
+tt               1.211          0.435           0.729              103.4
+ss_cold          1.989          0.664           1.280              114.5
+ff_hot           0.894          0.336           0.547              96.7
+sf_cold          1.633          0.515           1.095              97.3
+fs_hot           1.563          0.579           0.886              107.1
 ================ ============== =============== ================== ==================
 
 The limit on clock to output is 5.0 ns at ss_cold (row access_slow, met with
-1.840 ns). The stretch goal of 3.5 ns at every corner is met as well. Q must be
+1.989 ns). The stretch goal of 3.5 ns at every corner is met as well. Q must be
 taken as valid only from the largest clock to output on, and may change from
 the least on: it is not held from the rise of CLK. The pulse appears when a
 read of 0 follows a read of 0 (the access bench's opening read), because the
@@ -185,9 +185,9 @@ wordline is high.
 =============================== ============ ============ ============ ============ ============ ============
 Figure                          Limit        tt           ss_cold      ff_hot       sf_cold      fs_hot
 =============================== ============ ============ ============ ============ ============ ============
-pull-ups after WWL (ps)         at least 100 856.6        1209         704.6        951.7        1204
-precharge before RWL (ps)       at least 0   180.8        293.7        129.5        227.9        240.2
-undriven write bitline (% VDD)  at least 70  86.06        87.65        83.94        87.22        84.77
+pull-ups after WWL (ps)         at least 100 1672         2250         1383         1790         2357
+precharge before RWL (ps)       at least 0   276.5        393.8        219.9        335.9        362.9
+undriven write bitline (% VDD)  at least 70  93.45        94.78        92.42        93.87        93.37
 =============================== ============ ============ ============ ============ ============ ============
 
 5.3 Set-up and hold
@@ -197,11 +197,11 @@ A, WE and D are captured by latches that are transparent while CLK is low and
 close at its rise. Every bench changes them at the fall of CLK, which gives
 10 ns of set-up and 10 ns of hold, and write_hold moves them 2 ns after the
 rise of a write at all five corners (64 of 64 bits right). The new data reach
-the write drivers at least 1271 ps, and the new row select at least 1335 ps,
+the write drivers at least 2236 ps, and the new row select at least 2360 ps,
 after the old write wordline has fallen (ff_hot, the least of five corners).
 A set-up or hold shorter than that has not been simulated. The March
 controller drives TA, TWE and TD from the fall of CLK as well, and in the March
-runs the test pins settle at least 9.7 ns before and change no sooner than
+runs the test pins settle at least 9.69 ns before and change no sooner than
 10.1 ns after each rise of CLK.
 
 6 Supply current
@@ -220,14 +220,14 @@ design notes), and the standby bench keeps the default.
 ======================= ============ ============ ============ ============ ============
 Figure                  tt           ss_cold      ff_hot       sf_cold      fs_hot
 ======================= ============ ============ ============ ============ ============
-active current (uA)     61.8         54.4         77.3         55.3         56.7
-active, VDD (uA)        59.9         52.7         74.0         53.3         54.7
-active, VDDA (uA)       0.91         0.86         1.84         1.02         1.03
-active, VWL (uA)        1.03         0.92         1.50         0.94         0.96
-standby current (nA)    34.2                      2978
-standby, VDD (nA)       18.6                      1734
-standby, VDDA (nA)      13.8                      912
-standby, VWL (nA)       1.8                       332
+active current (uA)     66.2         57.3         82.9         58.5         61.6
+active, VDD (uA)        64.2         55.5         80.3         56.6         59.8
+active, VDDA (uA)       0.84         0.75         1.21         0.90         0.71
+active, VWL (uA)        1.14         1.01         1.40         1.03         1.04
+standby current (nA)    23.1                      1838
+standby, VDD (nA)       16.8                      1363
+standby, VDDA (nA)      5.8                       396
+standby, VWL (nA)       0.5                       80
 ======================= ============ ============ ============ ============ ============
 
 Before VWL had a pin of its own the write-wordline drivers were fed from VDD.
@@ -235,28 +235,27 @@ The split leaves the totals unchanged: the whole run of revision 70d6635 gave
 the same active current at every corner and the same standby currents, with
 VDD then carrying what VWL carries now.
 
-The standby current per bit at ff_hot is 11.63 nA, which misses the stretch
-goal of 1 nA a bit. Half of it is the cells' own: 5.73 nA a bit from VDDA
-and through their bitlines, against a floor of 3.12 nA a bit for a
-read-decoupled 8T cell of the kit's narrowest devices with its write
-bitlines held (design notes 13.1 and 13.2). Three attempts were measured on
-the whole core with the extracted column. They are listed below, array and
-periphery apart; the first two together are not in this design, because the
-March at fs_hot then stopped on a simulator time step (design notes 13.9).
+The standby current per bit at ff_hot is 7.18 nA, which misses the stretch
+goal of 1 nA a bit. The cells draw 396 nA of it from VDDA and more through
+their bitlines, against a floor of 3.12 nA a bit for a read-decoupled 8T
+cell of the kit's narrowest devices with its write bitlines held (design
+notes 13.1 and 13.2). Three attempts were measured on the whole core with
+the extracted column. They are listed below, array and periphery apart; the
+first two together are this design, and the third was not taken.
 
 ============================== ========= ========= ========= ========= =========
 Standby at ff_hot (nA)         Total     Array     VDD       VWL       Per bit
 ============================== ========= ========= ========= ========= =========
-this design                    2978      912       1734      332       11.63
-longer periphery PMOS          2354      912       1363      80        9.20
-cell pull-downs 0.30 um        2462      396       1734      332       9.62
-both of them                   1838      396       1363      80        7.18
+before the attempts            2978      912       1734      332       11.63
+longer periphery PMOS alone    2354      912       1363      80        9.20
+cell pull-downs 0.30 um alone  2462      396       1734      332       9.62
+both of them, this design      1838      396       1363      80        7.18
 write bitlines released        2863      912       1619      332       11.18
 ============================== ========= ========= ========= ========= =========
 
-With both, the standby current at tt was 23.1 nA against 34.2 nA, access at
-ss_cold 1.989 ns against 1.840 ns and the active current at tt 66.2 uA
-against 61.8 uA.
+Before the attempts the standby current at tt was 34.2 nA against 23.1 nA
+now, access at ss_cold 1.840 ns against 1.989 ns and the active current at
+tt 61.8 uA against 66.2 uA.
 
 7 Bit cell margins
 ==================
@@ -272,11 +271,11 @@ worst sample, the mean and the standard deviation.
 ========= ================ ============= ============== ================= ============= ==============
 Corner    Hold worst (mV)  Hold mean     Hold sigma     Write worst (mV)  Write mean    Write sigma
 ========= ================ ============= ============== ================= ============= ==============
-tt        390.1            403.0         5.5            333.3             378.5         20.7
-ss_cold   455.6            466.0         4.9            253.4             299.2         21.2
-ff_hot    313.8            328.3         5.9            415.4             458.8         19.6
-sf_cold   442.9            452.8         4.8            258.8             303.7         21.0
-fs_hot    321.4            335.8         6.0            413.2             457.4         20.1
+tt        411.3            427.9         7.6            369.0             415.2         21.6
+ss_cold   466.3            479.7         6.4            286.9             334.2         22.1
+ff_hot    341.1            360.7         8.4            459.7             506.8         22.0
+sf_cold   442.6            459.2         6.6            290.1             336.9         21.8
+fs_hot    351.5            371.8         8.5            455.4             501.8         21.6
 ========= ================ ============= ============== ================= ============= ==============
 
 The specification sets at least 150 mV of hold margin and at least 200 mV of
@@ -375,11 +374,11 @@ signoff/novatestsram.toml`` in ``.ci/run``, with the extracted column.
 Corner    pass   Operations   DONE (ns)     Pin set-up     Pin hold       CPU (s)
                                             least (ns)     least (ns)
 ========= ====== ============ ============= ============== ============== =========
-tt        1      160          3220.24       9.791          10.13          1343
-ss_cold   1      160          3220.33       9.714          10.18          1466
-ff_hot    1      160          3220.20       9.837          10.10          1390
-sf_cold   1      160          3220.29       9.762          10.16          1432
-fs_hot    1      160          3220.29       9.733          10.17          1373
+tt        1      160          3220.26       9.780          10.15          1243
+ss_cold   1      160          3220.33       9.695          10.20          1431
+ff_hot    1      160          3220.22       9.822          10.13          1250
+sf_cold   1      160          3220.30       9.747          10.17          1277
+fs_hot    1      160          3220.30       9.712          10.16          1258
 ========= ====== ============ ============= ============== ============== =========
 
 START rises 12 ns into the run and is sampled by the CLK fall at 20 ns, so
@@ -400,8 +399,9 @@ Activ, 0.25 um on Metal2 and 0.41 um on Metal3 along the whole column), and
 the QB of bit k faces the Q of bit k+1 (1.41 um on Activ, 1.55 um on Metal1).
 With solid data both pairs hold opposite levels, the storage nodes through
 every element and the write bitlines in every write, so the March exercises
-both. A 1 kohm bridge between QB of bit 7 and Q of bit 8 in word 5 makes FAIL
-rise at 560.24 ns at tt, the first read of that word. A 100 ohm bridge
+both. A 1 kohm bridge between QB of bit 7 and Q of bit 8 in word 5 made FAIL
+rise at 560.24 ns at tt, the first read of that word, on the design before
+the leakage attempts (the bridge runs were not repeated on this one). A 100 ohm bridge
 between the facing write bitlines is exercised but not detected: the
 bitline pulled low settles at 110 to 228 mV instead of 0 V, and every write
 still succeeds at all five corners, in the screen's March as well. Such a
@@ -456,27 +456,33 @@ I_read (uA), schematic           79.72      43.44      113.0      48.94      59.
 I_leak15 (nA), schematic         0.122      0.0006     20.65      0.0013     8.04
 V_trip (mV), schematic           641        536        777        585        548
 V_trip sigma (mV), 16 samples    5.6        6.1        5.7        6.0        5.5
-C_rbl (fF), extracted column     36.82      36.75      37.04      36.77      36.84
-t_wl (ns), model term            0.272      0.430      0.198      0.336      0.354
+C_rbl (fF), extracted column     36.84      36.78      37.06      36.79      36.86
+t_wl (ns), model term            0.407      0.578      0.326      0.494      0.525
 bitline term (ns), model         0.258      0.461      0.178      0.372      0.328
-t_out (ns), extracted column     0.428      0.763      0.303      0.592      0.535
-model access (ns)                0.959      1.653      0.679      1.300      1.218
-full-core access (ns)            1.058      1.840      0.739      1.432      1.382
-error (%)                        9.4        10.2       8.1        9.3        11.9
+t_out (ns), extracted column     0.429      0.764      0.303      0.591      0.535
+model access (ns)                1.094      1.803      0.807      1.458      1.388
+full-core access (ns)            1.211      1.989      0.894      1.633      1.563
+error (%)                        9.7        9.4        9.8        10.7       11.2
 ================================ ========== ========== ========== ========== ==========
 
 The extraction holds 29.48 fF of wiring on RBL, and the simulated 36.8 fF
 adds the junction and gate loads that stay inside the MOS models. The model
-is 8 to 12 % fast at every corner, within the 15 % of row model_access, mostly
+is 9 to 11 % fast at every corner, within the 15 % of row model_access, mostly
 because its bitline term is short: I_read is taken with RWL and RBL at full
 supply, while in a read the wordline is still rising and RBL is falling, and
 the keeper works against the read. The full-core run keeps the 1 ns largest
-step of the access bench, so its access time equals that bench's. At fs_hot a
-30 ps largest step gives 1.298 ns in place of 1.382 ns, against which the
-model's error is about 6 %.
+step of the access bench, so its access time equals that bench's. Before the
+leakage attempts, a 30 ps largest step at fs_hot gave 1.298 ns in place of
+1.382 ns, against which the model's error was about 6 %.
 
 9.2 Shmoo
 ---------
+
+The shmoo and the transistor checks of this section were run on the design
+before the leakage attempts of design notes section 13 (revision 70d6635 and
+the revisions named below) and were not rerun. Its longer periphery PMOS make
+access at ss_cold 8 % longer on the transistors (1.989 against 1.840 ns), so
+each edge below may lie one step higher on this design.
 
 ``make shmoo`` (outside CI) runs the model's block benches over supply and
 temperature at each process corner, with the corner's passives, and draws the
@@ -537,7 +543,7 @@ ff        0.75 V    3.196        pass    3.729              pass         14.3 %
 The model and the transistors disagree on the side of the edge at ss, 0.85 V
 and at ff, 0.70 V. The model passes both, and the transistors miss 5.0 ns by
 0.233 ns and 0.047 ns. The model is 11 to 16 % fast at these points, against
-8 to 12 % at the five corners of section 9.1, for the same reasons: its read
+8 to 12 % at the five corners on that design, for the same reasons: its read
 current is taken with RWL and RBL at full supply, and the keeper, which works
 against the read, is left out of the bitline term. The keeper's share grows
 as the supply falls. At ss and -40 C the block runs give it as 5.3 % of the
@@ -592,14 +598,14 @@ signoff/novatestsram.toml`` in ``.ci/run``.
 ======================================================== ====== ======= ====== ======= ======
 Figure                                                   tt     ss_cold ff_hot sf_cold fs_hot
 ======================================================== ====== ======= ====== ======= ======
-WCLK to selected WWL at 90 % of VWL = VDD - 60 mV (ps)   261    333     206    247     283
-highest unselected WWL, VWL = VDD + 0.1 V (mV)           1.98   1.59    1.75   1.78    1.92
-current into VWL, VDD + 0.1 V, one driver idle (nA)      3.9    0.8     257    1.4     16.6
+WCLK to selected WWL at 90 % of VWL = VDD - 60 mV (ps)   379    440     332    359     409
+highest unselected WWL, VWL = VDD + 0.1 V (mV)           1.69   1.12    3.67   1.34    2.74
+current into VWL, VDD + 0.1 V, one driver idle (nA)      2.5    1.1     83     1.3     13.2
 ======================================================== ====== ======= ====== ======= ======
 
 Rows wl_screen_rise (at most 1000 ps) and wl_over_vdd (at most 50 mV) hold
 these at every corner, and row wl_screen_level holds the selected write
-wordline within 10 mV of VWL at the end of the write window (0.003 mV or
+wordline within 10 mV of VWL at the end of the write window (0.004 mV or
 less at every corner). The write window of the macro is the 10 ns CLK-high
 phase, so the underdriven wordline reaches its level well inside it.
 
@@ -614,9 +620,9 @@ width a search sets so that the cell's write margin at 1.08 V is 200 mV
 must still write the first (no overkill) and must fail the second (catch). A
 cell counts as written when it flips with its write bitline pulled low by the
 column's own write driver, because the driver's two series NMOS let the
-bitline rise under a boundary cell's current (at tt to 101.5 mV under the
-100 mV cell and to 66.4 mV under the 200 mV cell, just before each flips).
-With an ideal bitline at 0 V the window edges would lie 44 to 138 mV higher,
+bitline rise under a boundary cell's current (at tt to 102.9 mV under the
+100 mV cell and to 73.5 mV under the 200 mV cell, just before each flips).
+With an ideal bitline at 0 V the window edges would lie 61 to 109 mV higher,
 and the middle of that window overkills the 200 mV cell on the whole core
 (design notes section 12.2).
 
@@ -630,16 +636,19 @@ from their schematics, no mismatch). A negative catch edge means that the
 Corner    200 mV cell   100 mV cell   Catch edge    No-overkill edge   Ideal bitline
           width (um)    width (um)    (mV)          (mV)               window (mV)
 ========= ============= ============= ============= ================== ==================
-tt        0.689         1.346         -7.2          128.8              92.3 to 195.8
-ss_cold   0.336         0.884         19.8          151.3              91.8 to 194.8
-ff_hot    0.971         1.611         -43.2         98.8               94.8 to 199.3
-sf_cold   0.315         0.819         12.3          145.8              92.8 to 196.3
-fs_hot    1.103         1.843         -39.7         105.3              93.3 to 196.3
+tt        1.179         2.172         -6.2          104.3              76.3 to 168.3
+ss_cold   0.636         1.477         15.3          127.3              76.8 to 170.3
+ff_hot    1.631         2.589         -33.2         74.8               76.3 to 166.3
+sf_cold   0.579         1.321         9.8           124.3              78.8 to 173.8
+fs_hot    1.878         3.024         -27.2         79.8               74.3 to 162.8
 ========= ============= ============= ============= ================== ==================
 
-The five corners share a window of 19.8 to 98.8 mV, and the screen level of
-60 mV leaves 40 mV to the catch edge (ss_cold) and 39 mV to the no-overkill
-edge (ff_hot). Rows screen_no_overkill and screen_catch hold the two verdicts
+The five corners share a window of 15.3 to 74.8 mV, and the screen level of
+60 mV leaves 45 mV to the catch edge (ss_cold) and 15 mV to the no-overkill
+edge (ff_hot). With the cell's pull-downs at 0.80 um, before the leakage
+attempts, the window was 19.8 to 98.8 mV; the narrower pull-down makes the
+write easier, so the boundary cells need wider test devices and the edges
+move down. Rows screen_no_overkill and screen_catch hold the two verdicts
 at every corner. At tt, ff_hot and fs_hot the normal March already fails the
 100 mV cell, so the screen adds its catch at the cold corners.
 
@@ -655,16 +664,16 @@ carried 108 mV below ground so that a margin below zero stays defined).
 ========= ============== ============== ============== ============== ==============
 Corner    dV = 0 (mV)    50 mV          100 mV         150 mV         200 mV
 ========= ============== ============== ============== ============== ==============
-tt        333.3 / 378.5  286.4 / 330.9  236.8 / 282.9  189.3 / 235.3  141.8 / 187.6
-ss_cold   253.4 / 299.2  204.3 / 250.1  154.7 / 201.0  107.1 / 152.2  57.5 / 103.5
-ff_hot    415.4 / 458.8  368.6 / 412.3  321.1 / 366.0  275.7 / 319.5  228.2 / 273.0
-sf_cold   258.8 / 303.7  208.7 / 255.0  161.2 / 206.3  111.5 / 157.6  64.0 / 109.4
-fs_hot    413.2 / 457.4  366.4 / 410.7  318.9 / 363.8  273.5 / 317.2  226.0 / 270.5
+tt        369.0 / 415.2  316.7 / 363.9  267.0 / 312.8  215.2 / 261.9  165.5 / 211.4
+ss_cold   286.9 / 334.2  234.6 / 281.3  182.7 / 228.8  128.8 / 176.4  76.9 / 124.5
+ff_hot    459.7 / 506.8  407.5 / 454.1  355.7 / 402.5  306.0 / 351.6  256.3 / 301.6
+sf_cold   290.1 / 336.9  238.9 / 284.9  187.1 / 233.0  135.3 / 181.3  83.4 / 130.2
+fs_hot    455.4 / 501.8  403.1 / 450.1  353.4 / 398.8  301.6 / 348.1  251.9 / 297.9
 ========= ============== ============== ============== ============== ==============
 
-The standard deviation is 19.6 to 21.2 mV at every corner and level. No
+The standard deviation is 20.8 to 22.1 mV at every corner and level. No
 sample comes near either boundary cell: at the screen level the worst sample
-at ss_cold keeps about 194 mV of margin to an ideal bitline (interpolated
+at ss_cold keeps about 224 mV of margin to an ideal bitline (interpolated
 between 50 and 100 mV).
 
 10.4 Underdrive screen on the whole core
@@ -679,8 +688,8 @@ VWL = VDD - 60 mV, so every bit flips and both boundary cells are written
 from 1 to 0 against their test devices. The three words are read with VWL
 back at VDD. Word 5 is then written and read once more at VWL = VDD, which
 shows what the normal mode alone does with the 100 mV cell. The table gives
-the figures of ``signoff sim signoff/novatestsram.toml screen_core --corner
-tt,ss_cold,ff_hot,sf_cold,fs_hot --at vdd=1.08``.
+the figures of bench screen_core in the whole run of ``signoff run
+signoff/novatestsram.toml`` in ``.ci/run``.
 
 ========================================== ====== ======= ====== ======= ======
 Figure                                     tt     ss_cold ff_hot sf_cold fs_hot
@@ -690,8 +699,8 @@ healthy word, bits right of 16             16     16      16     16      16
 200 mV cell written by the screen          1      1       1      1       1
 other bits of both words right, of 30      30     30      30     30      30
 100 mV cell written at VWL = VDD           0      1       0      1       0
-write wordline in the screen's write (mV)  1024   1024    1025   1023    1026
-CPU of the run (s)                         107    112     96     106     93
+write wordline in the screen's write (mV)  1031   1029    1032   1028    1032
+CPU of the run (s)                         107    126     96     107     97
 ========================================== ====== ======= ====== ======= ======
 
 Rows screen_core_healthy, screen_core_no_overkill, screen_core_catch and
@@ -704,8 +713,10 @@ DC edges of section 10.2.
 ``make screen`` runs the March C- controller on the transistor core at tt and
 1.08 V with VWL held at VDD - 60 mV through the whole run, at the timing
 class's step control, once on the healthy core and once with the 100 mV
-boundary cell as bit 7 of word 5 (the search of section 10.2 at tt gives it a
-test device of 1.346 um). The results are given below.
+boundary cell as bit 7 of word 5 (the search of section 10.2 at tt gave it a
+test device of 1.346 um). The runs below were made on the design before the
+leakage attempts (cell pull-downs 0.80 um) and were not rerun on this one,
+whose 100 mV cell takes a 2.172 um test device at tt.
 
 =============== ======== ================ =========================================== =========
 Core            Result   DONE             FAIL                                        CPU
@@ -737,11 +748,11 @@ mean.
 ========= ======================== ================================
 Corner    Retention voltage (mV)   Hold margin at VDDA = 250 mV (mV)
 ========= ======================== ================================
-tt        113.2 / 89.1             71.4 / 76.9
-ss_cold   93.4 / 70.2              83.9 / 90.5
-ff_hot    126.9 / 101.1            63.7 / 69.3
-sf_cold   117.6 / 80.9             65.6 / 82.5
-fs_hot    182.6 / 163.0            34.8 / 40.9
+tt        119.1 / 88.0             68.7 / 81.3
+ss_cold   137.7 / 92.2             67.4 / 87.9
+ff_hot    139.9 / 104.7            56.9 / 71.3
+sf_cold   169.8 / 115.1            40.4 / 66.9
+fs_hot    174.5 / 147.7            44.0 / 52.4
 ========= ======================== ================================
 
 Row retention holds the worst sample at or below 225 mV, 0.9 of the screen
@@ -769,9 +780,13 @@ cell's own window with WBL at 0 V, lighter, below.
 
 .. image:: screen_window.png
 
-The model is checked on transistors at two points by bench screen_cell
-(ss_cold and ff_hot at 1.08 V), and at the other corners against the same
-bench's figures of section 10.2. It errs high at every corner, because the
+The model, its plot and the table below were run on the design before the
+leakage attempts (cell pull-downs 0.80 um) and were not rerun. On this
+design the transistors' window at 1.08 V is 15.3 to 74.8 mV (section 10.2)
+against 19.8 to 98.8 mV then, so every edge below lies lower now, the
+no-overkill edge by up to 24 mV. The model is checked on transistors at two
+points by bench screen_cell (ss_cold and ff_hot at 1.08 V), and at the other
+corners against the same bench's figures of that design. It errs high at every corner, because the
 boundary cells lose margin a little faster than the nominal cell. Its WBL at
 the transistors' edges lies within 2.4 mV of theirs.
 
@@ -804,10 +819,10 @@ a defect or far out in its mismatch tail, is caught by neither, and by the
 March only once it misreads. The read of the 8T cell leaves a wide margin
 against it. At ss_cold the model (bench model, parameters from block runs of
 the bit cell, the sense latch and the extracted column) gives 43.4 uA of read
-current and 0.46 ns of the 1.65 ns access for the read bitline. The read
-current may fall to 5.3 uA (12 % of nominal) before the access reaches the
+current and 0.46 ns of the 1.80 ns access for the read bitline. The read
+current may fall to 5.5 uA (13 % of nominal) before the access reaches the
 specification's 5.0 ns, and to 2.3 uA (5 %) before a read misses the 10 ns
-CLK-high phase at 50 MHz. The model's access runs 10.2 % fast against the
+CLK-high phase at 50 MHz. The model's access runs 9.4 % fast against the
 transistors at this corner (row model_access), which these fractions do not
 correct. Bridges between nets that hold the same level are not screened
 either, as the March's solid backgrounds leave them unexercised.

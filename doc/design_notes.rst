@@ -21,10 +21,10 @@ node sat at 115 to 173 mV with WWL and both write bitlines at VDD, above the
 10 % start window of the write-trip measurement at 1.08 V, so every write sweep
 was rejected. The nominal write margin at tt was also only 319 mV against a
 350 mV target. The pull-downs were widened to 0.80 um and the pull-ups
-lengthened to 0.40 um. The low node now starts at 48 to 79 mV (nominal) and
-the tt write margin is 388 mV. The start check was later made to reject only a saddle or
-wrong-side start, and pull-downs of 0.30 um were tried again for leakage
-(13.4 and 13.5).
+lengthened to 0.40 um. The low node then started at 48 to 79 mV (nominal) and
+the tt write margin was 388 mV. The start check was later made to reject only
+a saddle or wrong-side start, and pull-downs of 0.30 um were tried again for leakage
+(13.4 and 13.5) and are in this design (13.9).
 
 2 Full core
 ===========
@@ -763,10 +763,10 @@ pull-ups 1.0 um long. At ff_hot, in nA:
 ============================ === ============ ====== ====== ====== ======
 Cell                         Q   Write lines  VDDA   WBL    RBL    Total
 ============================ === ============ ====== ====== ====== ======
-PD 0.80 um (this design)     0   held         3.583  0.873  1.377  5.835
-PD 0.80 um (this design)     1   held         3.488  0.873  0.335  4.699
-PD 0.30 um (attempt, 13.5)   0   held         1.561  0.873  1.377  3.813
-PD 0.30 um (attempt, 13.5)   1   held         1.467  0.873  0.335  2.677
+PD 0.80 um (before)         0   held         3.583  0.873  1.377  5.835
+PD 0.80 um (before)         1   held         3.488  0.873  0.335  4.699
+PD 0.30 um (this design)     0   held         1.561  0.873  1.377  3.813
+PD 0.30 um (this design)     1   held         1.467  0.873  0.335  2.677
 floor, every W 0.15 um       0   held         1.293  1.105  1.105  3.506
 floor, every W 0.15 um       1   held         1.282  1.105  0.342  2.731
 floor, every W 0.15 um       0   released     1.293  0      1.105  2.399
@@ -774,9 +774,10 @@ floor, every W 0.15 um       1   released     1.282  0      0.342  1.624
 ============================ === ============ ====== ====== ====== ======
 
 The WBL column is the write bitline on the cell's low side, the other one
-draws 3 pA. At tt this design's cell drew 55.7 / 47.1 pA from VDDA (Q = 0 /
-Q = 1), 3.66 pA into the low side's write bitline and 8.15 / 2.22 pA from the
-read bitline, and the cell of attempt 2 drew 24.3 / 15.7 pA from VDDA. At tt most
+draws 3 pA. At tt the cell before the attempts drew 55.7 / 47.1 pA from VDDA
+(Q = 0 / Q = 1), 3.66 pA into the low side's write bitline and 8.15 / 2.22 pA
+from the read bitline, and this design's cell (attempt 2) drew 24.3 / 15.7 pA
+from VDDA. At tt most
 of the VDDA current is gate and junction leakage, not the off pull-down. The floor is 3.12 nA a bit on average with the write bitlines
 held and 2.01 nA released. Under the specification's standby the read
 bitline stays precharged, so the read stack leaks 0.34 to 1.1 nA a cell
@@ -918,29 +919,22 @@ deck reads all 512 bits at ss_cold (27,728 iterations), and a copy with
 stop of this kind is a property of the step control on this circuit, not of
 one change, and every full-core bench runs at every corner in CI.
 
-13.9 Both attempts together, not landed
----------------------------------------
+13.9 Both attempts together
+---------------------------
 
 With attempts 1 and 2 in place, the clean-clone ``.ci/run`` of revision
 9ce2710 on 6 cores passed the column's configuration, caught all four planted
 faults of the macro's and met 37 of its 38 rows. The March at fs_hot stopped
-with "timestep too small" at 1784.97 ns ("cause unrecorded"), so its row got
-no value and the run failed. Copies of the March deck with ``itl4=40``,
-``itl4=100``, and ``itl4=40`` with ``rshunt=1e12`` stopped at the same time
-point, so the stop is not a Newton failure that more iterations or a shunt
-mend. At the stop the buffered test pins TA0, TA1, TA2 and TWE had just
-begun to move, so a clash between a bridge's breakpoint and the analog time
-step is a likely cause; that was not shown. With the readback stop of 13.8 and the access stop of 13.7, three
-small changes of the circuit have each stopped a different full-core run on
-a kit buffer or an unrecorded cause, so the step control of the full-core
-benches on this kit is fragile, and the cause was not found in the time
-left. The circuits went back to the sizes of the last landing, whose whole
-run passes, and both attempts stay in the history (the merges of the
-periphery and cell work, and the re-applied cell change). The figures of
-that run are set against the landed design below (extracted column).
+with "timestep too small" at 1784.97 ns, so its row got no value and the run
+failed, and the circuits first went back to the sizes before the attempts.
+The stop was then traced (13.10), the March bench's bridges were given 10 ps
+of delay, and both attempts are in this design. The table sets the whole run
+of this design (clean-clone ``.ci/run`` of revision 98e32a1, 6 cores) beside
+the whole run of the design before the attempts (revision 628ba74), on the
+extracted column.
 
 ================================ ==================== ====================
-Figure                           Landed design        Both attempts
+Figure                           Before the attempts  This design
 ================================ ==================== ====================
 standby at ff_hot                2978 nA              1838 nA
   array (VDDA)                   912 nA               396 nA
@@ -956,13 +950,45 @@ write_margin, worst of 250       253.4 mV             286.9 mV
 retention, worst of 250          182.6 mV             174.5 mV
 model_access, worst              11.9 %               11.2 %
 screen_core_level, worst         1026 mV              1032 mV
-March                            pass at five corners pass at four, fs_hot
-                                                      stopped
+wl_screen_rise, worst            333 ps               440 ps
+pullup_order, worst              704.6 ps             1383 ps
+write_hold_data, worst           1271 ps              2236 ps
+March                            pass at five corners pass at five corners
+full-core iterations in CI       526,714              569,981
 ================================ ==================== ====================
 
-Landing the pair needs the cause of the stop, or a step-control setting that
-every functional bench passes at all five corners with its figures unchanged
-(the rule of section 11.2).
+Every row of both configurations is met. The longer periphery PMOS slow the
+rise of the clocks and wordlines, so access at ss_cold rises by 8 % and the
+write wordline and pull-up edges move later, which widens the ordering
+margins. The full-core runs take 8 % more Newton iterations (the March at
+ss_cold 73,933 against 64,345).
+
+13.10 March stop at fs_hot
+--------------------------
+
+The stop came 4.87 ns after a fall of CLK in the write phase of the March,
+where every address and data latch opens: the latch clock falls behind PU_N,
+and the local inverse clock of every input latch was at 0.64 to 0.71 V and
+rising at 1.5 to 1.6 V/ns at the last accepted point (a copy of the deck that
+saves every node from 1783.5 ns). From a step of 0.44 ns ngspice failed
+Newton fourteen times in a row, dividing the step by eight each time, down to
+its floor of 1e-11 of the largest step, and named no node or device. Copies
+of the deck with ``itl4=40`` or ``100``, ``rshunt=1e12``, ``gmin=1e-11`` and
+the default sparse solver in place of KLU stopped at the same time point, so
+the stop is a step sequence that no retry leaves, not a matrix or a Newton
+limit. Copies that change the sequence before it passed the point:
+``reltol=1e-3`` (46,351 iterations to 1800 ns against 38,229 to the stop),
+``vntol=1e-6 abstol=1e-12`` (37,945), and the bridges and controller at
+10 ps of delay in place of 1 ps. The last changes no circuit and no tolerance,
+and moves the controller's outputs by 18 ps. With it the March passed at all
+five corners (``signoff sim signoff/novatestsram.toml march --corner
+tt,ss_cold,ff_hot,sf_cold,fs_hot``: DONE at 3220.2 to 3220.3 ns, least pin
+set-up 9.695 ns, 64,214 to 73,933 iterations), and the whole run then passed.
+The cause inside the step control was not found. With 13.7 and 13.8, three
+small changes have each stopped a different full-core run, two of them with
+a change at the input latches or their clock, so a stop of this kind remains possible after any
+change of the periphery, and every full-core bench runs at every corner in
+CI.
 
 14 Neighbour bridges
 ====================

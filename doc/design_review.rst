@@ -465,8 +465,8 @@ cover yet.
        VDD and the other below half of VDD, so it rejects the saddle and the
        wrong side wherever the low node sits. The read butterfly is taken
        lobe by lobe. Pull-downs of 0.30 um were then measured (design notes
-       13.5) and, with the periphery attempt, stopped the March at fs_hot, so
-       the landed cell keeps 0.80 um (13.9).
+       13.5) and are in this design with the periphery attempt (13.9), after
+       the March stop that the pair first met was passed (13.10).
      - The cell bench at five corners over 50 samples before and after each
        change: every figure of 250 runs equal to 0.0 mV.
        ``tests/test_margins.py`` keeps its saddle, wrong-side and never-flip

@@ -63,7 +63,7 @@ The table below lists the blocks and where each is kept.
 
 Junction areas reach the netlist as the kit computes them from w when as is
 left at 0: AS = AD = w x 0.34 um and PS = PD = 2 (w + 0.34 um), which ngspice
-shows for the cell's pull-down (w 0.80 um, AS 0.272 um2). The drawn cell will
+shows for the cell's pull-down (w 0.30 um, AS 0.102 um2). The drawn cell will
 share diffusion, so the schematic's bitline junction load is an overestimate.
 
 The generated schematics come from `cells/periphery.py`, the column and array
@@ -132,16 +132,14 @@ with the access bench on the transistor core at ss and ff.
 ## 2 Results
 
 The figures below come from the whole run of `signoff run
-signoff/novatestsram.toml` in `.ci/run` on a clean clone of revision 5573205,
+signoff/novatestsram.toml` in `.ci/run` on a clean clone of revision 98e32a1,
 held to 6 cores (SIGNOFF PASS, 38 of 38 rows met, and all four planted
-faults caught). The clean-clone run of revision 628ba74, which carries the
-standby and bridge work of design notes sections 13 and 14 on the same
-circuits, passed the same way with the same Newton iterations in every bench
-(section 5), and every March figure equal. The commits after 628ba74 change
-documents only. Every row that
-stood before the write wordlines got their own supply VWL gave the same
-figure in this run as in the whole run of revision 70d6635 (the table
-"Before and after" below). The functional
+faults caught). That revision carries both leakage attempts of design notes
+section 13 (the periphery's PMOS that are off in standby at L 0.25 um, the
+bit cell's pull-downs at 0.30 um). The later commits draw the schematics
+from gate cells without changing the circuit (design notes section 15); the
+table "Before and after" below sets the figures beside those of the design
+before the attempts (revision 628ba74). The functional
 benches (readback, walking, long_high, start and the March) run at the looser
 step control of section 5. Every full-core bench
 simulates the extracted column in all 16 places and the rest of the core from
@@ -160,15 +158,15 @@ tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_cold
 |-----|-------|------------------|-------------|-------|---------|
 | readback_typ, bits right | 512 | 512 | tt | readback | extracted column |
 | readback, bits right | 512 | 512 at every corner | all five | readback | extracted column |
-| access_slow | at most 5.0 ns | 1.840 ns | ss_cold | access | extracted column |
-| access_worst (stretch) | at most 3.5 ns | 1.840 ns at ss_cold | all five | access | extracted column |
-| hold_snm, 50 samples at 1.08 V | at least 150 mV | 313.8 mV, ff_hot | all five | cell | schematic bit cell |
-| write_margin, 50 samples at 1.08 V | at least 200 mV | 253.4 mV, ss_cold | all five | cell | schematic bit cell |
-| active_current | at most 150 uA | 61.8 uA | tt | readback | extracted column |
-| standby_current | at most 200 nA | 34.2 nA | tt | standby | extracted column |
-| leakage_per_bit (stretch) | at most 1 nA | 11.63 nA, missed | ff_hot | standby | extracted column |
+| access_slow | at most 5.0 ns | 1.989 ns | ss_cold | access | extracted column |
+| access_worst (stretch) | at most 3.5 ns | 1.989 ns at ss_cold | all five | access | extracted column |
+| hold_snm, 50 samples at 1.08 V | at least 150 mV | 341.1 mV, ff_hot | all five | cell | schematic bit cell |
+| write_margin, 50 samples at 1.08 V | at least 200 mV | 286.9 mV, ss_cold | all five | cell | schematic bit cell |
+| active_current | at most 150 uA | 66.2 uA | tt | readback | extracted column |
+| standby_current | at most 200 nA | 23.1 nA | tt | standby | extracted column |
+| leakage_per_bit (stretch) | at most 1 nA | 7.18 nA, missed | ff_hot | standby | extracted column |
 | march | pass | 1 at every corner | all five | march | extracted column |
-| model_access | at most 15 % | 11.9 %, fs_hot | all five | model | model against the extracted column |
+| model_access | at most 15 % | 11.2 %, fs_hot | all five | model | model against the extracted column |
 | march_bench, failures | 0 | 0 of 30 cases | | march_rtl | Verilator, behavioural core |
 | march_reset, unknown outputs | 0 | 0 of 8 | | march_reset | Icarus |
 | march_route, violations | 0 | 0 | | march_flow | routed controller |
@@ -183,9 +181,9 @@ three netlists of the column is compared below.
 
 | Column netlist | Run | clk_to_q_ns at ss_cold |
 |----------------|-----|------------------------|
-| schematic with 8 fF estimated loads on each bitline | whole run of the previous revision | 1.225 |
-| schematic without wire loads (the one LVS compares) | `signoff sim` of access, this revision | 1.005 |
-| extracted layout (29.5 fF of wiring on RBL) | whole run of this revision | 1.840 |
+| schematic with 8 fF estimated loads on each bitline | whole run of an earlier revision, before the leakage attempts | 1.225 |
+| schematic without wire loads (the one LVS compares) | `signoff sim` of access, before the leakage attempts | 1.005 |
+| extracted layout (29.5 fF of wiring on RBL) | whole run of this revision | 1.989 |
 
 The project adds the rows below, which guard the timing of the core, its
 write path and the starting state of the decks.
@@ -194,15 +192,15 @@ write path and the starting state of the decks.
 |-----|-------|------------------|-------------|-------|---------|
 | walking_ones, bits right | 256 | 256 | tt | walking | extracted column |
 | write_hold, bits right | 64 | 64 at every corner | all five | write_hold | extracted column |
-| write_hold_data | at least 100 ps | 1271 ps, ff_hot | all five | write_hold | extracted column |
-| write_hold_select | at least 100 ps | 1335 ps, ff_hot | all five | write_hold | extracted column |
+| write_hold_data | at least 100 ps | 2236 ps, ff_hot | all five | write_hold | extracted column |
+| write_hold_select | at least 100 ps | 2360 ps, ff_hot | all five | write_hold | extracted column |
 | long_high_read, bits right | 32 | 32 | fs_hot, ff_hot | long_high | extracted column |
-| pullup_order | at least 100 ps | 704.6 ps, ff_hot | all five | access | extracted column |
-| precharge_order | at least 0 ps | 129.5 ps, ff_hot | all five | access | extracted column |
-| undriven_wbl | at least 70 % of VDD | 83.9 %, ff_hot | all five | access | extracted column |
+| pullup_order | at least 100 ps | 1383 ps, ff_hot | all five | access | extracted column |
+| precharge_order | at least 0 ps | 219.9 ps, ff_hot | all five | access | extracted column |
+| undriven_wbl | at least 70 % of VDD | 92.4 %, ff_hot | all five | access | extracted column |
 | rbl_coupling | at least 800 mV | 1080 mV | sf_cold | readback | extracted column |
 | start_state, nodes right | 528 | 528 | tt | start | extracted column |
-| supply_blocks | at most 20 % | 6.5 % | tt | readback | extracted column |
+| supply_blocks | at most 20 % | 2.9 % | tt | readback | extracted column |
 
 undriven_wbl is the lowest level of the write bitline that is not pulled low
 while WWL is above half supply, as a share of VDD. Its limit lies above VDD
@@ -217,57 +215,59 @@ Further figures of the same run are listed below.
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |--------|----|---------|--------|---------|--------|
-| clk_to_q_ns (access) | 1.058 | 1.840 | 0.739 | 1.432 | 1.382 |
-| undriven_wbl_min_pct (access) | 86.1 | 87.7 | 83.9 | 87.2 | 84.8 |
-| idd_avg_ua (readback) | 61.8 | 54.4 | 77.3 | 55.3 | 56.7 |
-| of which VDD, VDDA, VWL | 59.9, 0.91, 1.03 | 52.7, 0.86, 0.92 | 74.0, 1.84, 1.50 | 53.3, 1.02, 0.94 | 54.7, 1.03, 0.96 |
-| idd_na (standby) | 34.2 | | 2978 | | |
-| of which VDD, VDDA, VWL | 18.6, 13.8, 1.8 | | 1734, 912, 332 | | |
+| clk_to_q_ns (access) | 1.211 | 1.989 | 0.894 | 1.633 | 1.563 |
+| undriven_wbl_min_pct (access) | 93.5 | 94.8 | 92.4 | 93.9 | 93.4 |
+| idd_avg_ua (readback) | 66.2 | 57.3 | 82.9 | 58.5 | 61.6 |
+| of which VDD, VDDA, VWL | 64.2, 0.84, 1.14 | 55.5, 0.75, 1.01 | 80.3, 1.21, 1.40 | 56.6, 0.90, 1.03 | 59.8, 0.71, 1.04 |
+| idd_na (standby) | 23.1 | | 1838 | | |
+| of which VDD, VDDA, VWL | 16.8, 5.8, 0.5 | | 1363, 396, 80 | | |
 | rbl_min_mv, 50 ns read of 1 (long_high) | | | 1318 | | 1079 |
-| readback CPU seconds, time points | 475, 5591 | 517, 5497 | 473, 5594 | 471, 5348 | 486, 5556 |
+| readback CPU seconds, time points | 704, 6092 | 747, 5756 | 670, 5897 | 721, 5827 | 711, 5774 |
 
 The standby current per bit misses the stretch row. Three attempts on it
 were measured on the whole core with the extracted column at ff_hot (design
-notes section 13), and the table sets them beside this design, array and
-periphery apart. The first two together met every row but the March at
-fs_hot, where ngspice stopped on a time step too small, so neither is in this
-design. With both, the standby current at tt was 23.1 nA (VDD 16.8, VDDA
-5.8, VWL 0.5), access at ss_cold 1.989 ns and the active current at tt
-66.2 uA.
+notes section 13), and the table sets them beside the design before them,
+array and periphery apart. The first two together are this design; the
+third was not taken. The readback CPU seconds above were measured on a
+machine loaded with other runs.
 
 | Standby at ff_hot | Total (nA) | Array, VDDA (nA) | VDD (nA) | VWL (nA) | Per bit (nA) |
 |-------------------|-----------|------------------|----------|----------|--------------|
-| this design | 2978 | 912 | 1734 | 332 | 11.63 |
-| periphery PMOS at L 0.25 um (attempt 1) | 2354 | 912 | 1363 | 80 | 9.20 |
-| cell pull-downs 0.30 um (attempt 2) | 2462 | 396 | 1734 | 332 | 9.62 |
-| attempts 1 and 2 together | 1838 | 396 | 1363 | 80 | 7.18 |
+| before the attempts | 2978 | 912 | 1734 | 332 | 11.63 |
+| periphery PMOS at L 0.25 um (attempt 1 alone) | 2354 | 912 | 1363 | 80 | 9.20 |
+| cell pull-downs 0.30 um (attempt 2 alone) | 2462 | 396 | 1734 | 332 | 9.62 |
+| attempts 1 and 2 together, this design | 1838 | 396 | 1363 | 80 | 7.18 |
 | write bitlines released (attempt 3, ideal) | 2863 | 912 | 1619 | 332 | 11.18 |
 
-The write-wordline drivers take their high level from VWL since this
-revision, and the supply rows add its current to those of VDD and VDDA. The
-table below sets the figures of the previous landing's whole run (revision
-70d6635, VWL then part of VDD) beside this one's. Every row's figure is
-equal; the readback took 5497 time points at ss_cold against 5499.
+The table below sets the figures of this design's whole run (revision
+98e32a1) beside those of the design before the attempts (revision 628ba74).
+Every row is met in both. The longer periphery PMOS slow the clock and
+wordline edges, so access and the active current rise a little and the
+ordering margins widen; the narrower pull-downs raise the hold and write
+margins and lower the array's leakage.
 
-| Row | Before (70d6635) | After (5573205) |
+| Row | Before (628ba74) | After (98e32a1) |
 |-----|------------------|-----------------|
 | readback_typ, readback | 512 | 512 |
-| access_slow, access_worst | 1.840 ns | 1.840 ns |
-| hold_snm, write_margin | 313.8 mV, 253.4 mV | 313.8 mV, 253.4 mV |
-| active_current | 61.8 uA (VDD 60.9, VDDA 0.91) | 61.8 uA (VDD 59.9, VDDA 0.91, VWL 1.03) |
-| standby_current | 34.2 nA (VDD 20.4, VDDA 13.8) | 34.2 nA (VDD 18.6, VDDA 13.8, VWL 1.8) |
-| leakage_per_bit (stretch) | 11.63 nA | 11.63 nA |
+| access_slow, access_worst | 1.840 ns | 1.989 ns |
+| hold_snm, write_margin | 313.8 mV, 253.4 mV | 341.1 mV, 286.9 mV |
+| active_current | 61.8 uA (VDD 59.9, VDDA 0.91, VWL 1.03) | 66.2 uA (VDD 64.2, VDDA 0.84, VWL 1.14) |
+| standby_current | 34.2 nA (VDD 18.6, VDDA 13.8, VWL 1.8) | 23.1 nA (VDD 16.8, VDDA 5.8, VWL 0.5) |
+| leakage_per_bit (stretch) | 11.63 nA | 7.18 nA |
 | march | pass at every corner | pass at every corner |
-| model_access | 11.9 % | 11.9 % |
+| model_access | 11.9 % | 11.2 % |
 | walking_ones, write_hold | 256, 64 | 256, 64 |
-| write_hold_data, write_hold_select | 1271 ps, 1335 ps | 1271 ps, 1335 ps |
+| write_hold_data, write_hold_select | 1271 ps, 1335 ps | 2236 ps, 2360 ps |
 | long_high_read | 32 | 32 |
-| pullup_order, precharge_order | 704.6 ps, 129.5 ps | 704.6 ps, 129.5 ps |
-| undriven_wbl, rbl_coupling | 83.9 %, 1080 mV | 83.9 %, 1080 mV |
-| supply_blocks, start_state | 6.5 %, 528 | 6.5 %, 528 |
+| pullup_order, precharge_order | 704.6 ps, 129.5 ps | 1383 ps, 219.9 ps |
+| undriven_wbl, rbl_coupling | 83.9 %, 1080 mV | 92.4 %, 1080 mV |
+| supply_blocks, start_state | 6.5 %, 528 | 2.9 %, 528 |
 | march_bench, march_reset, march_route | 0, 0, 0 | 0, 0, 0 |
 | march_setup, march_hold | 3.864 ns, 0.131 ns | 3.864 ns, 0.131 ns |
 | rule_lu_b, rule_wide_space | 5.149 um, 0 | 5.149 um, 0 |
+| wl_screen_rise, wl_screen_level, wl_over_vdd | 333 ps, 0.003 mV, 1.98 mV | 440 ps, 0.004 mV, 3.67 mV |
+| retention, retention_core | 182.6 mV, 256 | 174.5 mV, 256 |
+| screen_core_level | 1026 mV | 1032 mV |
 
 The screens add the rows below (datasheet section 10). The cell-level rows
 run on the bit cell's and the write driver's schematics, the whole-core rows
@@ -276,16 +276,16 @@ with the extracted column, and all but wl_over_vdd and retention_core at
 
 | Row | Limit | Measured (worst) | Corners run | Bench |
 |-----|-------|------------------|-------------|-------|
-| wl_screen_rise, WCLK to WWL at 90 % of VWL = VDD - 60 mV | at most 1000 ps | 333 ps, ss_cold | all five | wl_supply |
-| wl_screen_level, selected WWL's distance from VWL at the window's end | at most 10 mV | 0.003 mV | all five | wl_supply |
-| wl_over_vdd, unselected WWL with VWL = VDD + 0.1 V | at most 50 mV | 1.98 mV, tt | all five | wl_supply |
+| wl_screen_rise, WCLK to WWL at 90 % of VWL = VDD - 60 mV | at most 1000 ps | 440 ps, ss_cold | all five | wl_supply |
+| wl_screen_level, selected WWL's distance from VWL at the window's end | at most 10 mV | 0.004 mV | all five | wl_supply |
+| wl_over_vdd, unselected WWL with VWL = VDD + 0.1 V | at most 50 mV | 3.67 mV, ff_hot | all five | wl_supply |
 | screen_no_overkill, 200 mV cell written at VWL = VDD - 60 mV | written | written at every corner | all five | screen_cell |
 | screen_catch, 100 mV cell not written at VWL = VDD - 60 mV | not written | not written at any corner | all five | screen_cell |
 | screen_core_healthy, bits right | 16 | 16 | all five | screen_core |
 | screen_core_no_overkill | written | written at every corner | all five | screen_core |
 | screen_core_catch | caught | caught at every corner | all five | screen_core |
-| screen_core_level, WWL in the screen's write | at most 1040 mV | 1026 mV, fs_hot | all five | screen_core |
-| retention, 50 samples | at most 225 mV | 182.6 mV, fs_hot | all five | cell |
+| screen_core_level, WWL in the screen's write | at most 1040 mV | 1032 mV, ff_hot and fs_hot | all five | screen_core |
+| retention, 50 samples | at most 225 mV | 174.5 mV, fs_hot | all five | cell |
 | retention_core, bits right after 1 us at VDDA = 250 mV | 256 | 256 | fs_hot | retention |
 
 The drawn column is signed off by `signoff/column.toml` (kind analog). Its
