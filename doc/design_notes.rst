@@ -763,8 +763,8 @@ pull-ups 1.0 um long. At ff_hot, in nA:
 ============================ === ============ ====== ====== ====== ======
 Cell                         Q   Write lines  VDDA   WBL    RBL    Total
 ============================ === ============ ====== ====== ====== ======
-PD 0.80 um (before)         0   held         3.583  0.873  1.377  5.835
-PD 0.80 um (before)         1   held         3.488  0.873  0.335  4.699
+PD 0.80 um (before)          0   held         3.583  0.873  1.377  5.835
+PD 0.80 um (before)          1   held         3.488  0.873  0.335  4.699
 PD 0.30 um (this design)     0   held         1.561  0.873  1.377  3.813
 PD 0.30 um (this design)     1   held         1.467  0.873  0.335  2.677
 floor, every W 0.15 um       0   held         1.293  1.105  1.105  3.506
