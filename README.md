@@ -136,10 +136,9 @@ signoff/novatestsram.toml` in `.ci/run` on a clean clone of revision 98e32a1,
 held to 6 cores (SIGNOFF PASS, 38 of 38 rows met, and all four planted
 faults caught). That revision carries both leakage attempts of design notes
 section 13 (the periphery's PMOS that are off in standby at L 0.25 um, the
-bit cell's pull-downs at 0.30 um). The later commits draw the schematics
-from gate cells without changing the circuit (design notes section 15); the
-table "Before and after" below sets the figures beside those of the design
-before the attempts (revision 628ba74). The functional
+bit cell's pull-downs at 0.30 um); the later commits change documents only.
+The table "Before and after" below sets the figures beside those of the
+design before the attempts (revision 628ba74). The functional
 benches (readback, walking, long_high, start and the March) run at the looser
 step control of section 5. Every full-core bench
 simulates the extracted column in all 16 places and the rest of the core from
