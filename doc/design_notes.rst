@@ -1058,3 +1058,25 @@ measurement with the clock held high in a solid write would see it. A
 mirrored array would need a column-stripe background; the shortest addition
 (w S; r S, w ~S; r ~S with S = 0x5555) costs 64 cycles and a second data
 output of the controller, since TD is broadcast. The March was not changed.
+
+15 Schematics drawn from gate cells, not landed
+===============================================
+
+The periphery's schematics were redrawn from twelve gate cells with wires
+(wl_driver, row_decoder and clock_gen from gate symbols, the leaf cells with
+wires and their device and net names kept), on revision 98e32a1's circuits.
+``netgen`` with the kit's setup matched every block, flattened through its
+gate cells, against 98e32a1 in devices, sizes and connectivity, and the
+access, write_hold, wl_supply and cell benches at tt gave the same figures
+and the same iterations. The clean-clone ``.ci/run`` of that revision (6
+cores) then met 37 of 38 rows and caught the four faults, but the March at
+ss_cold stopped with "timestep too small" at 1201.43 ns, 1.33 ns after a fall
+of CLK, with the same signature as 13.10 (a step of 1.25e-21 s, no node
+named). The flattened netlist lists the same devices in another order, which
+moves the simulation by nanovolts, and over the March's 70,000 iterations
+that was enough to reach another such point. The run also showed that
+signoff writes each gate cell into the netlist of every listed block that
+uses it, so its decks defined inv_min, nand2_wl and inv_wl twice (ngspice
+kept the first and warned). The drawings are kept out of this design until
+the blocks built from gate cells are included by the decks rather than
+listed, and the March passes at every corner on them.
