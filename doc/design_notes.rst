@@ -1077,6 +1077,7 @@ moves the simulation by nanovolts, and over the March's 70,000 iterations
 that was enough to reach another such point. The run also showed that
 signoff writes each gate cell into the netlist of every listed block that
 uses it, so its decks defined inv_min, nand2_wl and inv_wl twice (ngspice
-kept the first and warned). The drawings are kept out of this design until
+kept the first and warned). The drawings are kept out of this design, on the
+branch work/draw, until
 the blocks built from gate cells are included by the decks rather than
 listed, and the March passes at every corner on them.
