@@ -1078,6 +1078,5 @@ that was enough to reach another such point. The run also showed that
 signoff writes each gate cell into the netlist of every listed block that
 uses it, so its decks defined inv_min, nand2_wl and inv_wl twice (ngspice
 kept the first and warned). The drawings are kept out of this design, on the
-branch work/draw, until
-the blocks built from gate cells are included by the decks rather than
-listed, and the March passes at every corner on them.
+branch work/draw, until the blocks built from gate cells are included by the
+decks rather than listed, and the March passes at every corner on them.
