@@ -475,67 +475,59 @@ waveforms about 13 s sooner, and the March and start runs end where their
 figures do (3230 ns and 6 ns).
 
 The table below is the cost print of the clean-clone `.ci/run` of revision
-628ba74, held to cores 2 to 7 (6 cores) while a 2-core run of another
-revision held cores 0 and 1. It took 52.6 minutes of wall time and 263.4
-minutes of CPU, and ended SIGNOFF PASS on both configurations. Every bench's
-iterations equal those of revision 5573205, whose run took 50.2 minutes and
-250.5 CPU minutes beside a 2-core run, so the difference is load, not
-simulation. A bench marked "core" is a command bench's own full-core deck,
-and "(fault ...)" its rerun under a planted fault.
+98e32a1 (both leakage attempts in place) held to cores 0 and 1, as a 2-core
+machine would run it. It took 117.2 minutes of wall time and 221.9 minutes of
+CPU, and ended SIGNOFF PASS on both configurations, while other simulations
+(another clean-clone run on cores 2 to 7 among them) loaded the remaining
+cores. The same revision held to cores 2 to 7 took 49.2 minutes and 215.9 CPU
+minutes, with the same iterations in every bench. A bench marked "core" is a
+command bench's own full-core deck, and "(fault ...)" its rerun under a
+planted fault. The last column gives the design before the attempts
+(revision 628ba74, 6-core run).
 
-| Bench | Runs | Newton iterations | Analysis s | Longest run |
-|-------|------|-------------------|------------|-------------|
-| march | 5 | 307,052 | 7061 | 64,345 (ss_cold) |
-| readback | 5 | 119,513 | 2992 | 25,674 |
-| column (extracted, 20 samples at five corners) | 100 | 403,385 | 904 | 4470 |
-| write_hold | 5 | 22,128 | 582 | 4651 |
-| screen_core, full-core deck | 5 | 22,145 | 542 | 4688 |
-| access | 5 | 14,168 | 425 | 3065 |
-| cell under pull_up_wide | 250 | 6,901,016 | 309 | 28,924 |
-| cell (50 samples at five corners) | 250 | 6,822,150 | 296 | 28,785 |
-| walking | 1 | 12,174 | 270 | 12,174 |
-| retention | 1 | 9608 | 237 | 9608 |
-| model, full-core read under read_stack_wide | 5 | 6191 | 233 | 1322 |
-| model, full-core read | 5 | 6191 | 231 | 1322 |
-| standby | 2 | 5004 | 149 | 2549 |
-| screen_cell | 185 | 1,727,694 | 87 | 10,795 |
-| long_high | 2 | 2399 | 77 | 1200 |
-| model, block runs | 30 | 39,209 | 77 | 2012 |
-| model, block runs under read_stack_wide | 30 | 39,200 | 76 | 2009 |
-| screen_core, cell searches | 140 | 1,488,762 | 69 | 10,795 |
-| start | 1 | 141 | 17 | 141 |
-| wl_supply | 10 | 7194 | 12 | 754 |
-| wl_supply under wl_source_vdd | 5 | 3573 | 6 | 743 |
-| all full-core runs | 42 | 526,714 | 12,817 | 64,345 |
+| Bench | Runs | Newton iterations | Analysis s (2 cores) | Longest run | Iterations before |
+|-------|------|-------------------|----------------------|-------------|-------------------|
+| march | 5 | 332,784 | 6175 | 73,933 (ss_cold) | 307,052 |
+| readback | 5 | 128,664 | 2601 | 27,728 | 119,513 |
+| column (extracted, 20 samples at five corners) | 100 | 403,767 | 716 | 4577 | 403,385 |
+| write_hold | 5 | 24,363 | 559 | 5031 | 22,128 |
+| screen_core, full-core deck | 5 | 24,326 | 515 | 5196 | 22,145 |
+| access | 5 | 15,527 | 357 | 3254 | 14,168 |
+| cell under pull_up_wide | 250 | 6,861,123 | 278 | 28,800 | 6,901,016 |
+| cell (50 samples at five corners) | 250 | 6,798,752 | 256 | 28,630 | 6,822,150 |
+| walking | 1 | 12,623 | 248 | 12,623 | 12,174 |
+| retention | 1 | 10,701 | 217 | 10,701 | 9608 |
+| model, full-core read | 5 | 6526 | 192 | 1400 | 6191 |
+| model, full-core read under read_stack_wide | 5 | 6526 | 187 | 1400 | 6191 |
+| standby | 2 | 5380 | 118 | 2754 | 5004 |
+| model, block runs | 30 | 39,241 | 74 | 2010 | 39,209 |
+| model, block runs under read_stack_wide | 30 | 39,240 | 71 | 2010 | 39,200 |
+| screen_cell | 185 | 1,727,202 | 66 | 10,859 | 1,727,694 |
+| long_high | 2 | 2413 | 63 | 1231 | 2399 |
+| screen_core, cell searches | 140 | 1,489,275 | 55 | 10,859 | 1,488,762 |
+| start | 1 | 148 | 17 | 148 | 141 |
+| wl_supply | 10 | 7029 | 8 | 738 | 7194 |
+| wl_supply under wl_source_vdd | 5 | 3475 | 4 | 725 | 3573 |
+| all full-core runs | 42 | 569,981 | 11,247 | 73,933 | 526,714 |
 
-The standby and bridge work adds no bench to CI: the breakdown, the cell
-leakage bench, the released-line run and the bridge cases run outside it
-(section 4). The trapezoidal integration tried on the March to cut its
-iterations stopped at ss_cold and was dropped (design notes section 11.4).
+The leakage attempts slow the clock and wordline edges of the periphery, and
+the full-core runs take 8 % more iterations. No bench was added. The
+settings tried to cut the iterations (design notes 11.4 and 11.6) were not
+taken.
 
 The column's, the cell's and the screen searches' iterations are of one
 column or one cell, and cost far less each than the whole core's. The March
 controller's flow (OpenROAD, 2 threads), its Verilator and Icarus benches and
 the rule script run no ngspice and are not in the table.
 
-The 2-core wall time of `.ci/run` is not shown within its 100-minute aim.
-The previous landing's clean-clone run on cores 0 and 1 (revision 70d6635)
-took 98.2 minutes, with 207.7 CPU minutes in its 6-core run. The screens
-then added 31,753 full-core iterations (screen_core and retention) and the
-cell bench's sweeps (the table above), and the 6-core runs of revision
-5573205 and of this one took 250.5 and 263.4 CPU minutes. At the previous
-landing's ratio of wall time to CPU, that is 118 to 125 minutes on 2 cores,
-over the aim and about CI's 120. Two 2-core runs were made in this work, each
-beside other simulations on the remaining cores, and neither is of this
-revision alone: a run of revision 21d07a8 (the same circuits) had finished
-readback, access, the cell bench, the five March runs and standby after 100
-minutes, with walking, write_hold, the later benches and the faults still to
-run, when it was stopped; a run of revision 9ce2710 (both leakage
-attempts in place, about 10 % more full-core iterations) ran to its end in
-131.2 minutes, about 115 of them beside other simulations, and failed on the March at
-fs_hot, which stopped about halfway (design notes section 13.9). A 2-core
-machine that runs no other work would be faster than these runs, but by how
-much was not measured, so the 2-core time stays in `signoff/pending`.
+The 2-core wall time of 117.2 minutes misses the 100-minute aim and lies 2.8
+minutes inside CI's 120, on a machine whose other cores were busy. The
+previous landing's 2-core run (revision 70d6635) took 98.2 minutes; the
+screens' benches and then the leakage attempts' 8 % have been added since.
+The March's five full-core runs are 55 % of the analysis time, so the minutes
+must be found there, and no step-control setting tried so far gives more
+than 2 % without a stop or a wrong read. The 2-core time stays in
+`signoff/pending`.
 
 ## 6 Open items
 
@@ -543,3 +535,6 @@ much was not measured, so the 2-core time stays in `signoff/pending`.
 specification is left on it but the stretch row of leakage per bit, missed
 after the three attempts of design notes section 13 (best figure, floor and
 attempts in the row), and the 2-core wall time of `.ci/run` (section 5).
+The schematics drawn from gate cells are not in this design yet (design
+notes section 15): on them the March at ss_cold stopped in ngspice, and
+signoff's decks defined the shared gate cells twice.
