@@ -1080,3 +1080,14 @@ uses it, so its decks defined inv_min, nand2_wl and inv_wl twice (ngspice
 kept the first and warned). The drawings are kept out of this design, on the
 branch work/draw, until the blocks built from gate cells are included by the
 decks rather than listed, and the March passes at every corner on them.
+
+Copies of the stopped deck run to 1215 ns passed the point with
+``cshunt=1e-17`` (0.01 fF from every node to ground, 28,358 iterations), with
+ngspice's default vntol and abstol (28,956) and with ``reltol=1.5e-3``
+(28,837), while the copy as run stopped again at 1201.43 ns. A copy of the
+fs_hot deck of 13.10 (1 ps bridges) with ``cshunt=1e-17`` also passed its
+stop (37,142 iterations to 1800 ns, against 38,229 up to the stop without
+it). ``cshunt`` is the one setting that passed both stops and changes the
+circuit least, so it is the candidate for the full-core decks, after the
+five-corner comparison of 11.2 on every class; it was not taken in this
+design.
