@@ -713,17 +713,18 @@ DC edges of section 10.2.
 ``make screen`` runs the March C- controller on the transistor core at tt and
 1.08 V with VWL held at VDD - 60 mV through the whole run, at the timing
 class's step control, once on the healthy core and once with the 100 mV
-boundary cell as bit 7 of word 5 (the search of section 10.2 at tt gave it a
-test device of 1.346 um). The runs below were made on the design before the
-leakage attempts (cell pull-downs 0.80 um) and were not rerun on this one,
-whose 100 mV cell takes a 2.172 um test device at tt.
+boundary cell as bit 7 of word 5 (the search of section 10.2 at tt gives it a
+test device of 2.172 um). The results are given below. The CPU times were
+measured on a machine loaded with other runs. On the design before the
+leakage attempts (test device 1.346 um) the same runs gave the same verdicts,
+with FAIL rising at 2040.27 ns.
 
 =============== ======== ================ =========================================== =========
 Core            Result   DONE             FAIL                                        CPU
 =============== ======== ================ =========================================== =========
-healthy         pass     3220.27 ns, 160  stayed low                                  1573 s
+healthy         pass     3220.28 ns, 160  stayed low                                  1744 s
                          operations
-100 mV cell     FAIL     3220.27 ns, 160  rose at 2040.27 ns, at the read of word 5   1583 s
+100 mV cell     FAIL     3220.28 ns, 160  rose at 2040.28 ns, at the read of word 5   1747 s
                          operations       in the fourth element (down r0, w1)
 =============== ======== ================ =========================================== =========
 
