@@ -480,7 +480,9 @@ machine would run it. It took 117.2 minutes of wall time and 221.9 minutes of
 CPU, and ended SIGNOFF PASS on both configurations, while other simulations
 (another clean-clone run on cores 2 to 7 among them) loaded the remaining
 cores. The same revision held to cores 2 to 7 took 49.2 minutes and 215.9 CPU
-minutes, with the same iterations in every bench. A bench marked "core" is a
+minutes, and revision 03c7d08 (documents changed since) 51.6 minutes and
+244.7 CPU minutes, each with the same iterations in every bench and SIGNOFF
+PASS on both configurations. A bench marked "core" is a
 command bench's own full-core deck, and "(fault ...)" its rerun under a
 planted fault. The last column gives the design before the attempts
 (revision 628ba74, 6-core run).
