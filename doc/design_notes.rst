@@ -23,8 +23,8 @@ was rejected. The nominal write margin at tt was also only 319 mV against a
 350 mV target. The pull-downs were widened to 0.80 um and the pull-ups
 lengthened to 0.40 um. The low node then started at 48 to 79 mV (nominal) and
 the tt write margin was 388 mV. The start check was later made to reject only
-a saddle or wrong-side start, and pull-downs of 0.30 um were tried again for leakage
-(13.4 and 13.5) and are in this design (13.9).
+a saddle or wrong-side start, and pull-downs of 0.30 um were tried again for
+leakage (13.4 and 13.5) and are in this design (13.9).
 
 2 Full core
 ===========
@@ -557,7 +557,7 @@ run order follows the locked rows, which the project cannot reorder.
 11.6 Newton tolerances and sources without breakpoints
 -------------------------------------------------------
 
-Two more settings were tried for the 2-core time, each on a copy of the
+Three more settings were tried for the 2-core time, each on a copy of the
 readback deck at tt (the design before the leakage attempts, extracted column,
 23,694 iterations and 5591 time points as run by ``signoff sim``). A vntol of
 1e-4 in place of 1e-5 gave 23,451 iterations (1.0 % fewer), and abstol 1e-9
@@ -986,9 +986,9 @@ tt,ss_cold,ff_hot,sf_cold,fs_hot``: DONE at 3220.2 to 3220.3 ns, least pin
 set-up 9.695 ns, 64,214 to 73,933 iterations), and the whole run then passed.
 The cause inside the step control was not found. With 13.7 and 13.8, three
 small changes have each stopped a different full-core run, two of them with
-a change at the input latches or their clock, so a stop of this kind remains possible after any
-change of the periphery, and every full-core bench runs at every corner in
-CI.
+a change at the input latches or their clock, so a stop of this kind remains
+possible after any change of the periphery, and every full-core bench runs at
+every corner in CI.
 
 14 Neighbour bridges
 ====================
@@ -1087,7 +1087,7 @@ ngspice's default vntol and abstol (28,956) and with ``reltol=1.5e-3``
 (28,837), while the copy as run stopped again at 1201.43 ns. A copy of the
 fs_hot deck of 13.10 (1 ps bridges) with ``cshunt=1e-17`` also passed its
 stop (37,142 iterations to 1800 ns, against 38,229 up to the stop without
-it). ``cshunt`` is the one setting that passed both stops and changes the
-circuit least, so it is the candidate for the full-core decks, after the
-five-corner comparison of 11.2 on every class; it was not taken in this
+it). ngspice's default vntol and abstol passed both stops as well (13.10).
+These two settings are the candidates for the full-core decks, after the
+five-corner comparison of 11.2 on every class; neither was taken in this
 design.
