@@ -137,3 +137,25 @@ def test_change_is_no_pulse():
 def test_still_output():
     time = np.linspace(0.0, 10e-9, 101)
     assert core_post.q_movement(time, np.full(101, VDD), 0.0, 9e-9, 1, VDD) == (None, None)
+
+
+def test_coarse_steps_interpolate_the_band_crossing():
+    # points 0.1 ns apart, as the access bench's steps can be: Q at 0 leaves
+    # its band (0.12 V) at 0.33 ns, between the points at 0.3 and 0.4 ns, and
+    # comes back into it at 1.27 ns, between the points at 1.2 and 1.3 ns
+    time = np.linspace(0.0, 10e-9, 101)
+    q = np.interp(time, [0, 0.3e-9, 0.4e-9, 0.5e-9, 1.1e-9, 1.2e-9, 1.3e-9, 10e-9],
+                  [0, 0, 0.4, VDD, VDD, 0.4, 0, 0])
+    hold, pulse = core_post.q_movement(time, q, 0.0, 9e-9, 0, VDD)
+    assert hold == pytest.approx(0.33e-9, abs=1e-13)
+    assert pulse == pytest.approx(0.94e-9, abs=1e-13)
+
+
+def test_coarse_steps_falling_output():
+    # Q at VDD falls for a read of 0: it leaves its band (1.08 V) at 0.55 ns,
+    # between the points at 0.5 and 0.6 ns
+    time = np.linspace(0.0, 10e-9, 101)
+    q = np.interp(time, [0, 0.5e-9, 0.6e-9, 0.7e-9, 10e-9], [VDD, VDD, VDD - 0.24, 0, 0])
+    hold, pulse = core_post.q_movement(time, q, 0.0, 9e-9, 0, VDD)
+    assert hold == pytest.approx(0.55e-9, abs=1e-13)
+    assert pulse is None
