@@ -95,17 +95,39 @@ def walking(waves, sequence, vdd):
     report_reads(waves, sequence, vdd)
 
 
+def band_edge(time, values, inside, outside, edge):
+    """Time between points inside and outside at which values pass edge."""
+    t0, t1, v0, v1 = time[inside], time[outside], values[inside], values[outside]
+    return float(t0 + (edge - v0) * (t1 - t0) / (v1 - v0))
+
+
 def q_movement(time, values, clock, sample, bit, vdd):
     """Time from CLK until Q leaves its old level, and how long a Q that ends
-    where it began stays away (None where Q never moves)."""
-    window = (time > clock) & (time < sample)
+    where it began stays away (None where Q never moves).
+
+    Q leaves its level when it passes 10 % of VDD from it; both crossings
+    are interpolated between the time points on either side, as in
+    settle_time, so a coarse step does not make them late.
+    """
+    points = np.nonzero((time > clock) & (time < sample))[0]
     before = value_at(time, values, clock)
-    away = np.abs(values[window] - before) > 0.1 * vdd
-    if not np.any(away):
+    away = points[np.abs(values[points] - before) > 0.1 * vdd]
+    if not len(away):
         return None, None
-    moved = time[window][away]
-    pulse = moved[-1] - moved[0] if logic_level(before, vdd) == bit else None
-    return moved[0] - clock, pulse
+    first, last = away[0], away[-1]
+    rise = 1.0 if values[first] > before else -1.0
+    # when Q leaves within the first step the point before lies at or before
+    # CLK, and the crossing is taken as no earlier than CLK
+    leave = max(clock, band_edge(time, values, first - 1, first, before + rise * 0.1 * vdd))
+    pulse = None
+    if logic_level(before, vdd) == bit:
+        if last + 1 < len(time) and abs(values[last + 1] - before) <= 0.1 * vdd:
+            fall = 1.0 if values[last] > before else -1.0
+            back = band_edge(time, values, last + 1, last, before + fall * 0.1 * vdd)
+        else:
+            back = time[last]  # still away at the last point: as sampled
+        pulse = back - leave
+    return leave - clock, pulse
 
 
 def read_delays(waves, sequence, vdd):
