@@ -91,7 +91,8 @@ CLK           in        clock
 A[3:0]        in        word address, captured at the rise of CLK
 WE            in        write enable, captured at the rise of CLK
 D[15:0]       in        write data, captured at the rise of CLK
-Q[15:0]       out       read data, valid while CLK is high and held until the next read
+Q[15:0]       out       read data, valid from the largest clock to output (section 5.2)
+                        and held until the next read
 TEST_EN       in        1 gives the array to the March controller, 0 resets the controller
 START         in        a rising edge while TEST_EN is high starts one March C- run
 DONE          out       1 once a run has finished, until START rises again or TEST_EN falls
@@ -148,18 +149,21 @@ last Q bit entering its final 10 % band, over reads in both data directions
 Q bit leaving the band of its previous level. Q is therefore not held from the
 rise of CLK: the output latch opens while the read bitline is still
 precharged, so a read of 0 after a read of 0 pulses Q high before it settles.
-The longest such pulse is listed as well. The figures below come from
-the whole run of ``signoff run signoff/novatestsram.toml`` in ``.ci/run``, on the extracted column.
+The longest such pulse is listed as well. Every band crossing, at both ends of
+the pulse too, is interpolated between the time points on either side of it.
+The figures below come from the whole run of
+``signoff run signoff/novatestsram.toml`` in the clean-clone ``.ci/run`` of
+revision aacf2d6, on the extracted column, with all eight cores busy.
 
 ================ ============== =============== ================== ==================
 Corner           Clock to Q,    Clock to Q,     Longest Q pulse    CPU of the run
                  largest (ns)   least (ns)      of a read (ns)     (s)
 ================ ============== =============== ================== ==================
-tt               1.211          0.435           0.729              103.4
-ss_cold          1.989          0.664           1.280              114.5
-ff_hot           0.894          0.336           0.547              96.7
-sf_cold          1.633          0.515           1.095              97.3
-fs_hot           1.563          0.579           0.886              107.1
+tt               1.211          0.386           0.830              145.5
+ss_cold          1.989          0.602           1.429              145.5
+ff_hot           0.894          0.290           0.595              136.2
+sf_cold          1.633          0.479           1.152              144.2
+fs_hot           1.563          0.505           1.042              133.4
 ================ ============== =============== ================== ==================
 
 The limit on clock to output is 5.0 ns at ss_cold (row access_slow, met with

@@ -214,10 +214,12 @@ The table below gives each case and what became of it.
      - The access bench prints the least clock to output
        (``clk_to_q_min_ns``, CLK to the first Q bit leaving its old level)
        and the longest such pulse (``q_pulse_ns``) beside the largest clock
-       to output, and the datasheet gives all three at every corner.
-     - Bench access, all five corners: least clock to output 0.240 ns
-       (ff_hot), longest pulse 1.206 ns (ss_cold). ``tests/test_march_post.py``
-       checks the measurement on waves of known answer.
+       to output, each band crossing interpolated between time points, and
+       the datasheet gives all three at every corner.
+     - Bench access, all five corners: least clock to output 0.290 ns
+       (ff_hot), longest pulse 1.429 ns (ss_cold). ``tests/test_march_post.py``
+       checks the measurement on waves of known answer, some sampled 0.1 ns
+       apart.
    * - RV-5
      - The extracted column is flat (xcell0_q for xcell0.q), and signoff
        renames no node that the full-core decks reach through the array and

@@ -355,7 +355,7 @@ use. VWL must stay at or below VDD and must not rise before VDD.
 | A[3:0]      | in        | word address, captured at CLK rise |
 | WE          | in        | write enable, captured at CLK rise |
 | D[15:0]     | in        | write data, captured at CLK rise |
-| Q[15:0]     | out       | read data, valid while CLK is high and held until the next read |
+| Q[15:0]     | out       | read data, valid from the largest clock to output (datasheet, section 5.2) and held until the next read |
 | TEST_EN     | in        | high hands the array to TA, TWE and TD in place of A, WE and D |
 | TA[3:0], TWE, TD | in   | test address, write enable and data (TD is broadcast to all bits) |
 | VDD, VDDA, VSS | supply | periphery, array and ground |
