@@ -9,9 +9,9 @@ import sys
 import numpy as np
 
 from meas import sequences
-from meas.waves import (WaveError, average, compare_reads, crossing, edges, load_wrdata,
-                        logic_level, lowest, run_cost, settle_time, undefined_outputs,
-                        value_at)
+from meas.waves import (WaveError, average, compare_reads, crossing, edges, level_time,
+                        load_wrdata, logic_level, lowest, run_cost, settle_time,
+                        undefined_outputs, value_at)
 
 BITS = sequences.BITS
 
@@ -95,12 +95,6 @@ def walking(waves, sequence, vdd):
     report_reads(waves, sequence, vdd)
 
 
-def band_edge(time, values, inside, outside, edge):
-    """Time between points inside and outside at which values pass edge."""
-    t0, t1, v0, v1 = time[inside], time[outside], values[inside], values[outside]
-    return float(t0 + (edge - v0) * (t1 - t0) / (v1 - v0))
-
-
 def q_movement(time, values, clock, sample, bit, vdd):
     """Time from CLK until Q leaves its old level, and how long a Q that ends
     where it began stays away (None where Q never moves).
@@ -118,12 +112,14 @@ def q_movement(time, values, clock, sample, bit, vdd):
     rise = 1.0 if values[first] > before else -1.0
     # when Q leaves within the first step the point before lies at or before
     # CLK, and the crossing is taken as no earlier than CLK
-    leave = max(clock, band_edge(time, values, first - 1, first, before + rise * 0.1 * vdd))
+    leave = max(clock, float(level_time(time[first - 1], time[first], values[first - 1],
+                                        values[first], before + rise * 0.1 * vdd)))
     pulse = None
     if logic_level(before, vdd) == bit:
         if last + 1 < len(time) and abs(values[last + 1] - before) <= 0.1 * vdd:
             fall = 1.0 if values[last] > before else -1.0
-            back = band_edge(time, values, last + 1, last, before + fall * 0.1 * vdd)
+            back = float(level_time(time[last], time[last + 1], values[last], values[last + 1],
+                                   before + fall * 0.1 * vdd))
         else:
             back = time[last]  # still away at the last point: as sampled
         pulse = back - leave

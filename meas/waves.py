@@ -91,6 +91,11 @@ def lowest(time, values, start, stop):
     return float(min(np.min(values[inside], initial=np.inf), *ends))
 
 
+def level_time(t0, t1, v0, v1, level):
+    """Time at which the line from (t0, v0) to (t1, v1) passes level (arrays too)."""
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
 def crossing(time, values, level, rising, start, stop=None):
     """First time after start (and before stop) that values cross level."""
     stop = time[-1] if stop is None else stop
@@ -105,9 +110,8 @@ def crossing(time, values, level, rising, start, stop=None):
     else:
         edge = "rise" if rising else "fall"
         raise WaveError(f"no {edge} through {level:.3g} between {start:.4g} and {stop:.4g} s")
-    t0, t1 = time[index - 1], time[index]
-    v0, v1 = values[index - 1], values[index]
-    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return float(level_time(time[index - 1], time[index], values[index - 1], values[index],
+                            level))
 
 
 def edges(time, values, level, rising):
@@ -117,9 +121,7 @@ def edges(time, values, level, rising):
         index = np.nonzero(~above[:-1] & above[1:])[0]
     else:
         index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = values[index], values[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return level_time(time[index], time[index + 1], values[index], values[index + 1], level)
 
 
 def settle_time(time, values, start, stop, final, vdd):
@@ -140,8 +142,7 @@ def settle_time(time, values, start, stop, final, vdd):
         return float(start)
     last = np.nonzero(outside)[0][-1]
     edge = final - LOW_BAND * vdd if v[last] < final else final + LOW_BAND * vdd
-    t0, t1, v0, v1 = t[last], t[last + 1], v[last], v[last + 1]
-    return float(t0 + (edge - v0) * (t1 - t0) / (v1 - v0))
+    return float(level_time(t[last], t[last + 1], v[last], v[last + 1], edge))
 
 
 # ---------------------------------------------------------------------------
