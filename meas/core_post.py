@@ -9,9 +9,9 @@ import sys
 import numpy as np
 
 from meas import sequences
-from meas.waves import (WaveError, average, compare_reads, crossing, edges, level_time,
-                        load_wrdata, logic_level, lowest, run_cost, settle_time,
-                        undefined_outputs, value_at)
+from meas.waves import (LOW_BAND, WaveError, average, compare_reads, crossing, edges,
+                        level_time, load_wrdata, logic_level, lowest, run_cost,
+                        settle_time, undefined_outputs, value_at)
 
 BITS = sequences.BITS
 
@@ -103,23 +103,23 @@ def q_movement(time, values, clock, sample, bit, vdd):
     are interpolated between the time points on either side, as in
     settle_time, so a coarse step does not make them late.
     """
+    band = LOW_BAND * vdd
     points = np.nonzero((time > clock) & (time < sample))[0]
     before = value_at(time, values, clock)
-    away = points[np.abs(values[points] - before) > 0.1 * vdd]
+    away = points[np.abs(values[points] - before) > band]
     if not len(away):
         return None, None
     first, last = away[0], away[-1]
-    rise = 1.0 if values[first] > before else -1.0
     # when Q leaves within the first step the point before lies at or before
     # CLK, and the crossing is taken as no earlier than CLK
     leave = max(clock, float(level_time(time[first - 1], time[first], values[first - 1],
-                                        values[first], before + rise * 0.1 * vdd)))
+                                        values[first],
+                                        before + np.copysign(band, values[first] - before))))
     pulse = None
     if logic_level(before, vdd) == bit:
-        if last + 1 < len(time) and abs(values[last + 1] - before) <= 0.1 * vdd:
-            fall = 1.0 if values[last] > before else -1.0
+        if last + 1 < len(time) and abs(values[last + 1] - before) <= band:
             back = float(level_time(time[last], time[last + 1], values[last], values[last + 1],
-                                   before + fall * 0.1 * vdd))
+                                    before + np.copysign(band, values[last] - before)))
         else:
             back = time[last]  # still away at the last point: as sampled
         pulse = back - leave
